@@ -1,0 +1,67 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+# several xschem runs may start together under make -j
+XSCHEM := xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set undo_type memory'
+
+PAIRS := pair_n pair_p
+CELLS := $(PAIRS)
+BENCHES := pair_tb
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DECKS := $(BENCHES:%=build/bench/%.spice)
+
+.PHONY: all layouts netlists benches test unit clean
+.DELETE_ON_ERROR:
+
+all: layouts netlists benches
+
+layouts: $(GDS)
+netlists: $(NETLISTS)
+benches: $(DECKS)
+
+# LAYOUT
+build/gds/pair_%.gds: layout/pair.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl
+	@mkdir -p $(@D) build/magic/pair_$*
+	args=$$(tclsh sizing/args.tcl pair_$*) && \
+	cd build/magic/pair_$* && \
+	echo "pair::main -name pair_$* $$args -gds $(CURDIR)/$@" | \
+		$(MAGIC) $(CURDIR)/layout/pair.tcl > magic.log 2>&1 || \
+		{ tail -5 magic.log; exit 1; }
+
+# SCHEMATIC NETLISTS
+build/sizes.spice: sizing/params.tcl sizing/sizes.tcl
+	@mkdir -p $(@D)
+	tclsh sizing/params.tcl $@
+
+build/netlist/%.spice: schematic/%.sch build/sizes.spice schematic/xschemrc
+	@mkdir -p $(@D) build/xschem/$*
+	@mkdir -p $${HOME:-/tmp}/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/xschem/$* $< > build/xschem/$*/xschem.log 2>&1
+	@test -s build/xschem/$*/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -q 'IS MISSING' build/xschem/$*/$*.spice || { grep 'IS MISSING' build/xschem/$*/$*.spice; exit 1; }
+	cat build/sizes.spice build/xschem/$*/$*.spice > $@
+
+# TESTBENCHES
+build/bench/%.spice: bench/%.sch schematic/xschemrc $(wildcard schematic/*.sym)
+	@mkdir -p $(@D)
+	@mkdir -p $${HOME:-/tmp}/.xschem
+	$(XSCHEM) -o $(@D) $< > build/bench/$*.log 2>&1
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
+
+# CHECKS
+unit: all
+	tests/run
+
+# every configuration runs whole even when the unit tests fail
+test: all
+	@status=0; tests/run || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
+
+clean:
+	rm -rf build

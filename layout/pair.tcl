@@ -1,0 +1,265 @@
+# Cross-coupled MOS pair, common centroid, written as one GDS cell.
+# magic -dnull -noconsole -rcfile $RC layout/pair.tcl <<< "pair::main -name pair_n -type nmos -w 1 -l 0.13 -nf 4 -rows 2 -gds build/gds/pair_n.gds"
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here args.tcl]
+source [file join $here draw.tcl]
+
+namespace eval pair {
+    # Below 0.6 um a finger's own contacts break Metal1 area (M1.d) and
+    # Metal2 space (M2.b), so the floor sits above the kit's 0.15 um.
+    variable spec {
+        name {text}
+        type {word {nmos pmos}}
+        w    {real 0.6 20}
+        l    {real 0.13 10}
+        nf   {int 1 64}
+        rows {int 1 8}
+        gds  {text}
+    }
+    variable rail_w 0.4
+    variable rail_gap 0.3
+    variable gap 0.3
+}
+
+proc pair::main {args} {
+    args::run {
+        set options [pair::options $args]
+        pair::build $options
+    }
+    exit 0
+}
+
+proc pair::options {argv} {
+    variable spec
+    set options [args::parse $spec $argv]
+    dict with options {}
+    if {$nf % (2 * $rows)} {
+        error "argument -nf is $nf, which does not split into [expr {2 * $rows}] units (ABBA in each of $rows rows)"
+    }
+    return $options
+}
+
+# GEOMETRY OF ONE DEVICE CELL
+proc pair::measure {kind w l nf topc} {
+    set params [list w $w l $l nf $nf guard 0 topc $topc botc [expr {1 - $topc}] \
+        gate_ring 0 conn_gates 0 doports 0]
+    set top [cellname list self]
+    set cell [draw::device $kind probe_$kind$nf$topc $params]
+    load $cell
+    select top cell
+    set bbox [box values]
+    set pitch [expr {$l + 2 * [dict get $sg13g2::ruleset gate_to_diffcont]}]
+    set x0 [expr {-$nf * $pitch / 2.0}]
+    lassign $bbox bx1 by1 bx2 by2
+    set strip [draw::probe metal2 [expr {$x0 - 0.02}] $by1 [expr {$x0 + 0.02}] $by2]
+    set gate [expr {$x0 + $pitch / 2.0}]
+    set pad [draw::probe metal2 [expr {$gate - 0.02}] $by1 [expr {$gate + 0.02}] $by2]
+    set pad_m1 [draw::probe metal1 [expr {$gate - 0.02}] [lindex $pad 1] [expr {$gate + 0.02}] [lindex $pad 3]]
+    load $top
+    select cell probe_$kind$nf$topc
+    delete
+    return [dict create cell $cell bbox $bbox pitch $pitch nf $nf \
+        strip [list [lindex $strip 1] [lindex $strip 3]] \
+        pad [list [lindex $pad 1] [lindex $pad 3]] \
+        pad_m1 [list [lindex $pad_m1 1] [lindex $pad_m1 3]]]
+}
+
+proc pair::place {device x y} {
+    box [draw::snap $x]um [draw::snap $y]um [draw::snap $x]um [draw::snap $y]um
+    getcell [dict get $device cell] child 0 0
+}
+
+# Contacts {x net-role} and gates {x} of a device placed at ox.
+proc pair::contacts {device ox} {
+    set nf [dict get $device nf]
+    set pitch [dict get $device pitch]
+    set out {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend out [expr {$ox + ($j - $nf / 2.0) * $pitch}] [expr {$j % 2 ? "source" : "drain"}]
+    }
+    return $out
+}
+
+proc pair::gates {device ox} {
+    set nf [dict get $device nf]
+    set pitch [dict get $device pitch]
+    set out {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend out [expr {$ox + ($k + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    return $out
+}
+
+proc pair::build {options} {
+    variable rail_w
+    variable rail_gap
+    variable gap
+    dict with options {}
+    set kind [expr {$type eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set fingers [expr {$nf / (2 * $rows)}]
+    units microns
+
+    load $name
+
+    # DEVICE CELLS
+    foreach topc {1 0} {
+        set unit($topc) [measure $kind $w $l $fingers $topc]
+        set dummy($topc) [measure $kind $w $l 1 $topc]
+    }
+
+    # ROWS
+    set pitch_rail [expr {$rail_w + $rail_gap}]
+    set sd_depth [expr {$rail_gap + 3 * $pitch_rail - $rail_gap}]
+    set gate_depth [expr {$rail_gap + 2 * $pitch_rail - $rail_gap}]
+    set rails {}
+    set y 0.0
+    set x_right 0.0
+    for {set r 0} {$r < $rows} {incr r} {
+        set up [expr {$r % 2 == 0}]
+        set topc $up
+        lassign [dict get $unit($topc) bbox] bx1 by1 bx2 by2
+        if {$up} {
+            set oy [expr {$y + $sd_depth + $rail_gap - $by1}]
+            set y [expr {$oy + $by2 + $rail_gap + $gate_depth + 0.5}]
+            set sd_nets {S OUTP OUTN}
+            set gate_nets {OUTN OUTP}
+        } else {
+            set oy [expr {$y + $gate_depth + $rail_gap - $by1}]
+            set y [expr {$oy + $by2 + $rail_gap + $sd_depth + 0.5}]
+            set sd_nets {S OUTN OUTP}
+            set gate_nets {OUTP OUTN}
+        }
+        set dev_lo [expr {$oy + $by1}]
+        set dev_hi [expr {$oy + $by2}]
+
+        # rail centres, counted outward from the devices
+        set sd_side [expr {$up ? -1 : 1}]
+        set sd_edge [expr {$up ? $dev_lo : $dev_hi}]
+        set gate_edge [expr {$up ? $dev_hi : $dev_lo}]
+        set sd_y {}
+        foreach net $sd_nets k {0 1 2} {
+            set yc [expr {$sd_edge + $sd_side * ($rail_gap + $rail_w / 2.0 + $k * $pitch_rail)}]
+            dict set sd_y $net $yc
+            lappend rails $net $yc
+        }
+        set gate_y {}
+        foreach net $gate_nets k {0 1} {
+            set yc [expr {$gate_edge - $sd_side * ($rail_gap + $rail_w / 2.0 + $k * $pitch_rail)}]
+            dict set gate_y $net $yc
+            lappend rails $net $yc
+        }
+
+        # dummy, ABBA (BAAB in mirrored rows), dummy
+        set order [expr {$up ? {D A B B A D} : {D B A A B D}}]
+        set x 0.0
+        foreach role $order {
+            set device [expr {$role eq "D" ? $dummy($topc) : $unit($topc)}]
+            lassign [dict get $device bbox] cx1 cy1 cx2 cy2
+            set ox [expr {$x - $cx1}]
+            place $device $ox $oy
+            set x [expr {$ox + $cx2 + $gap}]
+            wire_device $device $role $ox $oy $up $sd_y $gate_y
+        }
+        set x_right [expr {$x - $gap}]
+    }
+
+    # RAILS AND SIDE RISERS
+    set risers [list OUTN -0.7 S -1.5 OUTP [expr {$x_right + 0.7}]]
+    set rail_x1 -1.8
+    set rail_x2 [expr {$x_right + 1.0}]
+    set y_lo 1e9
+    set y_hi -1e9
+    foreach {net yc} $rails {
+        draw::rect metal3 $rail_x1 [expr {$yc - $rail_w / 2}] $rail_x2 [expr {$yc + $rail_w / 2}]
+        set y_lo [expr {min($y_lo, $yc)}]
+        set y_hi [expr {max($y_hi, $yc)}]
+    }
+    foreach {net xc} $risers {
+        draw::rect metal2 [expr {$xc - 0.2}] [expr {$y_lo - 0.3}] [expr {$xc + 0.2}] [expr {$y_hi + 0.3}]
+        foreach {rail yc} $rails {
+            if {$rail eq $net} {
+                draw::via via2 $xc $yc
+            }
+        }
+    }
+
+    # BODY TIE RING
+    set x1 [expr {$rail_x1 - 0.9}]
+    set x2 [expr {$rail_x2 + 0.9}]
+    set y1 [expr {$y_lo - 1.2}]
+    set y2 [expr {$y_hi + 1.2}]
+    if {$type eq "nmos"} {
+        set tap psd
+        set tap_contact psc
+    } else {
+        set tap nsd
+        set tap_contact nsc
+        draw::rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    }
+    draw::ring $tap $x1 $y1 $x2 $y2 0.3
+    draw::ring metal1 $x1 $y1 $x2 $y2 0.3
+    draw::ring $tap_contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}] 0.16
+
+    # PORTS
+    set mid [expr {($y_lo + $y_hi) / 2.0}]
+    draw::pin OUTP metal2 [dict get $risers OUTP] $mid 1
+    draw::pin OUTN metal2 [dict get $risers OUTN] $mid 2
+    draw::pin S metal2 [dict get $risers S] $mid 3
+    draw::pin B metal1 [expr {$x1 + 0.15}] $mid 4
+
+    draw::write_gds $name $gds
+}
+
+# Strips to the source/drain rails, pads to the gate rails.
+proc pair::wire_device {device role ox oy up sd_y gate_y} {
+    variable rail_w
+    set half [expr {$rail_w / 2.0}]
+    lassign [dict get $device strip] s1 s2
+    lassign [dict get $device pad] p1 p2
+    set s1 [expr {$oy + $s1}]
+    set s2 [expr {$oy + $s2}]
+    set p1 [expr {$oy + $p1}]
+    set p2 [expr {$oy + $p2}]
+
+    switch $role {
+        A {set drain OUTP; set gate OUTN}
+        B {set drain OUTN; set gate OUTP}
+        D {set drain S; set gate S}
+    }
+
+    foreach {xc side} [contacts $device $ox] {
+        set net [expr {$side eq "source" ? "S" : $drain}]
+        set yc [dict get $sd_y $net]
+        if {$up} {
+            draw::rect metal2 [expr {$xc - 0.1}] [expr {$yc - $half}] [expr {$xc + 0.1}] $s2
+        } else {
+            draw::rect metal2 [expr {$xc - 0.1}] $s1 [expr {$xc + 0.1}] [expr {$yc + $half}]
+        }
+        draw::via via2 $xc $yc
+    }
+
+    set gates [gates $device $ox]
+    if {$role eq "D"} {
+        # dummy gate tied to its own source and drain
+        set xs [lsort -real [concat [dict keys [contacts $device $ox]] $gates]]
+        draw::rect metal2 [expr {[lindex $xs 0] - 0.1}] [expr {min($s1, $p1)}] \
+            [expr {[lindex $xs end] + 0.1}] [expr {max($s2, $p2)}]
+        return
+    }
+    # fingers' gate pads sit closer than the Metal1 space, so join them
+    if {[llength $gates] > 1} {
+        lassign [dict get $device pad_m1] m1 m2
+        draw::rect metal1 [expr {[lindex $gates 0] - 0.2}] [expr {$oy + $m1}] \
+            [expr {[lindex $gates end] + 0.2}] [expr {$oy + $m2}]
+    }
+    foreach xg $gates {
+        set yc [dict get $gate_y $gate]
+        if {$up} {
+            draw::rect metal2 [expr {$xg - 0.1}] $p1 [expr {$xg + 0.1}] [expr {$yc + $half}]
+        } else {
+            draw::rect metal2 [expr {$xg - 0.1}] [expr {$yc - $half}] [expr {$xg + 0.1}] $p2
+        }
+        draw::via via2 $xg $yc
+    }
+}

@@ -1,0 +1,1 @@
+* pair_p alone: the bench's pair_n instance has no subcircuit
