@@ -40,7 +40,13 @@ proc magic_run {dir script command} {
 
 # ngspice in batch mode in its own folder, with the kit's .spiceinit beside the deck.
 proc ngspice_run {dir deck} {
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    set init [open [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set text [read $init]
+    close $init
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "$text
+set num_threads=1"
+    close $init
     set here [pwd]
     cd $dir
     set code [catch {exec ngspice -b $deck 2>@1} output]
