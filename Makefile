@@ -7,20 +7,22 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set undo_type memory'
 
 PAIRS := pair_n pair_p
-CELLS := $(PAIRS)
-BENCHES := pair_tb
+CELLS := $(PAIRS) pair_n_iso
+BENCHES := pair_tb iso_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/bench/%.spice)
+RING_REPORTS := $(CELLS:%=build/checks/%.ring.txt)
 
-.PHONY: all layouts netlists benches test unit clean
+.PHONY: all layouts netlists benches checks test unit clean
 .DELETE_ON_ERROR:
 
-all: layouts netlists benches
+all: layouts netlists benches checks
 
 layouts: $(GDS)
+checks: $(RING_REPORTS)
 netlists: $(NETLISTS)
 benches: $(DECKS)
 
@@ -32,6 +34,20 @@ build/gds/pair_%.gds: layout/pair.tcl layout/args.tcl layout/draw.tcl sizing/siz
 	echo "pair::main -name pair_$* $$args -gds $(CURDIR)/$@" | \
 		$(MAGIC) $(CURDIR)/layout/pair.tcl > magic.log 2>&1 || \
 		{ tail -5 magic.log; exit 1; }
+
+build/gds/pair_n_iso.gds: build/gds/pair_n.gds layout/isoring.tcl layout/args.tcl layout/draw.tcl
+	@mkdir -p $(@D) build/magic/pair_n_iso
+	cd build/magic/pair_n_iso && \
+	echo "isoring::main -name pair_n_iso -inner pair_n -inner_gds $(CURDIR)/$< -gds $(CURDIR)/$@" | \
+		$(MAGIC) $(CURDIR)/layout/isoring.tcl > magic.log 2>&1 || \
+		{ tail -5 magic.log; exit 1; }
+
+# OWN RULE DECKS
+build/checks/%.ring.txt: build/gds/%.gds layout/checks/ring_shield.drc
+	@mkdir -p $(@D)
+	klayout -b -r layout/checks/ring_shield.drc -rd input=$< -rd report=$@.part > $@.log 2>&1 || \
+		{ cat $@.part $@.log; exit 1; }
+	mv $@.part $@
 
 # SCHEMATIC NETLISTS
 build/sizes.spice: sizing/params.tcl sizing/sizes.tcl

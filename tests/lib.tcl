@@ -96,3 +96,19 @@ proc bench_deck {dir bench corner includes} {
     close $out
     return [file tail $deck]
 }
+
+# The ring and shield deck on one GDS; return {exit-code report-text}.
+proc ring_deck {gds report} {
+    file delete -force $report
+    set code [catch {
+        exec klayout -b -r [file join $::root layout checks ring_shield.drc] \
+            -rd input=$gds -rd report=$report 2>@1
+    } output]
+    set text ""
+    if {[file readable $report]} {
+        set in [open $report]
+        set text [read $in]
+        close $in
+    }
+    return [list $code $text]
+}
