@@ -16,10 +16,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/bench/%.spice)
 RING_REPORTS := $(CELLS:%=build/checks/%.ring.txt)
 
-.PHONY: all layouts netlists benches checks test unit clean
+.PHONY: all layouts netlists benches checks studies test unit clean
 .DELETE_ON_ERROR:
 
-all: layouts netlists benches checks
+all: layouts netlists benches checks studies
 
 layouts: $(GDS)
 checks: $(RING_REPORTS)
@@ -68,6 +68,14 @@ build/bench/%.spice: bench/%.sch schematic/xschemrc $(wildcard schematic/*.sym)
 	@mkdir -p $${HOME:-/tmp}/.xschem
 	$(XSCHEM) -o $(@D) $< > build/bench/$*.log 2>&1
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
+
+# STUDIES
+studies: build/study/body_lever/tables.md
+
+build/study/body_lever/tables.md: $(wildcard bench/body_lever/*.tcl bench/body_lever/*.py) sizing/sizes.tcl
+	@mkdir -p build/study
+	$(MAKE) -f bench/body_lever/Makefile study > build/study/body_lever.log 2>&1 || \
+		{ tail -20 build/study/body_lever.log; exit 1; }
 
 # CHECKS
 unit: all

@@ -24,7 +24,7 @@ The generator refuses a finger under 0.6 µm. Below that the kit's own contact a
 
 ## Results
 
-The pair bench (bench/pair_tb.sch) holds both drains at VDD/2, steps each gate by ±1 mV and prints gm of each side, the drain current and the input-referred offset, (I_A - I_B) / gm. gm and offset are our own stretch rows in signoff/primitives.toml. Figures are from `signoff run signoff/primitives.toml` on commit 8a1d1ff (build/signoff/primitives/spec/values.csv).
+The pair bench (bench/pair_tb.sch) holds both drains at VDD/2, steps each gate by ±1 mV and prints gm of each side, the drain current and the input-referred offset, (I_A - I_B) / gm. gm and offset are our own stretch rows in signoff/primitives.toml. Figures are from `signoff run signoff/primitives.toml` on commit 8a1d1ff (build/signoff/primitives/spec/values.csv), and again unchanged on 49e8e02.
 
 | Figure | pair_n | pair_p |
 |---|---|---|
@@ -40,3 +40,26 @@ The pair bench (bench/pair_tb.sch) holds both drains at VDD/2, steps each gate b
 The drain currents at VDD/2 and tt are 73.5 µA (pair_n) and 102.0 µA (pair_p). Note that these are bias points of the bench, not of the oscillator, whose common mode settles where the two pairs carry equal current. Start-up margin is judged by the sizing script and the start-up bench, not here.
 
 The gm of pair_n side A at tt was compared with the square law, 2 I_D / (V_GS - V_TH), using I_D and V_TH from an operating point of the same device (tests/gm_hand.test). The law gives 1.022 mS against the bench's 0.762 mS, a ratio of 0.745, which is the overestimate expected in moderate inversion at V_GS - V_TH = 0.14 V. The test accepts 0.55 to 1.1, so a factor of 2 either way fails.
+
+## Isolated NMOS pair
+
+pair_n_iso is pair_n inside an isolated p-well, so that the body of the NMOS pair can be driven (VB2 in the VCO). layout/isoring.tcl reads the pair_n GDS and wraps it. nBuLay (Magic's dnwell) lies under the whole region, an n-well ring 1.2 µm wide closes around it with an NTAP stripe on every side, pair_n's own p+ ring is the body tie inside, and a p+ substrate tie runs outside. The spacings follow the kit's nmosi.b, nmosi.c, nmosi.d and NBL.f rules, and the ports are labelled on shapes of the top cell.
+
+| Port | Function |
+|---|---|
+| OUTP, OUTN, S | as in pair_n |
+| BODY | isolated p-well (pair_n's body ring) |
+| NISO | n-well ring over nBuLay, tied to VDD in use |
+| SUB | substrate tie |
+
+Magic's LVS does not see an open ring, so layout/checks/ring_shield.drc runs on every built GDS (`make checks`). It fails where nBuLay outside the n-well does not fill a closed n-well hole, where nBuLay stops short of the ring, and where a side of the ring has no tap contact. The fault guard_ring_deleted opens the east side of the ring in isoring.tcl and must fail the deck on every `signoff run`.
+
+The well junctions are not extracted by Magic, so the iso bench (bench/iso_tb.sch) adds the kit's isolbox model at the drawn nBuLay size of 14.82 × 17.06 µm. The kit fits isolbox in reverse only and no model holds the vertical bipolar (n+ source, p-well, nBuLay), so the body current is a lower bound. Figures are from `signoff run signoff/primitives.toml` on commit 49e8e02.
+
+| Figure | Value |
+|---|---|
+| area | 330.0 µm² |
+| wiring capacitance | 30.4 fF |
+| current into BODY at 0.35 V forward bias, ring at 1.32 V, 125 °C | 26.6 nA at every process corner |
+| current into NISO in the same state | 0.40 nA |
+| threshold drop of side A for 0.3 V forward bias (100 nA × W/L) | 40.4 mV at tt, 44.5 mV at ss_hot, 38.4 mV at ff_cold, 41.0 mV at fs, 39.0 mV at sf |

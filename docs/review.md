@@ -7,8 +7,8 @@ Each finding of the design review of the first plan, and each case of the second
 | # | Finding | Covered by |
 |---|---|---|
 | R1 | dead oscillator passes start-up and tuning | not built yet (plan:bench:startup, plan:bench:tune) |
-| R2 | detectors settle at forward bias | not built yet (plan:study:body_lever, plan:bench:osc, vco:spec:body_fwd_n, vco:spec:body_fwd_p) |
-| R3 | current at ff_cold once the loop saturates | not built yet (plan:sizing:size, vco:spec:core_current) |
+| R2 | detectors settle at forward bias | body-lever study, docs/body-lever.md (Gm and current at 0 to 0.5 V forward bias at the five corners, junction current at 125 °C, Eq. 3 check in tests/body_lever.test); the iso bench rows on the extracted pair_n_iso; the osc bench and the rows body_fwd_n and body_fwd_p are not built yet (plan:bench:osc) |
+| R3 | current at ff_cold once the loop saturates | docs/body-lever.md gives the zero-bias core current at ff_cold (411 µA at 1.32 V, DC point with no tank); the sizing check is not built yet (plan:sizing:size, vco:spec:core_current) |
 | R4 | inductor model has no temperature coefficient | not built yet (plan:model:inductor) |
 | R5 | inductor instance on three nets, capacitance counted twice | not built yet (plan:cell:spiral) |
 | R6 | two planted faults cannot fail their rows | not built yet (plan:fault:c2_disconnected, plan:fault:msb_gate_open) |
