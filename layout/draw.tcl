@@ -58,6 +58,58 @@ proc draw::device {kind name params} {
     return $cell
 }
 
+# Geometry of one kit MOS cell with its gate pads on top (topc 1) or below.
+proc draw::mos {kind w l nf topc} {
+    set params [list w $w l $l nf $nf guard 0 topc $topc botc [expr {1 - $topc}] \
+        gate_ring 0 conn_gates 0 doports 0]
+    set top [cellname list self]
+    set cell [device $kind probe_$kind$nf$topc $params]
+    load $cell
+    select top cell
+    set bbox [box values]
+    set pitch [expr {$l + 2 * [dict get $sg13g2::ruleset gate_to_diffcont]}]
+    set x0 [expr {-$nf * $pitch / 2.0}]
+    lassign $bbox bx1 by1 bx2 by2
+    set strip [probe metal2 [expr {$x0 - 0.02}] $by1 [expr {$x0 + 0.02}] $by2]
+    set gate [expr {$x0 + $pitch / 2.0}]
+    set pad [probe metal2 [expr {$gate - 0.02}] $by1 [expr {$gate + 0.02}] $by2]
+    set pad_m1 [probe metal1 [expr {$gate - 0.02}] [lindex $pad 1] [expr {$gate + 0.02}] [lindex $pad 3]]
+    load $top
+    select cell probe_$kind$nf$topc
+    delete
+    return [dict create cell $cell bbox $bbox pitch $pitch nf $nf \
+        strip [list [lindex $strip 1] [lindex $strip 3]] \
+        pad [list [lindex $pad 1] [lindex $pad 3]] \
+        pad_m1 [list [lindex $pad_m1 1] [lindex $pad_m1 3]]]
+}
+
+# Place a cell with its origin at x y.
+proc draw::place {cell x y} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell child 0 0
+}
+
+# Contacts {x net-role} and gates {x} of a device placed at ox.
+proc draw::mos_contacts {device ox} {
+    set nf [dict get $device nf]
+    set pitch [dict get $device pitch]
+    set out {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend out [expr {$ox + ($j - $nf / 2.0) * $pitch}] [expr {$j % 2 ? "source" : "drain"}]
+    }
+    return $out
+}
+
+proc draw::mos_gates {device ox} {
+    set nf [dict get $device nf]
+    set pitch [dict get $device pitch]
+    set out {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend out [expr {$ox + ($k + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    return $out
+}
+
 proc draw::write_gds {cell path} {
     file mkdir [file dirname $path]
     load $cell

@@ -40,57 +40,6 @@ proc pair::options {argv} {
     return $options
 }
 
-# GEOMETRY OF ONE DEVICE CELL
-proc pair::measure {kind w l nf topc} {
-    set params [list w $w l $l nf $nf guard 0 topc $topc botc [expr {1 - $topc}] \
-        gate_ring 0 conn_gates 0 doports 0]
-    set top [cellname list self]
-    set cell [draw::device $kind probe_$kind$nf$topc $params]
-    load $cell
-    select top cell
-    set bbox [box values]
-    set pitch [expr {$l + 2 * [dict get $sg13g2::ruleset gate_to_diffcont]}]
-    set x0 [expr {-$nf * $pitch / 2.0}]
-    lassign $bbox bx1 by1 bx2 by2
-    set strip [draw::probe metal2 [expr {$x0 - 0.02}] $by1 [expr {$x0 + 0.02}] $by2]
-    set gate [expr {$x0 + $pitch / 2.0}]
-    set pad [draw::probe metal2 [expr {$gate - 0.02}] $by1 [expr {$gate + 0.02}] $by2]
-    set pad_m1 [draw::probe metal1 [expr {$gate - 0.02}] [lindex $pad 1] [expr {$gate + 0.02}] [lindex $pad 3]]
-    load $top
-    select cell probe_$kind$nf$topc
-    delete
-    return [dict create cell $cell bbox $bbox pitch $pitch nf $nf \
-        strip [list [lindex $strip 1] [lindex $strip 3]] \
-        pad [list [lindex $pad 1] [lindex $pad 3]] \
-        pad_m1 [list [lindex $pad_m1 1] [lindex $pad_m1 3]]]
-}
-
-proc pair::place {device x y} {
-    box [draw::snap $x]um [draw::snap $y]um [draw::snap $x]um [draw::snap $y]um
-    getcell [dict get $device cell] child 0 0
-}
-
-# Contacts {x net-role} and gates {x} of a device placed at ox.
-proc pair::contacts {device ox} {
-    set nf [dict get $device nf]
-    set pitch [dict get $device pitch]
-    set out {}
-    for {set j 0} {$j <= $nf} {incr j} {
-        lappend out [expr {$ox + ($j - $nf / 2.0) * $pitch}] [expr {$j % 2 ? "source" : "drain"}]
-    }
-    return $out
-}
-
-proc pair::gates {device ox} {
-    set nf [dict get $device nf]
-    set pitch [dict get $device pitch]
-    set out {}
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend out [expr {$ox + ($k + 0.5 - $nf / 2.0) * $pitch}]
-    }
-    return $out
-}
-
 proc pair::build {options} {
     variable rail_w
     variable rail_gap
@@ -104,8 +53,8 @@ proc pair::build {options} {
 
     # DEVICE CELLS
     foreach topc {1 0} {
-        set unit($topc) [measure $kind $w $l $fingers $topc]
-        set dummy($topc) [measure $kind $w $l 1 $topc]
+        set unit($topc) [draw::mos $kind $w $l $fingers $topc]
+        set dummy($topc) [draw::mos $kind $w $l 1 $topc]
     }
 
     # ROWS
@@ -157,7 +106,7 @@ proc pair::build {options} {
             set device [expr {$role eq "D" ? $dummy($topc) : $unit($topc)}]
             lassign [dict get $device bbox] cx1 cy1 cx2 cy2
             set ox [expr {$x - $cx1}]
-            place $device $ox $oy
+            draw::place [dict get $device cell] $ox $oy
             set x [expr {$ox + $cx2 + $gap}]
             wire_device $device $role $ox $oy $up $sd_y $gate_y
         }
@@ -228,7 +177,7 @@ proc pair::wire_device {device role ox oy up sd_y gate_y} {
         D {set drain S; set gate S}
     }
 
-    foreach {xc side} [contacts $device $ox] {
+    foreach {xc side} [draw::mos_contacts $device $ox] {
         set net [expr {$side eq "source" ? "S" : $drain}]
         set yc [dict get $sd_y $net]
         if {$up} {
@@ -239,10 +188,10 @@ proc pair::wire_device {device role ox oy up sd_y gate_y} {
         draw::via via2 $xc $yc
     }
 
-    set gates [gates $device $ox]
+    set gates [draw::mos_gates $device $ox]
     if {$role eq "D"} {
         # dummy gate tied to its own source and drain
-        set xs [lsort -real [concat [dict keys [contacts $device $ox]] $gates]]
+        set xs [lsort -real [concat [dict keys [draw::mos_contacts $device $ox]] $gates]]
         draw::rect metal2 [expr {[lindex $xs 0] - 0.1}] [expr {min($s1, $p1)}] \
             [expr {[lindex $xs end] + 0.1}] [expr {max($s2, $p2)}]
         return
