@@ -1,13 +1,14 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 # several xschem runs may start together under make -j
 XSCHEM := xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set undo_type memory'
 
 PAIRS := pair_n pair_p
-CELLS := $(PAIRS) pair_n_iso
+CELLS := $(PAIRS) pair_n_iso swcap
 BENCHES := pair_tb iso_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -41,6 +42,16 @@ build/gds/pair_n_iso.gds: build/gds/pair_n.gds layout/isoring.tcl layout/args.tc
 	echo "isoring::main -name pair_n_iso -inner pair_n -inner_gds $(CURDIR)/$< -gds $(CURDIR)/$@" | \
 		$(MAGIC) $(CURDIR)/layout/isoring.tcl > magic.log 2>&1 || \
 		{ tail -5 magic.log; exit 1; }
+
+build/gds/swcap.gds: layout/swcap.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl layout/post/extblock.py
+	@mkdir -p $(@D) build/magic/swcap
+	args=$$(tclsh sizing/args.tcl swcap) && \
+	cd build/magic/swcap && \
+	echo "swcap::main -name swcap $$args -gds $(CURDIR)/$@.magic" | \
+		$(MAGIC) $(CURDIR)/layout/swcap.tcl > magic.log 2>&1 || \
+		{ tail -5 magic.log; exit 1; }
+	$(PYTHON_EXE) layout/post/extblock.py $@.magic $@
+	rm $@.magic
 
 # OWN RULE DECKS
 build/checks/%.ring.txt: build/gds/%.gds layout/checks/ring_shield.drc

@@ -9,5 +9,10 @@ dict for {cell size} $sizes {
     dict with size {}
     puts $out [format ".param %s_w=%gu %s_l=%gu %s_ng=%d" \
         $cell [expr {$w * $nf}] $cell $l $cell $nf]
+    if {[dict exists $size cap]} {
+        # a snake of rnx stripes has rnx - 1 bends
+        puts $out [format ".param %s_cap=%gu %s_rl=%gu %s_rb=%d" \
+            $cell $cap $cell $rl $cell [expr {$rnx - 1}]]
+    }
 }
 close $out
