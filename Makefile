@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set undo_type memory'
 
 PAIRS := pair_n pair_p
-CELLS := $(PAIRS) pair_n_iso swcap
+CELLS := $(PAIRS) pair_n_iso swcap bank4
 BENCHES := pair_tb iso_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -49,6 +49,18 @@ build/gds/swcap.gds: layout/swcap.tcl layout/args.tcl layout/draw.tcl sizing/siz
 	cd build/magic/swcap && \
 	echo "swcap::main -name swcap $$args -gds $(CURDIR)/$@.magic" | \
 		$(MAGIC) $(CURDIR)/layout/swcap.tcl > magic.log 2>&1 || \
+		{ tail -5 magic.log; exit 1; }
+	$(PYTHON_EXE) layout/post/extblock.py $@.magic $@
+	rm $@.magic
+
+# the unit is drawn again in the same session: a GDS read loses the rppd
+build/gds/bank4.gds: layout/bank.tcl layout/swcap.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl layout/post/extblock.py
+	@mkdir -p $(@D) build/magic/bank4
+	args=$$(tclsh sizing/args.tcl bank4) && \
+	unit=$$(tclsh sizing/args.tcl swcap | sed 's/^-/-unit_/; s/ -/ -unit_/g') && \
+	cd build/magic/bank4 && \
+	echo "bank::main -name bank4 $$args $$unit -gds $(CURDIR)/$@.magic" | \
+		$(MAGIC) $(CURDIR)/layout/bank.tcl > magic.log 2>&1 || \
 		{ tail -5 magic.log; exit 1; }
 	$(PYTHON_EXE) layout/post/extblock.py $@.magic $@
 	rm $@.magic

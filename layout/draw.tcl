@@ -2,6 +2,7 @@
 
 namespace eval draw {
     variable grid 0.005
+    variable devices 0
 }
 
 proc draw::snap {x} {
@@ -51,10 +52,16 @@ proc draw::probe {layer x1 y1 x2 y2} {
 }
 
 # Place a kit device with its lower-left corner at the origin; return its cell.
+# Magic names a device cell by a short hash of its parameters, and a later
+# device whose hash collides is drawn into the same cell, so every cell is
+# renamed at once.
 proc draw::device {kind name params} {
+    variable devices
     box 0um 0um 0um 0um
     magic::gencell sg13g2::$kind $name {*}$params
-    set cell [instance list celldef $name]
+    set hashed [instance list celldef $name]
+    set cell ${kind}_[incr devices]
+    cellname rename $hashed $cell
     return $cell
 }
 
@@ -87,6 +94,16 @@ proc draw::mos {kind w l nf topc} {
 proc draw::place {cell x y} {
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     getcell $cell child 0 0
+}
+
+# Place a cell turned by angle (0, 90, 180, 270) with its origin at x y.
+proc draw::place_turned {cell x y angle} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    if {$angle == 0} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $angle child 0 0
+    }
 }
 
 # Contacts {x net-role} and gates {x} of a device placed at ox.

@@ -112,6 +112,13 @@ proc swcap::centre {box} {
 }
 
 proc swcap::build {options} {
+    swcap::draw $options
+    draw::write_gds [dict get $options name] [dict get $options gds]
+}
+
+# The unit cell in memory, for this generator and for bank.tcl; returns its
+# substrate ring and port positions.
+proc swcap::draw {options} {
     variable rail_w
     variable gap
     variable bar_pitch
@@ -216,8 +223,10 @@ proc swcap::build {options} {
     draw::via via3 $x_ns $y_ns
 
     # GATE AND BIAS PINS at the bottom edge, on Metal4
+    # both pins left of the centre, so that a unit turned by 180 degrees
+    # beside this one never puts a pin on the same column
     set x_gpin [expr {$x_sw1 - 0.1}]
-    set x_bpin [expr {$x_sw2 + 0.1}]
+    set x_bpin [expr {$x_sw1 - 0.9}]
     draw::rect metal4 [expr {$x_gpin - 0.2}] 0 [expr {$x_gpin + 0.2}] [expr {$y_gate + $half}]
     draw::via via3 $x_gpin $y_gate
     draw::rect metal4 [expr {$x_bpin - 0.2}] 0 [expr {$x_bpin + 0.2}] [expr {$y_bias + $half}]
@@ -245,5 +254,8 @@ proc swcap::build {options} {
     draw::pin BIAS metal4 $x_bpin 0.2 4
     draw::pin VSS metal1 [expr {$gx1 + 0.15}] [expr {($gy1 + $gy2) / 2.0}] 5
 
-    draw::write_gds $name $gds
+    return [dict create ring [list $gx1 $gy1 $gx2 $gy2] \
+        P [list [expr {$x_cap + $dx}] [expr {$oy_c1 + $dy}]] \
+        N [list [expr {$x_cap + $dx}] [expr {$oy_c2 + $dy}]] \
+        G [list $x_gpin 0.2] BIAS [list $x_bpin 0.2]]
 }

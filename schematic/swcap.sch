@@ -27,20 +27,20 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 150 100 0 0 {name=R1
 w=0.5e-6
-l=\{swcap_rl\}
+l=\{swcap_rlen\}
 model=rppd
 body=VSS
 spiceprefix=X
-b=\{swcap_rb\}
+b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 450 100 0 0 {name=R2
 w=0.5e-6
-l=\{swcap_rl\}
+l=\{swcap_rlen\}
 model=rppd
 body=VSS
 spiceprefix=X
-b=\{swcap_rb\}
+b=0
 m=1
 }
 C {devices/lab_pin.sym} 200 -180 0 0 {name=p1 lab=P}

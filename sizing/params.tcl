@@ -10,9 +10,9 @@ dict for {cell size} $sizes {
     puts $out [format ".param %s_w=%gu %s_l=%gu %s_ng=%d" \
         $cell [expr {$w * $nf}] $cell $l $cell $nf]
     if {[dict exists $size cap]} {
-        # a snake of rnx stripes has rnx - 1 bends
-        puts $out [format ".param %s_cap=%gu %s_rl=%gu %s_rb=%d" \
-            $cell $cap $cell $rl $cell [expr {$rnx - 1}]]
+        # rnx straight bars in series, joined on Metal2 with no poly bend
+        puts $out [format ".param %s_cap=%gu %s_rlen=%gu" \
+            $cell $cap $cell [expr {$rl * $rnx}]]
     }
 }
 close $out
