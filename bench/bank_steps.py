@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+
+import numpy as np
+
+CODES = 16
+FILE_NAME = "bank_codes.txt"
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+NON_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.IGNORECASE)
+
+
+class CodesError(Exception):
+    pass
+
+
+# READING
+def read_codes(path):
+    if not os.path.isfile(path):
+        raise CodesError(f"missing codes file {path}")
+    with open(path) as handle:
+        text = handle.read()
+    if not text.strip():
+        raise CodesError(f"empty codes file {path}")
+    if not text.endswith("\n"):
+        raise CodesError(f"{path}: truncated, last line has no end")
+    values = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if len(words) != 1:
+            raise CodesError(f"{path}: garbled line {number}, expected one capacitance, found {len(words)} words")
+        word = words[0]
+        if NON_FINITE.fullmatch(word):
+            raise CodesError(f"{path}: non-finite capacitance {word} at code {number - 1}")
+        if not NUMBER.fullmatch(word):
+            raise CodesError(f"{path}: garbled line {number}: {word!r} is not a number")
+        value = float(word)
+        if not np.isfinite(value):
+            raise CodesError(f"{path}: non-finite capacitance {word} at code {number - 1}")
+        values.append(value)
+    if len(values) < CODES:
+        raise CodesError(f"{path}: truncated, {len(values)} capacitances for {CODES} codes")
+    if len(values) > CODES:
+        raise CodesError(f"{path}: garbled, {len(values)} capacitances for {CODES} codes")
+    return np.array(values)
+
+
+# STEPS
+# LSB = (C(15) - C(0)) / 15. The step error of a code k is
+# (C(k) - C(0)) - k * LSB, the endpoint error of its step from code 0, so it
+# is zero at codes 0 and 15 by construction. step_err_pct is the largest
+# absolute step error over all codes, in percent of LSB, and dnl_worst_code is
+# the code where it lies (the lowest code on a tie, searched over 1 to 14).
+def steps(capacitance):
+    lsb = (capacitance[-1] - capacitance[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise CodesError(f"C(15) = {capacitance[-1]:g} fF is not above C(0) = {capacitance[0]:g} fF, so there is no LSB")
+    codes = np.arange(CODES)
+    error = (capacitance - capacitance[0]) - codes * lsb
+    inner = np.abs(error[1:-1])
+    worst = 1 + int(np.argmax(inner))
+    monotonic = bool(np.all(np.diff(capacitance) > 0))
+    return 100 * inner[worst - 1] / lsb, monotonic, worst
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        print("usage: bank_steps.py [CODES_FILE]", file=sys.stderr)
+        return 2
+    if arguments:
+        path = arguments[0]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], FILE_NAME)
+    else:
+        print("error: no codes file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        error_pct, monotonic, worst = steps(read_codes(path))
+    except CodesError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"step_err_pct = {error_pct:.6g}")
+    print(f"monotonic = {int(monotonic)}")
+    print(f"dnl_worst_code = {worst}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
