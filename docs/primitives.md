@@ -63,3 +63,62 @@ The well junctions are not extracted by Magic, so the iso bench (bench/iso_tb.sc
 | current into BODY at 0.35 V forward bias, ring at 1.32 V, 125 °C | 26.6 nA at every process corner |
 | current into NISO in the same state | 0.40 nA |
 | threshold drop of side A for 0.3 V forward bias (100 nA × W/L) | 40.4 mV at tt, 44.5 mV at ss_hot, 38.4 mV at ff_cold, 41.0 mV at fs, 39.0 mV at sf |
+
+## Switched MIM unit
+
+swcap is the unit of the coarse-tuning bank, as in the high-swing class-C VCO (section II.B). Two cap_cmim run from P and N to the drain (nd) and source (ns) of one LV NMOS switch, and two rppd resistors tie nd and ns to BIAS. The resistors are eight straight bars each, joined on Metal2, because the kit's snake option leaves its second head short of pSD and SalBlock (pSD.n, Rppd.a). A post-step (layout/post/extblock.py) adds the EXTBlock that Magic does not write over every rppd.
+
+BIAS is the fix of second review case 3. The bank holds nd and ns at VMID (about VDD/2) while the unit is off and at VSS while it is on, so that the off switch stays off at full tank swing. With nd and ns resting at VSS the off switch conducts at every trough (bench/review/README.md).
+
+| Port | Function |
+|---|---|
+| P, N | top plates, to the tank nodes (TopMetal1) |
+| G | switch gate, high adds capacitance |
+| BIAS | bias of nd and ns through the rppd |
+| VSS | substrate ring and switch body |
+
+| Part | Size |
+|---|---|
+| C1, C2 | cap_cmim 4.3 × 4.3 µm |
+| M1 | sg13_lv_nmos, 5 fingers of 2 µm, L 0.13 µm |
+| R1, R2 | rppd w 0.5 µm, 8 bars of 20 µm in series, about 83 kΩ |
+
+The sizes stand in sizing/sizes.tcl. The unit suits the 12 nH tank of the feasibility sweep, whose whole differential capacitance is about 0.33 to 0.39 pF over 2.34 to 2.53 GHz. The bias resistance was chosen by an AC sweep of the off unit on the kit models (2026-12-23, not kept): its differential parallel resistance grew from 33 kΩ at 20 µm of rppd to 334 kΩ at 160 µm on the schematic. The extracted unit reads lower: Q_off of 15.4 at a C_off of 6.6 fF is a parallel resistance of about 150 kΩ, so fifteen off units add about 19% to the loss of a tank of 1.84 kΩ (12 nH at Q 10). The sizing must count that loss in g_v of Eq. 6.
+
+Figures are differential at 2.44 GHz, from `signoff run signoff/primitives.toml` on commit d04fa1a (build/signoff/primitives/spec/values.csv and the swcap run logs).
+
+| Figure | tt | ss_hot | ff_cold | fs | sf |
+|---|---|---|---|---|---|
+| C_on | 14.80 fF | 16.18 fF | 13.41 fF | 14.80 fF | 14.80 fF |
+| C_off | 6.59 fF | 6.84 fF | 6.32 fF | 6.58 fF | 6.60 fF |
+| C_on / C_off (row: at least 2) | 2.24 | 2.36 | 2.12 | 2.25 | 2.24 |
+| Q_on (stretch: at least 40) | 71.1 | 42.9 | 99.0 | 71.6 | 69.5 |
+| Q_off | 15.4 | 15.8 | 15.1 | 15.3 | 15.4 |
+| C_off at 0.7 V per side over small-signal C_off (row: at most 1.1) | 0.997 | 0.997 | 0.997 | 0.997 | 0.997 |
+| lowest nd or ns at 0.7 V per side, off | 0.197 V | 0.121 V | 0.275 V | 0.196 V | 0.197 V |
+| area | 736.9 µm² | | | | |
+
+C_on at tt was compared with a hand value from the MIM area (tests/swcap_bench.test): 1.5 fF/µm² × 4.3² µm² = 27.7 fF a plate, 13.87 fF for the two in series, against 14.21 fF from the bench on the schematic (ratio 1.025). The test accepts 10%, and a netlist with one plate left out falls outside it. The extracted C_off is 40% above the schematic's (4.66 fF at tt), from the wiring of nd and ns.
+
+## 4-bit bank
+
+bank4 repeats the swcap unit 1, 2, 4 and 8 times (B0 to B3, B3 the MSB) in two rows of eight slots around a channel of gate and bias buses. The row below the channel is turned by 180 degrees, and the slots read 3 2 3 1 0 3 2 3 above 3 2 3 E 1 3 2 3, so that every bit but the LSB has its centroid on the middle of the array (E is an empty slot). Each bit has one bias driver, an inverter between VMID and VSS with its input on Bk, whose output feeds the BIAS of that bit's units. The top plates are joined by TopMetal1 along each row and by TopMetal2 between the rows.
+
+| Port | Function |
+|---|---|
+| P, N | tank nodes (TopMetal2) |
+| B0..B3 | bank code, high adds capacitance |
+| VMID | off-state bias of the units, about VDD/2 |
+| VSS | ground |
+
+The bank bench (bench/bank_tb.sch) takes the differential capacitance at 2.44 GHz at all 16 codes, and bench/bank_steps.py finds the largest error of any code against the straight line from code 0 to code 15, in % of the LSB. Figures are from the same run on commit d04fa1a.
+
+| Figure | tt | ss_hot | ff_cold | fs | sf |
+|---|---|---|---|---|---|
+| C at code 0 | 129.8 fF | 133.6 fF | 125.8 fF | 129.7 fF | 129.9 fF |
+| C at code 15 | 254.2 fF | 275.0 fF | 233.4 fF | 254.2 fF | 254.2 fF |
+| monotonic (row) | yes | yes | yes | yes | yes |
+| largest step error (stretch: at most 25%) | 0.064% | 0.064% | 0.059% | 0.064% | 0.056% |
+| area | 14649 µm² | | | | |
+
+Note that code 0 already holds 130 fF, of which the fifteen off units give about 99 fF and the plate buses most of the rest. That is a third of the whole tank capacitance of a 12 nH tank, which leaves less room for the spiral and the core. The sizing script takes the bank's figures from here.
