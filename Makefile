@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set undo_type memory'
 
 PAIRS := pair_n pair_p
-CELLS := $(PAIRS) pair_n_iso swcap bank4
+CELLS := $(PAIRS) pair_n_iso swcap bank4 varactor
 BENCHES := pair_tb iso_tb swcap_tb bank_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -52,6 +52,14 @@ build/gds/swcap.gds: layout/swcap.tcl layout/args.tcl layout/draw.tcl sizing/siz
 		{ tail -5 magic.log; exit 1; }
 	$(PYTHON_EXE) layout/post/extblock.py $@.magic $@
 	rm $@.magic
+
+build/gds/varactor.gds: layout/varactor.tcl layout/pair.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl
+	@mkdir -p $(@D) build/magic/varactor
+	args=$$(tclsh sizing/args.tcl varactor | sed 's/-type pmos //') && \
+	cd build/magic/varactor && \
+	echo "varactor::main -name varactor $$args -gds $(CURDIR)/$@" | \
+		$(MAGIC) $(CURDIR)/layout/varactor.tcl > magic.log 2>&1 || \
+		{ tail -5 magic.log; exit 1; }
 
 # the unit is drawn again in the same session: a GDS read loses the rppd
 build/gds/bank4.gds: layout/bank.tcl layout/swcap.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl layout/post/extblock.py

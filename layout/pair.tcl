@@ -22,10 +22,19 @@ namespace eval pair {
     variable gap 0.3
 }
 
+# Nets of the cross-coupled pair: the gate of each side on the other's drain.
+variable pair::cross {
+    A {drain OUTP gate OUTN source S}
+    B {drain OUTN gate OUTP source S}
+    D {tie S}
+    body B
+    ports {OUTP OUTN S}
+}
+
 proc pair::main {args} {
     args::run {
         set options [pair::options $args]
-        pair::build $options
+        pair::build $options $pair::cross
     }
     exit 0
 }
@@ -40,7 +49,7 @@ proc pair::options {argv} {
     return $options
 }
 
-proc pair::build {options} {
+proc pair::build {options nets} {
     variable rail_w
     variable rail_gap
     variable gap
@@ -57,10 +66,17 @@ proc pair::build {options} {
         set dummy($topc) [draw::mos $kind $w $l 1 $topc]
     }
 
+    # NETS: rails in the order of upright rows, mirrored rows reverse all but the first
+    set a_nets [dict get $nets A]
+    set b_nets [dict get $nets B]
+    set sd_order [pair::unique [list [dict get $a_nets source] [dict get $a_nets drain] \
+        [dict get $b_nets drain] [dict get $b_nets source] [dict get $nets D tie]]]
+    set gate_order [pair::unique [list [dict get $a_nets gate] [dict get $b_nets gate]]]
+
     # ROWS
     set pitch_rail [expr {$rail_w + $rail_gap}]
-    set sd_depth [expr {$rail_gap + 3 * $pitch_rail - $rail_gap}]
-    set gate_depth [expr {$rail_gap + 2 * $pitch_rail - $rail_gap}]
+    set sd_depth [expr {[llength $sd_order] * $pitch_rail}]
+    set gate_depth [expr {[llength $gate_order] * $pitch_rail}]
     set rails {}
     set y 0.0
     set x_right 0.0
@@ -71,13 +87,13 @@ proc pair::build {options} {
         if {$up} {
             set oy [expr {$y + $sd_depth + $rail_gap - $by1}]
             set y [expr {$oy + $by2 + $rail_gap + $gate_depth + 0.5}]
-            set sd_nets {S OUTP OUTN}
-            set gate_nets {OUTN OUTP}
+            set sd_nets $sd_order
+            set gate_nets $gate_order
         } else {
             set oy [expr {$y + $gate_depth + $rail_gap - $by1}]
             set y [expr {$oy + $by2 + $rail_gap + $sd_depth + 0.5}]
-            set sd_nets {S OUTN OUTP}
-            set gate_nets {OUTP OUTN}
+            set sd_nets [concat [lindex $sd_order 0] [lreverse [lrange $sd_order 1 end]]]
+            set gate_nets [lreverse $gate_order]
         }
         set dev_lo [expr {$oy + $by1}]
         set dev_hi [expr {$oy + $by2}]
@@ -87,16 +103,20 @@ proc pair::build {options} {
         set sd_edge [expr {$up ? $dev_lo : $dev_hi}]
         set gate_edge [expr {$up ? $dev_hi : $dev_lo}]
         set sd_y {}
-        foreach net $sd_nets k {0 1 2} {
+        set k 0
+        foreach net $sd_nets {
             set yc [expr {$sd_edge + $sd_side * ($rail_gap + $rail_w / 2.0 + $k * $pitch_rail)}]
             dict set sd_y $net $yc
             lappend rails $net $yc
+            incr k
         }
         set gate_y {}
-        foreach net $gate_nets k {0 1} {
+        set k 0
+        foreach net $gate_nets {
             set yc [expr {$gate_edge - $sd_side * ($rail_gap + $rail_w / 2.0 + $k * $pitch_rail)}]
             dict set gate_y $net $yc
             lappend rails $net $yc
+            incr k
         }
 
         # dummy, ABBA (BAAB in mirrored rows), dummy
@@ -108,14 +128,21 @@ proc pair::build {options} {
             set ox [expr {$x - $cx1}]
             draw::place [dict get $device cell] $ox $oy
             set x [expr {$ox + $cx2 + $gap}]
-            wire_device $device $role $ox $oy $up $sd_y $gate_y
+            wire_device $device [dict get $nets $role] $ox $oy $up $sd_y $gate_y
         }
         set x_right [expr {$x - $gap}]
     }
 
-    # RAILS AND SIDE RISERS
-    set risers [list OUTN -0.7 S -1.5 OUTP [expr {$x_right + 0.7}]]
-    set rail_x1 -1.8
+    # SIDE RISERS: A's gate net left, B's right, the other rails further left
+    set risers [list [dict get $a_nets gate] -0.7 [dict get $b_nets gate] [expr {$x_right + 0.7}]]
+    set xl -1.5
+    foreach net $sd_order {
+        if {![dict exists $risers $net]} {
+            lappend risers $net $xl
+            set xl [expr {$xl - 0.8}]
+        }
+    }
+    set rail_x1 [expr {$xl + 0.5}]
     set rail_x2 [expr {$x_right + 1.0}]
     set y_lo 1e9
     set y_hi -1e9
@@ -152,16 +179,30 @@ proc pair::build {options} {
 
     # PORTS
     set mid [expr {($y_lo + $y_hi) / 2.0}]
-    draw::pin OUTP metal2 [dict get $risers OUTP] $mid 1
-    draw::pin OUTN metal2 [dict get $risers OUTN] $mid 2
-    draw::pin S metal2 [dict get $risers S] $mid 3
-    draw::pin B metal1 [expr {$x1 + 0.15}] $mid 4
+    set index 1
+    foreach port [dict get $nets ports] {
+        draw::pin $port metal2 [dict get $risers $port] $mid $index
+        incr index
+    }
+    draw::pin [dict get $nets body] metal1 [expr {$x1 + 0.15}] $mid $index
 
     draw::write_gds $name $gds
 }
 
+# Items in their first order, each once.
+proc pair::unique {items} {
+    set out {}
+    foreach item $items {
+        if {$item ni $out} {
+            lappend out $item
+        }
+    }
+    return $out
+}
+
 # Strips to the source/drain rails, pads to the gate rails.
 proc pair::wire_device {device role ox oy up sd_y gate_y} {
+    # role: {drain D gate G source S} or, for a dummy, {tie T}
     variable rail_w
     set half [expr {$rail_w / 2.0}]
     lassign [dict get $device strip] s1 s2
@@ -171,14 +212,13 @@ proc pair::wire_device {device role ox oy up sd_y gate_y} {
     set p1 [expr {$oy + $p1}]
     set p2 [expr {$oy + $p2}]
 
-    switch $role {
-        A {set drain OUTP; set gate OUTN}
-        B {set drain OUTN; set gate OUTP}
-        D {set drain S; set gate S}
+    set dummy [dict exists $role tie]
+    if {$dummy} {
+        set role [dict create drain [dict get $role tie] source [dict get $role tie]]
     }
 
     foreach {xc side} [draw::mos_contacts $device $ox] {
-        set net [expr {$side eq "source" ? "S" : $drain}]
+        set net [dict get $role $side]
         set yc [dict get $sd_y $net]
         if {$up} {
             draw::rect metal2 [expr {$xc - 0.1}] [expr {$yc - $half}] [expr {$xc + 0.1}] $s2
@@ -189,7 +229,7 @@ proc pair::wire_device {device role ox oy up sd_y gate_y} {
     }
 
     set gates [draw::mos_gates $device $ox]
-    if {$role eq "D"} {
+    if {$dummy} {
         # dummy gate tied to its own source and drain
         set xs [lsort -real [concat [dict keys [draw::mos_contacts $device $ox]] $gates]]
         draw::rect metal2 [expr {[lindex $xs 0] - 0.1}] [expr {min($s1, $p1)}] \
@@ -203,7 +243,7 @@ proc pair::wire_device {device role ox oy up sd_y gate_y} {
             [expr {[lindex $gates end] + 0.2}] [expr {$oy + $m2}]
     }
     foreach xg $gates {
-        set yc [dict get $gate_y $gate]
+        set yc [dict get $gate_y [dict get $role gate]]
         if {$up} {
             draw::rect metal2 [expr {$xg - 0.1}] $p1 [expr {$xg + 0.1}] [expr {$yc + $half}]
         } else {
