@@ -42,11 +42,14 @@ proc pair::main {args} {
 proc pair::options {argv} {
     variable spec
     set options [args::parse $spec $argv]
-    dict with options {}
+    pair::check_split [dict get $options nf] [dict get $options rows]
+    return $options
+}
+
+proc pair::check_split {nf rows} {
     if {$nf % (2 * $rows)} {
         error "argument -nf is $nf, which does not split into [expr {2 * $rows}] units (ABBA in each of $rows rows)"
     }
-    return $options
 }
 
 proc pair::build {options nets} {

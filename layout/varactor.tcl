@@ -29,10 +29,7 @@ proc varactor::main {args} {
         variable spec
         variable nets
         set options [args::parse $spec $args]
-        dict with options {}
-        if {$nf % (2 * $rows)} {
-            error "argument -nf is $nf, which does not split into [expr {2 * $rows}] units (ABBA in each of $rows rows)"
-        }
+        pair::check_split [dict get $options nf] [dict get $options rows]
         pair::build [dict merge $options {type pmos}] $nets
     }
     exit 0

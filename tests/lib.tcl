@@ -112,3 +112,12 @@ proc ring_deck {gds report} {
     }
     return [list $code $text]
 }
+
+# An argument list with one value changed, or the pair left out when value is "-".
+proc with {base key value} {
+    set index [lsearch -exact $base $key]
+    if {$value eq "-"} {
+        return [lreplace $base $index $index+1]
+    }
+    return [lreplace $base $index+1 $index+1 $value]
+}

@@ -4,14 +4,6 @@ source [file join [file dirname [info script]] lib.tcl]
 set dir [run_folder pair_args]
 set good {-name pair_t -type nmos -w 1 -l 0.13 -nf 4 -rows 2}
 
-proc with {base key value} {
-    set index [lsearch -exact $base $key]
-    if {$value eq "-"} {
-        return [lreplace $base $index $index+1]
-    }
-    return [lreplace $base $index+1 $index+1 $value]
-}
-
 # case: {changed-argument new-value expected-words}
 set cases {
     {-w 0.595 "argument -w is 0.595, below"}

@@ -5,14 +5,6 @@ set dir [run_folder swcap_args]
 set unit {-cap 4.3 -w 2 -l 0.13 -nf 5 -rl 20 -rnx 8}
 set bank {-w 1 -l 0.13 -nf 1}
 
-proc with {base key value} {
-    set index [lsearch -exact $base $key]
-    if {$value eq "-"} {
-        return [lreplace $base $index $index+1]
-    }
-    return [lreplace $base $index+1 $index+1 $value]
-}
-
 # case: {argument new-value expected-words}
 set unit_cases {
     {-cap 1.995 "argument -cap is 1.995, below"}

@@ -4,14 +4,6 @@ source [file join [file dirname [info script]] lib.tcl]
 set dir [run_folder varactor_args]
 set good {-name t -w 1 -l 0.5 -nf 12 -rows 2}
 
-proc with {base key value} {
-    set index [lsearch -exact $base $key]
-    if {$value eq "-"} {
-        return [lreplace $base $index $index+1]
-    }
-    return [lreplace $base $index+1 $index+1 $value]
-}
-
 set cases {
     {-w 0.595 "argument -w is 0.595, below"}
     {-l 0.125 "argument -l is 0.125, below"}
