@@ -20,10 +20,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | signoff | — | 1.6c | DRC, LVS, extraction and the specification rows |
 | Magic | 8.3.629 | 8.3.629 | layout generators, extraction |
 | xschem | 3.4 | 3.4.7, a later patch release of 3.4 | schematics and testbenches |
-| KLayout | 0.30.8 | 0.30.8 | the kit's DRC and LVS decks inside signoff |
+| KLayout | 0.30.8 | 0.30.8 | the kit's DRC and LVS decks inside signoff, our ring deck, the EXTBlock step |
 | ngspice | — | 45 | simulation, one thread a run |
 | netgen | — | 1.5.321 | LVS inside signoff |
 | tclsh, make | — | 8.6.16, 4.4.1 | generators, sizing, tests, build |
+| Python, numpy | — | 3.11, 2.4.6 | post-processing only (matplotlib 3.9.2 for the study plots, outside CI) |
 
 The kit is IHP SG13G2 0.3.0 under $PDK_ROOT (/opt/pdk). The build exports PDK=ihp-sg13g2, because the kit's xschemrc and .spiceinit read it. xschem wants a ~/.xschem folder, which the Makefile makes.
 
@@ -31,12 +32,13 @@ The kit is IHP SG13G2 0.3.0 under $PDK_ROOT (/opt/pdk). The build exports PDK=ih
 
 | Folder | Contents |
 |---|---|
-| layout/ | Magic Tcl generators, one cell a file |
+| layout/ | Magic Tcl generators, one cell a file; checks/ holds our own KLayout rule decks, post/ the KLayout step that adds EXTBlock over rppd |
 | schematic/ | xschem schematics, symbols and xschemrc |
-| bench/ | xschem testbenches |
+| bench/ | xschem testbenches and their post-processing; body_lever/ and review/ hold studies run outside CI's sign-off |
+| model/ | the inductor model and the [N, W] sweep |
 | sizing/ | device sizes, stated once |
 | signoff/ | configurations, copies of the locked limits, pending |
 | tests/ | unit tests (tests/run), cases/ and fixtures/ for their inputs, faults/ for deliberate test bugs |
-| docs/ | datasheets and the review table |
+| docs/ | datasheets, studies and the review table |
 
 GDS, netlists, extraction output and waveforms are built into build/ and never committed.
