@@ -122,3 +122,39 @@ The bank bench (bench/bank_tb.sch) takes the differential capacitance at 2.44 GH
 | area | 14649 µm² | | | | |
 
 Note that code 0 already holds 130 fF, of which the fifteen off units give about 99 fF and the plate buses most of the rest. That is a third of the whole tank capacitance of a 12 nH tank, which leaves less room for the spiral and the core. The sizing script takes the bank's figures from here.
+
+## Varactor
+
+varactor is the fine tuning of the tank: LV PMOS inversion varactors with their gates on P and N and their sources and drains on CTRL (VCTRL). The array is drawn by the pair generator's own routine with a different net map (layout/varactor.tcl), so it keeps the common-centroid ABBA rows, the mirrored second row and the dummies of the pairs. The kit's svaricap is not used, because its transients abort at 60 °C and above and Magic cannot extract it.
+
+The n-well has its own port, NW, which the VCO ties to VDD. With the n-well on CTRL, as first planned, the gate also accumulates at the top of the tank swing, and the tuning slope changes sign inside the control range (second review case 2, bench/review/README.md). The row varactor_monotonic now holds the slope to one sign at every corner.
+
+| Port | Function |
+|---|---|
+| P, N | gates, to the tank nodes |
+| CTRL | sources and drains, VCTRL from 0 to VDD |
+| NW | n-well, VDD |
+
+| Part | Size |
+|---|---|
+| each side (P, N) | sg13_lv_pmos, 12 fingers of 1 µm, L 0.5 µm, in 4 units of 3 fingers |
+
+The bench (bench/varactor_tb.sch) steps VCTRL from 0 to VDD in 25 steps with the tank common mode at VDD/2 and NW on VDD, and takes the small-signal differential capacitance and Q at 2.44 GHz. bench/varactor_cv.py finds C_min and C_max wherever they lie, the monotonic flag and the VCTRL where C crosses its middle. Figures are from `signoff run signoff/primitives.toml` on commit 73b075c, on the extracted netlist.
+
+| Figure | tt | ss_hot | ff_cold | fs | sf |
+|---|---|---|---|---|---|
+| C_min | 19.71 fF | 19.80 fF | 19.69 fF | 19.65 fF | 19.77 fF |
+| C_max | 43.20 fF | 40.26 fF | 45.82 fF | 42.43 fF | 43.97 fF |
+| C_max / C_min (row: at least 1.75) | 2.19 | 2.03 | 2.33 | 2.16 | 2.22 |
+| monotonic (row) | yes | yes | yes | yes | yes |
+| VCTRL at mid C | 1.00 V | 0.91 V | 1.06 V | 1.02 V | 0.98 V |
+| Q at VCTRL = VDD (stretch: at least 100) | 9800 | 11100 | 8860 | 10100 | 9500 |
+| area | 283.5 µm² | | | | |
+
+The Q figures are upper bounds, because neither the models nor the C-only extraction hold the gate resistance. About 10.7 fF of C_min is wiring, 8.2 fF of it directly between P and N along the adjacent gate rails, and that wiring sets the ratio. Note that the minimum of 1.75 was derived for this C_min: it asks for 1.5 bank LSB (14.0 fF at ss_hot, whose LSB of 9.34 fF is the largest), so a layout with less wiring must be held to the range in fF.
+
+The C at VCTRL = VDD on the schematic was compared with a hand value from the gate area and the model's oxide (tests/varactor_bench.test). toxo = 1.9704 nm of the sg13g2_lv_pmos_psp card gives 17.5 fF/µm², so 105.2 fF a side and 52.6 fF differential, against 34.5 fF from the bench, a ratio of 0.656. At |V_GS| = 0.6 V the device is near but not at strong inversion, and a one-off check (not kept) found deep inversion at about 0.70 of W L C_ox. The test accepts 0.47 to 0.92, so a missing side or a missing factor of 2 fails.
+
+![C-V of the varactor](varactor-cv.png)
+
+The small-signal slope sits between about 0.8 V and 1.1 V of VCTRL at every corner, where the source has risen far enough above the gate's common mode to invert. We do not AC-couple the gates through MIM with an rppd bias, as the class-C VCO paper does, for three reasons. The tank swings the gate about ±0.6 V around that common mode, so in oscillation the capacitance moves over most of the range: the large-signal study of one device with its n-well on VDD moves from 15.2 fF at VCTRL = 0 through 15.9 fF at 0.4 V to 48.0 fF at VDD (varactor_tt.spice in bench/review). The varactor only has to span 1.5 bank LSB, which it does with margin. And AC coupling would put two MIMs in series, which must be several times the varactor's 20 to 45 fF to keep the range, and two rppd bias paths on every gate, whose loss the bank shows to be the larger cost (about 150 kΩ of parallel resistance per biased pair). The tune bench measures the large-signal curve, and if the PLL needs a gain centred in VCTRL, AC coupling with a gate bias near VSS is the change to make.
