@@ -23,6 +23,6 @@ Four cases came from a second reading of the plan and the specification. Cases 2
 | # | Case | Held for the plan | Rule for the part that will carry it |
 |---|---|---|---|
 | 1 | start-up and current are never taken at the bank code that loads the tank most | yes, by reading: the start-up and osc benches name no code, and tune reaches code 15 already oscillating | start-up, the Eq. 6 check and the osc figures also run at code 15 with the VCTRL of the lowest frequency, and each osc figure is taken at its worst code |
-| 2 | varactor with its n-well on VCTRL reverses the tuning slope | yes: one 10 µm PMOS falls from 29.7 to 20.8 fF as VCTRL goes from 0 to 0.40 V and rises to 48.0 fF at VDD (varactor_tt.spice), and the same at ff_cold (varactor_ff.spice). With the n-well on VDD the slope keeps one sign at both corners | the varactor gets its own n-well port on VDD with only source and drain on VCTRL, and the tune bench uses its spare dwells to show that the slope keeps one sign |
+| 2 | varactor with its n-well on VCTRL reverses the tuning slope | yes: one 10 µm PMOS falls from 29.7 to 20.8 fF as VCTRL goes from 0 to 0.40 V and rises to 48.0 fF at VDD (varactor_tt.spice), and the same at ff_cold (varactor_ff.spice). With the n-well on VDD the slope keeps one sign at both corners | built in the varactor: the n-well has its own port NW on VDD, and the row varactor_monotonic holds the slope to one sign at every corner (commit 73b075c); the tune bench, which must use its spare dwells to show one sign of slope in oscillation, is not built yet |
 | 3 | off capacitor switches turn on every half cycle | yes for the channel, not for the body diode: with drain and source resting at VSS they reach -0.58 V at 0.7 V per side and ff_cold, the off switch carries 570 µA peaks and the unit's parallel resistance falls from 45 to 4.5 kΩ; the junctions carry under 3 pA (swcap_ff.spice). Biased at VDD/2 the switch stays off, with only 1.5 mV to spare at 0.7 V | built: swcap has a BIAS port, each bank4 bit drives it from VMID when off and VSS when on, and the row swcap_off_swing holds large-signal C_off at 0.7 V per side within 10% of small signal at every corner (0.997 on commit d04fa1a) |
 | 4 | a dead body-bias loop passes every row, and the C2 fault cannot fail spec:amplitude | yes, by reading: the feasibility sweep found at least 1.2 Vpp at every oscillating point against the 0.4 Vpp row, and a detector that leaves VB2 at VSS meets the 0.35 V forward-bias row | the osc bench fails its measure unless VB1 and VB2 follow the output peaks within a stated error and ripple, so that the C2 fault fails spec:amplitude with no limit changed |
