@@ -13,7 +13,7 @@ Each finding of the design review of the first plan, and each case of the second
 | R5 | inductor instance on three nets, capacitance counted twice | not built yet (plan:cell:spiral) |
 | R6 | two planted faults cannot fail their rows | not built yet (plan:fault:c2_disconnected, plan:fault:msb_gate_open) |
 | R7 | trnoise check blind to F and too coarse | not built yet (plan:bench:pn) |
-| R8 | CI time on two cores | not built yet (plan:ci:budget); .ci/run took 14 s with the pairs alone on 2026-12-23 (8 cores, not pinned) |
+| R8 | CI time on two cores | not built yet for the VCO benches (plan:ci:budget); with the primitives alone .ci/run took 128 s pinned to two CPUs (taskset -c 0,1) on commit f045981, 2026-12-23 |
 | R9 | div2 latch has no clock path and no bias | not built yet (plan:cell:div2) |
 
 ## Second review of the plan
