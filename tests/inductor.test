@@ -1,0 +1,166 @@
+# The inductor model against hand values, Greenhouse and its own subcircuit in ngspice; the choice and the geometry refusals.
+source [file join [file dirname [info script]] lib.tcl]
+source [file join $root model sweep.tcl]
+source [file join $root tests cases inductor_choice.tcl]
+source [file join $root tests cases inductor_bad_geometry.tcl]
+
+set chosen {6 11 4 355}
+set f0 2.44e9
+
+proc near {value reference tolerance} {
+    return [expr {abs($value / $reference - 1.0) <= $tolerance}]
+}
+
+# CURRENT SHEET
+# N 3, W 10, S 2, d_out 300: d_in = 300 - 60 - 8 = 232 um, d_avg = 266 um,
+# rho = 68 / 532 = 0.12782, ln(2.29 / rho) = 2.88569, c4 rho^2 = 0.00310;
+# L = 4 pi 1e-7 x 9 x 266e-6 x 1.07 / 2 x 2.88879 = 4.6495 nH
+set hand 4.6495e-9
+set model [inductor::build 3 10 2 300]
+set l [dict get $model l]
+check "inductor current sheet against hand" [near $l $hand 0.01] \
+    "model [expr {$l * 1e9}] nH, hand [expr {$hand * 1e9}] nH"
+
+# GREENHOUSE
+# within 10%, so that a factor of 2 in either value fails
+proc agree {greenhouse sheet} {
+    return [near $greenhouse $sheet 0.10]
+}
+foreach {name geometry} [list small {2 5 4 140} chosen $chosen large {3 15 2 600}] {
+    set model [inductor::build {*}$geometry 1]
+    set sheet [dict get $model l]
+    set greenhouse [dict get $model l_greenhouse]
+    check "inductor greenhouse $name" [agree $greenhouse $sheet] \
+        "Greenhouse [expr {$greenhouse * 1e9}] nH, current sheet [expr {$sheet * 1e9}] nH"
+    puts "note inductor greenhouse $name ($geometry): [format %.3f [expr {$greenhouse * 1e9}]] nH against [format %.3f [expr {$sheet * 1e9}]] nH"
+}
+check "inductor greenhouse doubled is caught" \
+    [expr {![agree [expr {2.0 * $greenhouse}] $sheet] && ![agree $greenhouse [expr {2.0 * $sheet}]]}] \
+    "a doubled value passed the 10% band"
+
+# TEMPERATURE
+# DC: every part rises by its own TC1 over 98 K (TopMetal2 3800, TopMetal1
+# and TopVia2 3700 ppm/K)
+set model [inductor::build {*}$chosen]
+lassign [inductor::winding $model 0 27.0] total tm2 tm1 via
+set hand_dc [expr {($tm2 * 1.3724 + ($tm1 + $via) * 1.3626) / $total}]
+set ratio_dc [expr {[lindex [inductor::winding $model 0 125.0] 0] / $total}]
+check "inductor dc resistance 125 C over 27 C" [near $ratio_dc $hand_dc 0.001] \
+    "model $ratio_dc, hand $hand_dc"
+# 2.44 GHz, TopMetal2 alone: rho = 0.011 x 3 um; delta = 1.8509 um at 27 C
+# and 2.1683 um at 125 C (rho x 1.3724); current depth delta (1 - exp(-t /
+# delta)) = 1.48491 and 1.62475 um; ratio 1.3724 x 1.48491 / 1.62475 = 1.25428
+set hot [inductor::winding $model $f0 125.0]
+set cold [inductor::winding $model $f0 27.0]
+set ratio_tm2 [expr {[lindex $hot 1] / [lindex $cold 1]}]
+check "inductor TopMetal2 resistance at 2.44 GHz, 125 C over 27 C" [near $ratio_tm2 1.25428 0.001] \
+    "model $ratio_tm2, hand 1.25428"
+set ratio [expr {[lindex $hot 0] / [lindex $cold 0]}]
+check "inductor R_s rises 20 to 40% to 125 C" [expr {$ratio > 1.2 && $ratio < 1.4}] "ratio $ratio"
+puts "note inductor R_s(125 C) / R_s(27 C) = [format %.4f $ratio] at 2.44 GHz, [format %.4f $ratio_dc] at DC"
+
+# EQS. 7 TO 10
+# L 12 nH, R_s 10 Ohm at 2.44 GHz: omega L = 183.972 Ohm, Q_L = 18.3972,
+# R_p = Q_L^2 R_s = 3384.56 Ohm, g_L = 0.295460 mS; C_v 100 fF at Q_v 20:
+# g_v = omega C_v / Q_v = 76.655 uS
+set q [inductor::eq10 12e-9 10.0 $f0]
+set r_p [inductor::eq9 $q 10.0]
+check "inductor eq10 Q_L" [near $q 18.3972 1e-4] "Q_L $q"
+check "inductor eq9 R_p" [near $r_p 3384.56 1e-4] "R_p $r_p"
+check "inductor eq8 g_L" [near [inductor::eq8 $r_p] 0.295460e-3 1e-4] "g_L [inductor::eq8 $r_p]"
+check "inductor eq7 g_v" [near [inductor::eq7 100e-15 20.0 $f0] 76.655e-6 1e-4] "g_v [inductor::eq7 100e-15 20.0 $f0]"
+# the figures of the chosen spiral follow the same equations from its
+# series equivalent
+set fig [inductor::figures $model $f0 125.0]
+set w0 [expr {2.0 * acos(-1.0) * $f0}]
+set q_hand [expr {$w0 * [dict get $fig l_eff] / [dict get $fig r_eff]}]
+check "inductor figures follow eqs 8 to 10" \
+    [expr {[near [dict get $fig q] $q_hand 1e-9]
+        && [near [dict get $fig r_p] [expr {$q_hand ** 2 * [dict get $fig r_eff]}] 1e-9]
+        && [near [dict get $fig g_l] [expr {1.0 / ($q_hand ** 2 * [dict get $fig r_eff])}] 1e-9]}] \
+    "figures $fig"
+
+# SUBCIRCUIT IN NGSPICE
+# beside the oxide capacitance that the extraction adds, split as the
+# subcircuit states, against the complete network at 2.44 GHz
+set dir [run_folder inductor_spice]
+set model [inductor::build {*}$chosen 1]
+set out [open [file join $dir inductor3.spice] w]
+puts $out [inductor::subcircuit $model "tests/inductor.test"]
+close $out
+set c_ox [dict get $model c_ox]
+set split [dict get $model split]
+set lvs [dict get $model geometry lvs]
+set deck [open [file join $dir inductor_ac.spice] w]
+puts $deck "inductor3 beside the extraction's oxide capacitance"
+puts $deck ".include inductor3.spice"
+puts $deck "xl1 la lc lb 0 inductor3 w=[dict get $lvs w]e-6 s=[dict get $lvs s]e-6 d=[dict get $lvs d]e-6 nr_r=[dict get $lvs nr_r] m=1"
+puts $deck "c_la la 0 [expr {$c_ox * $split}]"
+puts $deck "c_lc lc 0 [expr {$c_ox * (1.0 - 2.0 * $split)}]"
+puts $deck "c_lb lb 0 [expr {$c_ox * $split}]"
+puts $deck "i1 lb la dc 0 ac 1"
+puts $deck ".control"
+puts $deck "set num_threads=1"
+foreach temp {27 125} {
+    puts $deck "option temp=$temp"
+    puts $deck "ac lin 1 $f0 $f0"
+    puts $deck "let l_$temp = imag(v(la) - v(lb)) / (2 * pi * $f0)"
+    puts $deck "let q_$temp = imag(v(la) - v(lb)) / real(v(la) - v(lb))"
+    puts $deck "print l_$temp q_$temp"
+}
+puts $deck ".endc\n.end"
+close $deck
+set output [ngspice_run $dir inductor_ac.spice]
+foreach temp {27 125} {
+    set fig [inductor::figures $model $f0 $temp]
+    set l [printed $output l_$temp]
+    set q [printed $output q_$temp]
+    check "inductor subcircuit L at $temp C" [near $l [dict get $fig l_eff] 0.02] \
+        "ngspice [expr {$l * 1e9}] nH, model [expr {[dict get $fig l_eff] * 1e9}] nH"
+    check "inductor subcircuit Q at $temp C" [near $q [dict get $fig q] 0.02] \
+        "ngspice $q, model [dict get $fig q]"
+    puts "note inductor subcircuit at $temp C: L [format %.3f [expr {$l * 1e9}]] nH, Q [format %.3f $q]; model [format %.3f [expr {[dict get $fig l_eff] * 1e9}]] nH, [format %.3f [dict get $fig q]]"
+}
+
+# CHOICE
+foreach case $choice_cases {
+    lassign $case name order expected
+    set group [lmap key $order {dict get $candidates $key}]
+    set pick [sweep::choose $group]
+    set got [expr {$pick eq "" ? "" : [dict get $pick name]}]
+    check "inductor choice $name" [expr {$got eq $expected}] "picked '$got', expected '$expected'"
+}
+
+# GEOMETRY
+foreach case $bad_geometry {
+    lassign $case n w s d_out words
+    set code [catch {spiral::geometry $n $w $s $d_out} message]
+    check "inductor geometry refuses $n $w $s $d_out" \
+        [expr {$code == 1 && [string first $words $message] >= 0}] "got: $message"
+}
+set geometry [spiral::geometry {*}$chosen]
+set bad {}
+foreach shape [dict get $geometry polygons] {
+    lassign $shape layer points
+    set count [expr {[llength $points] / 2}]
+    for {set i 0} {$i < $count} {incr i} {
+        set j [expr {($i + 1) % $count}]
+        lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 1}]] x1 y1
+        lassign [lrange $points [expr {2 * $j}] [expr {2 * $j + 1}]] x2 y2
+        foreach v [list $x1 $y1] {
+            if {round($v * 1000) % 5 || abs($v * 1000 - round($v * 1000)) > 1e-6} {
+                lappend bad "$layer vertex $v"
+            }
+        }
+        set dx [expr {round(($x2 - $x1) * 1000)}]
+        set dy [expr {round(($y2 - $y1) * 1000)}]
+        if {$dx != 0 && $dy != 0 && abs($dx) != abs($dy)} {
+            lappend bad "$layer edge $x1 $y1 to $x2 $y2"
+        }
+    }
+}
+check "inductor geometry on the grid at 0, 45 and 90 degrees" [expr {![llength $bad]}] [lrange $bad 0 3]
+set lvs [dict get $geometry lvs]
+check "inductor geometry LVS sizes" \
+    [expr {[dict get $lvs nr_r] == 6 && [dict get $lvs w] == 11.0 && [dict get $lvs s] == 4.0
+        && [dict get $lvs d] == 183.0}] "lvs $lvs"
