@@ -101,7 +101,12 @@ build/bench/%.spice: bench/%.sch schematic/xschemrc $(wildcard schematic/*.sym)
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
 
 # STUDIES
-studies: build/study/body_lever/tables.md
+studies: build/study/body_lever/tables.md build/study/inductor/figures.txt
+
+build/study/inductor/figures.txt: model/inductor.tcl model/sweep.tcl layout/spiral_geometry.tcl
+	@mkdir -p $(@D)
+	tclsh model/sweep.tcl build/study/inductor > build/study/inductor.log 2>&1 || \
+		{ tail -20 build/study/inductor.log; exit 1; }
 
 build/study/body_lever/tables.md: $(wildcard bench/body_lever/*.tcl bench/body_lever/*.py) sizing/sizes.tcl
 	@mkdir -p build/study
