@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set undo_type memory'
 
 PAIRS := pair_n pair_p
-CELLS := $(PAIRS) pair_n_iso swcap bank4 varactor
+CELLS := $(PAIRS) pair_n_iso swcap bank4 varactor spiral
 BENCHES := pair_tb iso_tb swcap_tb bank_tb varactor_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -61,6 +61,16 @@ build/gds/varactor.gds: layout/varactor.tcl layout/pair.tcl layout/args.tcl layo
 		$(MAGIC) $(CURDIR)/layout/varactor.tcl > magic.log 2>&1 || \
 		{ tail -5 magic.log; exit 1; }
 
+build/gds/spiral.gds: layout/spiral.tcl layout/spiral_geometry.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl layout/post/indmarks.py
+	@mkdir -p $(@D) build/magic/spiral
+	args=$$(tclsh sizing/args.tcl spiral) && \
+	cd build/magic/spiral && \
+	echo "spiral::main -name spiral $$args -gds $(CURDIR)/$@.magic" | \
+		$(MAGIC) $(CURDIR)/layout/spiral.tcl > magic.log 2>&1 || \
+		{ tail -5 magic.log; exit 1; }
+	$(PYTHON_EXE) layout/post/indmarks.py $@.magic $@.magic.marks $@
+	rm $@.magic $@.magic.marks
+
 # the unit is drawn again in the same session: a GDS read loses the rppd
 build/gds/bank4.gds: layout/bank.tcl layout/swcap.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl layout/post/extblock.py
 	@mkdir -p $(@D) build/magic/bank4
@@ -81,7 +91,7 @@ build/checks/%.ring.txt: build/gds/%.gds layout/checks/ring_shield.drc
 	mv $@.part $@
 
 # SCHEMATIC NETLISTS
-build/sizes.spice: sizing/params.tcl sizing/sizes.tcl
+build/sizes.spice: sizing/params.tcl sizing/sizes.tcl layout/spiral_geometry.tcl
 	@mkdir -p $(@D)
 	tclsh sizing/params.tcl $@
 

@@ -1,0 +1,84 @@
+# Symmetric octagonal spiral on TopMetal2 with TopMetal1 cross-unders and a centre tap.
+# magic -dnull -noconsole -rcfile $RC layout/spiral.tcl <<< "spiral::main -name spiral -n 6 -w 10 -s 5 -d_out 360 -gds build/gds/spiral.gds"
+# Magic has no layer for the IND pins and texts, so the generator writes them
+# beside the GDS (GDS.marks) and layout/post/indmarks.py draws them.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here args.tcl]
+source [file join $here draw.tcl]
+source [file join $here spiral_geometry.tcl]
+
+namespace eval spiral {
+    variable spec {
+        name  {text}
+        n     {int 2 12}
+        w     {real 2 30}
+        s     {real 2 30}
+        d_out {real 20 1000}
+        gds   {text}
+    }
+    variable metal {TopMetal2 metal7 TopMetal1 metal6}
+    # a cut needs 0.5 um of both metals round it (Magic's squares-grid border)
+    variable via_border 0.5
+    variable tap 2.0
+}
+
+proc spiral::main {args} {
+    args::run {
+        variable spec
+        spiral::build [args::parse $spec $args]
+    }
+    exit 0
+}
+
+proc spiral::build {options} {
+    variable metal
+    variable via_border
+    variable tap
+    dict with options {}
+    units microns
+    set geo [spiral::geometry $n $w $s $d_out]
+
+    load $name
+
+    # WINDING AND CROSS-UNDERS
+    foreach poly [dict get $geo polygons] {
+        lassign $poly layer points
+        polygon [dict get $metal $layer] {*}$points
+    }
+    foreach cut [dict get $geo vias] {
+        lassign $cut x1 y1 x2 y2
+        draw::rect via6 [expr {$x1 - $via_border}] [expr {$y1 - $via_border}] \
+            [expr {$x2 + $via_border}] [expr {$y2 + $via_border}]
+    }
+
+    # IND REGION
+    polygon inductor {*}[dict get $geo ind]
+
+    # SUBSTRATE TIE in a corner outside the octagon
+    lassign [dict get $geo bbox] bx1 by1 bx2 by2
+    set tx1 [expr {$bx1 + 1.0}]
+    set ty1 [expr {$by1 + 1.0}]
+    set tx2 [expr {$tx1 + $tap}]
+    set ty2 [expr {$ty1 + $tap}]
+    draw::rect ptap $tx1 $ty1 $tx2 $ty2
+    draw::rect ptapc [expr {$tx1 + 0.3}] [expr {$ty1 + 0.3}] [expr {$tx2 - 0.3}] [expr {$ty2 - 0.3}]
+    draw::rect metal1 $tx1 $ty1 $tx2 $ty2
+
+    # PORTS where the leads cross the IND edge
+    set marks {}
+    set index 1
+    foreach {port layer box} [dict get $geo pins] {
+        lassign $box x1 y1 x2 y2
+        draw::pin $port [dict get $metal $layer] [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $index
+        lappend marks "pin $port $box"
+        incr index
+    }
+    draw::pin SUB metal1 [expr {($tx1 + $tx2) / 2.0}] [expr {($ty1 + $ty2) / 2.0}] $index
+    lappend marks "text inductor3 0 0"
+
+    draw::write_gds $name $gds
+    set out [open $gds.marks w]
+    puts $out [join $marks \n]
+    close $out
+}
