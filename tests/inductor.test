@@ -26,7 +26,7 @@ check "inductor current sheet against hand" [near $l $hand 0.01] \
 proc agree {greenhouse sheet} {
     return [near $greenhouse $sheet 0.10]
 }
-foreach {name geometry} [list small {2 5 4 140} chosen $chosen large {3 15 2 600}] {
+foreach {name geometry} [list small {2 5 4 140} "first pick" $chosen large {3 15 2 600}] {
     set model [inductor::build {*}$geometry 1]
     set sheet [dict get $model l]
     set greenhouse [dict get $model l_greenhouse]

@@ -1,0 +1,274 @@
+# Inductor
+
+The tank inductor is a symmetric octagonal spiral on TopMetal2 with TopMetal1 cross-unders and a centre tap, drawn from four numbers: the number of turns N, the turn width W, the spacing S and the outer diameter d_out across the flats. We chose it from a model rather than a field solver, since none is installed. The pick is N = 6, W = 10 µm, S = 5 µm and d_out = 360 µm. That is 13.45 nH with R_p = 2.24 kΩ at 2.44 GHz and 125 °C, and 2.47 kΩ at −40 °C. Its SRF is 5.60 GHz, so it meets the SRF rule at 1.1 L (5.34 GHz) inside 0.144 mm² of bounding box.
+
+## Geometry
+
+layout/spiral_geometry.tcl holds the geometry as pure Tcl, so that the spiral generator can source it in Magic and the model in tclsh. `spiral::geometry N W S d_out` returns the polygons (TopMetal2 and TopMetal1), the TopVia2 cuts, the IND octagon, the pin boxes, the centreline path from LA to LB and the sizes that the kit's LVS deck measures.
+
+The innermost turn carries LA and LB, and the outermost carries LC, as in the kit's own inductor3. LA and LB leave the inner turn at the bottom on TopMetal1, under the outer turns and clear of the bottom cross-overs. LC leaves the outer turn on TopMetal2, at the bottom for even N and at the top for odd N. Each turn swaps sides with the next at a cross-over, and the cross-overs alternate between the top and the bottom, starting at the top between the two innermost turns. The TopMetal2 bridge runs from the inner turn on the left to the outer turn on the right. The TopMetal1 cross-under takes the other path, with a TopVia2 array at each landing. The two TopMetal2 corners facing each bridge are chamfered by s(√2 − 1), so that the facing space is S and not S/√2.
+
+Every vertex is an integer number of nm on the 5 nm grid, and every diagonal has |dx| = |dy|. Each octagon edge is the flat |x| = H and the diagonal |x| + |y| = K. K is rounded inward on the outer edge of metal and outward on its inner edge, so that no diagonal width or space falls below its drawn value. The procedure checks every polygon before it returns and refuses, with a message that names the value, each of the following:
+
+- N that is not a whole number of at least 2
+- W or S that is not a number, is 0 or less, or is below 2.0 µm (TM2.a, TM2.b)
+- W, S or d_out/2 off the 5 nm grid
+- a d_out too small for N turns, where a landing or cross-over would run past the straight side of its turn
+
+The wide landings and the leads that must clear the bottom cross-overs set the smallest d_out. Six turns of 15 µm at S = 4 µm need at least 453 µm.
+
+| Pin | Layer at the IND edge | Turn |
+|---|---|---|
+| LA | TopMetal1 | innermost, left lead |
+| LC | TopMetal2 | outermost, centre tap |
+| LB | TopMetal1 | innermost, right lead |
+
+The deck reads nr_r as the number of separate TopMetal2 pieces inside IND, which is N for this topology, and d as d_out − 2NW − 2(N − 1)S. The IND octagon is 10 µm outside the outer turn. The area figures below are its bounding box, (d_out + 20 µm)². The pick's S = 5 µm meets the 5 µm of TM2.bR for lines over 5 µm wide. The sweep also takes S of 2 to 4 µm, because that rule is not checked inside IND (SG13G2 Layout Rules, sections 5.25 and 6.12).
+
+## Model
+
+model/inductor.tcl builds the model of one spiral from the same geometry. It contains:
+
+- L by the current-sheet expression for octagons (Mohan et al., *Simple Accurate Expressions for Planar Spiral Inductances*, c1 = 1.07, c2 = 2.29, c3 = 0, c4 = 0.19). A Greenhouse sum over the centreline segments gives a second, independent value. Parallel segments use the closed form with the geometric mean distance, segments at 45 degrees use Neumann's integral, and those at 90 degrees have no mutual. Greenhouse also gives the coupling k of the two halves.
+- R_s of each metal with skin effect after Yue and Wong (*Physical Modeling of Spiral Inductors on Silicon*), where the current fills δ(1 − e^(−t/δ)), plus the TopVia2 arrays. Every part carries its own TC1 from tnom = 27 °C, so δ moves with temperature as well.
+- The voltage along the winding, taken as proportional to path length (−1 at LA, 0 at LC, +1 at LB). It weights every capacitance in differential mode.
+- The capacitance between turns, from the TopMetal2 sidewall rule over every pair of parallel segments one pitch apart. The cross-unders and leads add TopMetal2 over TopMetal1 at each crossing.
+- The oxide capacitance to substrate, with the area term from the layer heights and the perimeter term from Magic's rules. Magic keeps (2/π) atan(s/15.5 µm) of the perimeter term on a horizontal or vertical edge facing other metal at s, and all of it on a 45-degree edge. The model follows that, because the extraction holds Magic's figure.
+- The substrate, as the spreading resistance ρ/(4a) of a disc with the area of the outer octagon, with C_sub = ε_Si ρ / R_sub from the same field. It sits in series with the oxide capacitance, from the spiral to B.
+
+Q_L, R_p and g_L come from the series equivalent Z = R + jωL_eff of the complete differential network (LA to LB, LC open, B grounded): Q_L = ωL_eff/R (Eq. 10), R_p = Q_L² R (Eq. 9) and g_L = 1/R_p (Eq. 8). Once R_p is defined by Eq. 9, the second term of Eq. 8, R_s/(ωL)², equals 1/R_p, so the paper's sum would count the series loss twice. We take g_L as the whole parallel loss, which is what the tank sees. Note that Q_L includes the rise of L_eff towards self-resonance. In the architecture's terms (R_p = Q ωL at 13.45 nH) the pick has a tank Q of 10.8 at 125 °C. The SRF is the first frequency where the differential reactance changes sign, and the sweep takes the lower of its values at 27 and 125 °C.
+
+`tclsh model/inductor.tcl -n N -w W -s S -d_out D [-f Hz] [-temp C] [-spice FILE]` prints the figures at any frequency and temperature as `name = value` lines, and writes the subcircuit if asked.
+
+### Process figures
+
+| Figure | Value | Source |
+|---|---|---|
+| TopMetal2 sheet resistance | 11 mΩ/sq (7.5 to 14.5) | SG13G2 Process Specification, section 2.13 (RSTM2) |
+| TopMetal1 sheet resistance | 18 mΩ/sq (15 to 21) | same, section 2.13 (RSTM1) |
+| TopMetal2, TopMetal1 TC1 | 3800, 3700 ppm/K | same, section 2.13, which gives no TC2 (taken as 0) |
+| TopMetal2, TopMetal1 thickness | 3.0, 2.0 µm | same, section 2.16 (TTM2, TTM1) |
+| TopVia2 | 1.1 Ω per cut | same, section 2.14 (RTV2) |
+| TopVia2 TC1 | 3700 ppm/K | not in the kit, the TopMetal1 figure is taken |
+| substrate resistivity | 50 Ω cm (37.5 to 62.5) | same, section 2.13 (RSBLK) |
+| substrate resistivity against temperature | ∝ T^2.2 | not in the kit, lattice-limited hole mobility of silicon (Sze, *Physics of Semiconductor Devices*) |
+| silicon permittivity | 11.9 | not in the kit, common value |
+| bottom of TopMetal1, TopMetal2 above silicon | 6.43, 11.23 µm | the kit's KLayout cross-section script for EM, the same thicknesses as section 2.16 |
+| oxide permittivity | 4.1 | implied by section 2.17 (CATOPMET2, 13 aF/µm² over the 2.8 µm of TILTM2) |
+| oxide capacitance to substrate | 3.232 (TopMetal2), 5.646 (TopMetal1) aF/µm² | from the two lines above (the kit's Magic rules give 3.233 and 5.649) |
+| perimeter capacitance to substrate | 31.175 (TopMetal2), 37.383 (TopMetal1) aF/µm | the kit's Magic extraction rules |
+| TopMetal2 sidewall coupling | 227.323 aF/µm / (s + 1.893 µm) | the kit's Magic extraction rules |
+| TopMetal2 over TopMetal1 | 13 aF/µm², fringe 44.735 + 33.071 aF/µm | section 2.17 (CATOPMET2), fringe from the Magic rules |
+| width, space, via rules | TM2.a and TM2.b 2.0 µm, TM1.b 1.64 µm, TV2.a to TV2.d 0.9, 1.06, 0.5 and 0.5 µm, 5 nm grid | SG13G2 Layout Rules, sections 3.1, 5.22, 5.24 and 5.25 |
+
+The kit's figures agree with the published ones for TopMetal2 (3.0 µm, about 11 mΩ/sq) and TopMetal1 (2.0 µm, about 18 mΩ/sq). Sheet resistance is held at its typical value at every corner, as the kit's own parasitic resistor does (res_rpara is 1 in every corner library). The highest sheet resistance of section 2.13 is shown under Uncertainty.
+
+## The [N, W] study
+
+We repeated the study of Ghorbel et al., section 3.2.1, over L from 1 to 16 nH at 2.44 GHz with four sets: [N_min, W_max], [N_max, W_max], [N_min, W_min] and [N_max, W_min]. The paper lists its second set twice, so the fourth is taken as [N_max, W_min]. For TopMetal2 we use N_min = 2, N_max = 5, W_min = 5 µm (the paper's lower bound) and W_max = 15 µm, at S = 4 µm, one step under the pick's 5 µm. Each L is reached by the d_out on the 10 nm grid whose current-sheet L meets it. A set that cannot draw a spiral that small says so.
+
+gnuplot is not installed on this machine (`which gnuplot` finds nothing), so the plot of g_L, Q_L and SRF against L waits. The tables hold its data. The figures come from `tclsh model/sweep.tcl`, run on 2026-12-23 (build/study/inductor/study.md). "C tank" is the external differential capacitance that tunes the spiral to 2.53 GHz, which must be at least the 0.19 pF fixed in the tank.
+
+### First set [N_min, W_max], N 2, W 15 um, S 4 um
+
+No spiral of this set reaches 1 nH: the smallest one that can be drawn has d_out 209.31 um and L 1.17 nH.
+
+| N | W (um) | d_out (um) | L (nH) | L Greenhouse (nH) | Q_L 27 C | Q_L 125 C | g_L 27 C (mS) | g_L 125 C (mS) | R_p -40 C (Ohm) | SRF (GHz) | area (mm2) | C tank 2.53 GHz (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 2 | 15 | 293.62 | 2.00 | 1.89 | 10.80 | 8.65 | 2.999 | 3.742 | 404 | 28.76 | 0.0984 | 1947 |
+| 2 | 15 | 386.14 | 3.00 | 2.84 | 11.85 | 9.62 | 1.809 | 2.229 | 658 | 20.80 | 0.1649 | 1290 |
+| 2 | 15 | 473.04 | 4.00 | 3.79 | 12.35 | 10.19 | 1.290 | 1.565 | 903 | 16.43 | 0.2431 | 959 |
+| 2 | 15 | 556.14 | 5.00 | 4.75 | 12.49 | 10.51 | 1.010 | 1.202 | 1124 | 13.63 | 0.3319 | 759 |
+| 2 | 15 | 636.41 | 6.00 | 5.71 | 12.36 | 10.64 | 0.840 | 0.978 | 1316 | 11.68 | 0.4309 | 624 |
+| 2 | 15 | 714.45 | 7.00 | 6.66 | 12.05 | 10.63 | 0.728 | 0.828 | 1475 | 10.23 | 0.5394 | 526 |
+| 2 | 15 | 790.68 | 8.00 | 7.62 | 11.61 | 10.50 | 0.651 | 0.721 | 1602 | 9.12 | 0.6572 | 452 |
+| 2 | 15 | 865.37 | 9.00 | 8.58 | 11.06 | 10.29 | 0.596 | 0.643 | 1699 | 8.23 | 0.7839 | 394 |
+| 2 | 15 | 938.74 | 10.00 | 9.55 | 10.45 | 10.00 | 0.556 | 0.584 | 1769 | 7.50 | 0.9192 | 347 |
+| 2 | 15 | 1010.97 | 11.00 | 10.51 | 9.81 | 9.66 | 0.527 | 0.539 | 1816 | 6.90 | 1.0629 | 307 |
+| 2 | 15 | 1082.18 | 12.00 | 11.47 | 9.15 | 9.26 | 0.506 | 0.503 | 1844 | 6.39 | 1.2148 | 274 |
+| 2 | 15 | 1152.48 | 13.00 | 12.43 | 8.48 | 8.83 | 0.491 | 0.475 | 1856 | 5.95 | 1.3747 | 245 |
+| 2 | 15 | 1221.96 | 14.00 | 13.40 | 7.83 | 8.38 | 0.480 | 0.452 | 1853 | 5.57 | 1.5425 | 220 |
+| 2 | 15 | 1290.69 | 15.00 | 14.36 | 7.19 | 7.91 | 0.473 | 0.434 | 1840 | 5.23 | 1.7179 | 198 |
+| 2 | 15 | 1358.73 | 16.00 | 15.33 | 6.58 | 7.43 | 0.469 | 0.419 | 1816 | 4.94 | 1.9009 | 178 |
+
+### Second set [N_max, W_max], N 5, W 15 um, S 4 um
+
+No spiral of this set reaches 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11 nH: the smallest one that can be drawn has d_out 415.05 um and L 11.51 nH.
+
+| N | W (um) | d_out (um) | L (nH) | L Greenhouse (nH) | Q_L 27 C | Q_L 125 C | g_L 27 C (mS) | g_L 125 C (mS) | R_p -40 C (Ohm) | SRF (GHz) | area (mm2) | C tank 2.53 GHz (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 5 | 15 | 424.43 | 12.00 | 11.67 | 11.74 | 11.18 | 0.370 | 0.389 | 2556 | 5.43 | 0.1975 | 257 |
+| 5 | 15 | 443.37 | 13.00 | 12.63 | 11.14 | 10.85 | 0.348 | 0.358 | 2647 | 5.10 | 0.2147 | 228 |
+| 5 | 15 | 461.99 | 14.00 | 13.58 | 10.49 | 10.46 | 0.331 | 0.332 | 2717 | 4.81 | 0.2323 | 203 |
+| 5 | 15 | 480.31 | 15.00 | 14.54 | 9.82 | 10.02 | 0.317 | 0.312 | 2768 | 4.56 | 0.2503 | 181 |
+| 5 | 15 | 498.37 | 16.00 | 15.50 | 9.14 | 9.53 | 0.306 | 0.294 | 2802 | 4.33 | 0.2687 | 162 |
+
+### Third set [N_min, W_min], N 2, W 5 um, S 4 um
+
+| N | W (um) | d_out (um) | L (nH) | L Greenhouse (nH) | Q_L 27 C | Q_L 125 C | g_L 27 C (mS) | g_L 125 C (mS) | R_p -40 C (Ohm) | SRF (GHz) | area (mm2) | C tank 2.53 GHz (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 2 | 5 | 137.59 | 1.00 | 0.91 | 3.08 | 2.40 | 21.178 | 27.103 | 59 | 65.42 | 0.0248 | 3593 |
+| 2 | 5 | 224.19 | 2.00 | 1.83 | 4.04 | 3.18 | 8.040 | 10.204 | 154 | 36.06 | 0.0596 | 1861 |
+| 2 | 5 | 303.23 | 3.00 | 2.77 | 4.58 | 3.63 | 4.706 | 5.939 | 261 | 25.26 | 0.1045 | 1250 |
+| 2 | 5 | 377.96 | 4.00 | 3.70 | 4.92 | 3.92 | 3.265 | 4.097 | 374 | 19.56 | 0.1584 | 937 |
+| 2 | 5 | 449.76 | 5.00 | 4.64 | 5.14 | 4.13 | 2.481 | 3.096 | 489 | 16.02 | 0.2207 | 745 |
+| 2 | 5 | 519.37 | 6.00 | 5.58 | 5.28 | 4.26 | 1.996 | 2.475 | 603 | 13.59 | 0.2909 | 616 |
+| 2 | 5 | 587.24 | 7.00 | 6.52 | 5.35 | 4.35 | 1.671 | 2.057 | 714 | 11.82 | 0.3687 | 523 |
+| 2 | 5 | 653.68 | 8.00 | 7.46 | 5.36 | 4.41 | 1.440 | 1.758 | 821 | 10.47 | 0.4538 | 452 |
+| 2 | 5 | 718.93 | 9.00 | 8.41 | 5.34 | 4.43 | 1.269 | 1.536 | 923 | 9.41 | 0.5460 | 395 |
+| 2 | 5 | 783.13 | 10.00 | 9.35 | 5.28 | 4.42 | 1.138 | 1.365 | 1018 | 8.54 | 0.6450 | 350 |
+| 2 | 5 | 846.43 | 11.00 | 10.30 | 5.18 | 4.39 | 1.036 | 1.231 | 1106 | 7.83 | 0.7507 | 312 |
+| 2 | 5 | 908.92 | 12.00 | 11.24 | 5.07 | 4.34 | 0.955 | 1.122 | 1187 | 7.22 | 0.8629 | 280 |
+| 2 | 5 | 970.69 | 13.00 | 12.19 | 4.92 | 4.27 | 0.889 | 1.034 | 1260 | 6.71 | 0.9815 | 252 |
+| 2 | 5 | 1031.81 | 14.00 | 13.14 | 4.76 | 4.18 | 0.836 | 0.960 | 1324 | 6.26 | 1.1063 | 228 |
+| 2 | 5 | 1092.33 | 15.00 | 14.08 | 4.59 | 4.08 | 0.792 | 0.899 | 1380 | 5.87 | 1.2373 | 207 |
+| 2 | 5 | 1152.31 | 16.00 | 15.03 | 4.40 | 3.96 | 0.756 | 0.847 | 1428 | 5.53 | 1.3743 | 188 |
+
+### Fourth set [N_max, W_min], N 5, W 5 um, S 4 um
+
+No spiral of this set reaches 1, 2, 3, 4, 5 nH: the smallest one that can be drawn has d_out 184.34 um and L 5.05 nH.
+
+| N | W (um) | d_out (um) | L (nH) | L Greenhouse (nH) | Q_L 27 C | Q_L 125 C | g_L 27 C (mS) | g_L 125 C (mS) | R_p -40 C (Ohm) | SRF (GHz) | area (mm2) | C tank 2.53 GHz (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 5 | 5 | 202.44 | 6.00 | 5.71 | 5.63 | 4.47 | 1.857 | 2.340 | 655 | 12.08 | 0.0495 | 613 |
+| 5 | 5 | 220.79 | 7.00 | 6.65 | 5.90 | 4.72 | 1.499 | 1.877 | 804 | 10.62 | 0.0580 | 520 |
+| 5 | 5 | 238.57 | 8.00 | 7.60 | 6.10 | 4.91 | 1.251 | 1.557 | 954 | 9.50 | 0.0669 | 449 |
+| 5 | 5 | 255.88 | 9.00 | 8.55 | 6.24 | 5.06 | 1.071 | 1.324 | 1103 | 8.60 | 0.0761 | 393 |
+| 5 | 5 | 272.80 | 10.00 | 9.49 | 6.32 | 5.16 | 0.936 | 1.149 | 1249 | 7.87 | 0.0857 | 348 |
+| 5 | 5 | 289.37 | 11.00 | 10.45 | 6.35 | 5.23 | 0.832 | 1.013 | 1389 | 7.26 | 0.0957 | 310 |
+| 5 | 5 | 305.64 | 12.00 | 11.40 | 6.33 | 5.26 | 0.749 | 0.905 | 1524 | 6.74 | 0.1060 | 278 |
+| 5 | 5 | 321.64 | 13.00 | 12.35 | 6.28 | 5.26 | 0.682 | 0.817 | 1652 | 6.29 | 0.1167 | 250 |
+| 5 | 5 | 337.40 | 14.00 | 13.30 | 6.19 | 5.23 | 0.628 | 0.745 | 1772 | 5.90 | 0.1277 | 226 |
+| 5 | 5 | 352.94 | 15.00 | 14.26 | 6.07 | 5.18 | 0.583 | 0.685 | 1884 | 5.56 | 0.1391 | 205 |
+| 5 | 5 | 368.28 | 16.00 | 15.21 | 5.92 | 5.11 | 0.545 | 0.634 | 1988 | 5.26 | 0.1508 | 187 |
+
+At one L, the wide sets have the least loss. [N_min, W_max] leads up to about 11 nH and [N_max, W_max] from 12 nH, but both cost far more area than the 0.15 mm² that the 0.25 mm² row leaves beside the core. [N_max, W_max] needs 0.198 mm² at 12 nH, and [N_min, W_max] needs 1.2 mm². The narrow sets fit but lose a factor of 2 in g_L. The paper's finding that [N_min, W_min] is best at 8 nH does not carry over, because two turns of 5 µm on TopMetal2 reach Q_L of only about 5. Within the area limit the least loss lies between the sets, at the largest L that the SRF rule allows.
+
+## The choice
+
+The choice scans 5758 candidates: N from 2 to 7, W from 5 to 15 µm in 1 µm steps, S from 2 to 5 µm and d_out on a 5 µm grid, from the smallest drawable up to the area limit. A candidate passes only if:
+
+- its SRF is at least 5.3 GHz × √1.1 = 5.56 GHz, so that spiral_srf (2.1 × 2.53 GHz = 5.3 GHz) still holds at 1.1 L
+- its bounding box is under 0.15 mm²
+- the external tank capacitance at 2.53 GHz is at least 0.19 pF (the bank at code 0, about 130 fF, with about 60 fF of core, varactor and wiring)
+
+Among those we take the least g_L at 2.44 GHz and 125 °C. Figures are from `tclsh model/sweep.tcl`, run on 2026-12-23 (build/study/inductor/figures.txt).
+
+| Best with | N | W (µm) | S (µm) | d_out (µm) | L (nH) | Q_L 125 °C | g_L 125 °C (mS) | R_p −40 °C (Ω) | SRF (GHz) | area (mm²) | C tank 2.53 GHz (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| N = 2 | 2 | 15 | 2 | 365 | 2.84 | 9.62 | 2.350 | 628 | 19.45 | 0.148 | 1360 |
+| N = 3 | 3 | 15 | 2 | 365 | 5.16 | 11.46 | 1.044 | 1300 | 10.48 | 0.148 | 719 |
+| N = 4 | 4 | 12 | 2 | 365 | 8.65 | 10.40 | 0.633 | 1955 | 6.80 | 0.148 | 392 |
+| N = 5 | 5 | 14 | 2 | 360 | 10.09 | 11.06 | 0.474 | 2372 | 5.58 | 0.144 | 310 |
+| N = 6 | 6 | 10 | 5 | 360 | 13.45 | 8.83 | 0.447 | 2471 | 5.60 | 0.144 | 232 |
+| N = 7 | 7 | 7 | 5 | 305 | 14.17 | 6.70 | 0.564 | 2181 | 5.67 | 0.106 | 221 |
+| S = 3 | 5 | 12 | 3 | 365 | 11.05 | 10.21 | 0.478 | 2369 | 5.81 | 0.148 | 288 |
+| S = 4 | 6 | 10 | 4 | 340 | 12.74 | 8.91 | 0.466 | 2440 | 5.57 | 0.130 | 245 |
+| SRF 5.3 GHz at nominal L | 6 | 11 | 4 | 355 | 12.95 | 9.27 | 0.433 | 2528 | 5.38 | 0.141 | 236 |
+
+The best of S = 2 µm is the N = 5 row and the best of S = 5 µm is the pick. The last row is the pick under the bare rule, SRF ≥ 5.3 GHz at the model's L, for comparison. It is N = 6, W = 11 µm, S = 4 µm, d_out = 355 µm, our first pick (see Uncertainty). The optimum is fairly flat. The best at S = 4 µm loses 4% in g_L and five turns lose 6%, but seven turns lose 26%. Up to four turns the area binds, and from five the SRF rule binds first.
+
+The pick is N = 6, W = 10 µm, S = 5 µm, d_out = 360 µm (d_in = 190 µm). Its figures at 2.44 GHz:
+
+| Figure | −40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| L, current sheet | 13.45 nH | 13.45 nH | 13.45 nH |
+| L_eff of the complete network | 16.66 nH | 16.56 nH | 16.53 nH |
+| R_s of the winding | 10.84 Ω | 13.32 Ω | 16.79 Ω |
+| R of the series equivalent | 26.41 Ω | 26.15 Ω | 28.71 Ω |
+| Q_L | 9.67 | 9.71 | 8.83 |
+| R_p | 2471 Ω | 2466 Ω | 2237 Ω |
+| g_L | 0.405 mS | 0.405 mS | 0.447 mS |
+
+| Figure | Value |
+|---|---|
+| L by Greenhouse | 13.11 nH (2.6% under the current sheet) |
+| coupling of the two halves | 0.776 |
+| SRF | 5.60 GHz |
+| bounding box | 380 × 380 µm, 0.144 mm² |
+| own capacitance at 27 °C | 60.9 fF, of which 54.1 fF is between turns and at cross-unders |
+| oxide capacitance | 457.2 fF |
+| external tank capacitance at 2.34 and 2.53 GHz | 281 fF and 232 fF |
+| R_s(125 °C) / R_s(27 °C) | 1.261 at 2.44 GHz, 1.371 at DC |
+
+The R of the series equivalent comes from `tclsh model/inductor.tcl -n 6 -w 10 -s 5 -d_out 360 -temp T` at T = −40, 27 and 125, run on 2026-12-23. The R_s ratio and the winding-alone R_p below come from `inductor::winding` and `inductor::figures` on the same geometry, sourced in tclsh on the same date.
+
+R_p at ff_cold (−40 °C) is 2.47 kΩ, so the pick reaches the R3 aim of 1.7 kΩ or more. It still does so at the highest sheet resistance and at 0.9 L (below). The feasibility sweep assumed Q = 10 at 12 nH, that is R_p = 1.84 kΩ at 27 °C, and the pick is 34% better. Note that at −40 °C the substrate takes back most of what the metal gains. Without the substrate the winding alone would give R_p = 3.92 kΩ there, because the cold substrate conducts better.
+
+## Uncertainty
+
+Published comparisons of these formulas with EM solvers on SG13G2 coils differ by up to 15% in L. Greenhouse and the current sheet differ by 2 to 9% here (tests below). The skin model leaves out current crowding in the inner turns, which makes R_s a low estimate for wide turns. The substrate rests on a textbook temperature exponent and a spreading estimate. With L at ±10% of the model (same run):
+
+| Figure | 0.9 L | L | 1.1 L |
+|---|---|---|---|
+| SRF | 5.90 GHz | 5.60 GHz | 5.34 GHz |
+| external tank capacitance at 2.53 GHz | 265 fF | 232 fF | 206 fF |
+| external tank capacitance at 2.34 GHz | 319 fF | 281 fF | 251 fF |
+| R_p at −40 °C | 2151 Ω | 2471 Ω | 2776 Ω |
+| R_p at 125 °C | 1851 Ω | 2237 Ω | 2646 Ω |
+
+The SRF rule is held at 1.1 L, the top of this band, because the formulas can be up to 15% off EM in L on SG13G2 coils (above) and SRF goes as 1/√L. The sweep therefore asks for 5.3 GHz × √1.1 = 5.56 GHz at the model's L. The pick has 5.60 GHz and keeps 5.34 GHz at 1.1 L, while the tuning range and R_p still hold across the band. Under the bare rule (5.3 GHz at the model's L) the sweep would take the first pick, the last row of the table above. It would have bought 3% less g_L (0.433 against 0.447 mS at 125 °C), but its SRF of 5.38 GHz falls to 5.13 GHz at 1.1 L, under spiral_srf. We ran that figure on 2026-12-23 in tclsh with model/sweep.tcl sourced, scaling L in the model by 1.1 and calling `inductor::srf` at 27 °C, as the sweep does for the pick. Note that the rule covers 10% of L and not the whole 15% of the published spread: at 1.15 L the pick's SRF is 5.22 GHz, and at −40 °C its SRF is 5.58 GHz at L and 5.32 GHz at 1.1 L (same kind of run), so the margin is thinnest cold.
+
+The other sensitivities, at L:
+
+| Case | R_p −40 °C | R_p 125 °C |
+|---|---|---|
+| highest sheet resistance of section 2.13 (14.5 and 21 mΩ/sq) | 2196 Ω | 1879 Ω |
+| substrate resistivity held at 50 Ω cm | 2889 Ω | 2045 Ω |
+| substrate at 37.5 Ω cm | 2262 Ω | 2157 Ω |
+| substrate at 62.5 Ω cm | 2641 Ω | 2289 Ω |
+
+The sheet resistance row is from the sweep. The command line of model/inductor.tcl has no option for the substrate, so those rows were run on 2026-12-23 by sourcing model/inductor.tcl in tclsh and setting `inductor::rho_sub_exponent` to 0, or `inductor::rho_sub` to 0.375 and 0.625 Ω m, before `inductor::build` and `inductor::figures`.
+
+## Subcircuit
+
+`inductor::subcircuit` writes `.subckt inductor3 LA LC LB B w= s= d= nr_r=`. It has the kit symbol's pins in its order and the four parameters declared with the drawn values. The element values belong to the spiral that they were written for. The sweep writes the pick's subcircuit to build/study/inductor/inductor3.spice.
+
+| Part | Contents |
+|---|---|
+| winding | LA to LC and LC to LB, each L/(2(1 + k)) coupled by k, then a three-section skin ladder per metal (corners 0.8, 2.5 and 8 GHz) and the TopVia2 resistance |
+| turns and cross-unders | one capacitor from LA to LB |
+| substrate loss | R, L and C in series from each of LA, LC and LB to B, with no oxide capacitance |
+
+Every resistor uses a resistor model with tnom = 27 and the TC1 of its metal, or the TC1 and TC2 fitted to the substrate at −40, 27 and 125 °C. Each ladder is matched at 2.44 GHz divided by its resistance change at those three temperatures. Since all its resistors share one coefficient, that makes it exact at 2.44 GHz at all three. The main inductors carry a small coefficient that cancels the ladders' own reactance change, so the 2.44 GHz inductance stays at L.
+
+The extraction holds Magic's oxide capacitance of the spiral and must split it over LA, LC and LB as 0.171, 0.659 and 0.171. These are the differential shares for a voltage linear along the winding, and the subcircuit's header states them for the spiral that it was written for. Beside that capacitance the substrate branch would have to add a negative susceptance that grows with frequency, which no passive branch does. It is therefore matched to the complete network at 2.44 GHz, where a least-squares fit over 2 to 3 GHz moved the error into the tuning band. The series R keeps the branch above R to B at every frequency, and the C (ten times the oxide capacitance) blocks DC. The error of subcircuit plus oxide capacitance against the complete network, same run:
+
+| Temperature | 2.00 GHz Q, L | 2.34 GHz Q, L | 2.53 GHz Q, L | 3.00 GHz Q, L |
+|---|---|---|---|---|
+| −40 °C | −11.2%, −3.9% | −2.4%, −1.1% | +2.1%, +1.0% | +11.4%, +8.5% |
+| 27 °C | −5.4%, −4.2% | −1.1%, −1.1% | +0.9%, +1.1% | +3.4%, +8.6% |
+| 125 °C | −0.5%, −4.3% | 0.0%, −1.1% | −0.1%, +1.1% | −2.4%, +8.6% |
+
+Inside the tuning band the subcircuit stays within 2.5% of the model. Outside it the error grows, most at −40 °C, where the substrate share is largest.
+
+## Checks run once
+
+These were run once on 2026-12-23 and are not kept in the repository.
+
+- Magic (`extract all`, `ext2spice`) on the polygons of five spirals, the first pick among them, gave an oxide capacitance within 3.2% of the model (461.8 fF against 463.7 fF for the first pick). Before the model followed Magic's unshielded 45-degree edges, N = 6, W = 10 µm, S = 5 µm, d_out = 365 µm read 355 fF in the model against Magic's 464 fF.
+- The kit's KLayout DRC (`run_drc.py`, tables topmetal1, topvia2 and topmetal2, with the grid and angle checks) on five geometries, the first pick among them, found no violation. With the chamfers removed it failed on TopMetal2.
+
+Both checks were run before the SRF rule moved to 1.1 L.
+
+## Tests
+
+tests/inductor.test runs in under a second and covers the following:
+
+- the current-sheet L of N = 3, W = 10 µm, S = 2 µm, d_out = 300 µm against a worked hand value of 4.6495 nH, within 1%
+- Greenhouse against the current sheet for a small (0.94 against 1.03 nH), the first pick (12.64 against 12.95 nH) and a large spiral (10.32 against 10.84 nH), within 10%, and a doubled value of either failing
+- R_s(125 °C)/R_s(27 °C) at DC against the coefficients, and of TopMetal2 at 2.44 GHz against a worked skin-depth value of 1.25428
+- Eqs. 7 to 10 at one point against hand values, and the figures of the first pick against the same equations
+- the subcircuit written for the first pick, in ngspice (build/tests/inductor_spice), beside the split oxide capacitance, against the model's L_eff and Q_L at 2.44 GHz and 27 and 125 °C, within 2%
+- the choice between two passing candidates in both orders, and against one just under the SRF rule, one just under the SRF rule at 1.1 L (5.55 GHz, which passes the bare rule), one over the area and one short of the tuning range, and with nothing passing (tests/cases/inductor_choice.tcl)
+- the geometry refusals in tests/cases/inductor_bad_geometry.tcl, and the grid, angle and LVS sizes of the first pick
+
+## Running it
+
+| Command | Output | Time |
+|---|---|---|
+| `tclsh model/sweep.tcl` | build/study/inductor/study.md, figures.txt (`name = value`) and inductor3.spice | 52 s on one core |
+| `tclsh model/inductor.tcl -n 6 -w 10 -s 5 -d_out 360 -temp 125` | the figures of one spiral | under 0.1 s |
+| `tclsh tests/inductor.test` | pass and fail lines | under 1 s |
+
+Every figure above comes from the first command, run from the repository root on 2026-12-23, except those whose run is named beside them and those marked as run once.
