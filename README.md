@@ -25,6 +25,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | netgen | — | 1.5.321 | LVS inside signoff |
 | tclsh, make | — | 8.6.16, 4.4.1 | generators, sizing, tests, build |
 | Python, numpy | — | 3.11, 2.4.6 | post-processing only (matplotlib 3.9.2 for the study plots, outside CI) |
+| gnuplot | — | 6.0.2 (Debian gnuplot-nox) | the inductor study plot, outside CI |
 
 The kit is IHP SG13G2 0.3.0 under $PDK_ROOT (/opt/pdk). The build exports PDK=ihp-sg13g2, because the kit's xschemrc and .spiceinit read it. xschem wants a ~/.xschem folder, which the Makefile makes.
 

@@ -67,7 +67,9 @@ The kit's figures agree with the published ones for TopMetal2 (3.0 µm, about 11
 
 We repeated the study of Ghorbel et al., section 3.2.1, over L from 1 to 16 nH at 2.44 GHz with four sets: [N_min, W_max], [N_max, W_max], [N_min, W_min] and [N_max, W_min]. The paper lists its second set twice, so the fourth is taken as [N_max, W_min]. For TopMetal2 we use N_min = 2, N_max = 5, W_min = 5 µm (the paper's lower bound) and W_max = 15 µm, at S = 4 µm, one step under the pick's 5 µm. Each L is reached by the d_out on the 10 nm grid whose current-sheet L meets it. A set that cannot draw a spiral that small says so.
 
-gnuplot is not installed on this machine (`which gnuplot` finds nothing), so the plot of g_L, Q_L and SRF against L waits. The tables hold its data. The figures come from `tclsh model/sweep.tcl`, run on 2026-12-23 (build/study/inductor/study.md). "C tank" is the external differential capacitance that tunes the spiral to 2.53 GHz, which must be at least the 0.19 pF fixed in the tank.
+The plot below shows g_L and the SRF of the four sets against L (`gnuplot -e "dir='build/study/inductor'" model/sweep_plot.gp`, gnuplot 6.0.2, from the same run; the dashed line is the 5.3 GHz of spiral_srf). The figures come from `tclsh model/sweep.tcl`, run on 2026-12-23 (build/study/inductor/study.md). "C tank" is the external differential capacitance that tunes the spiral to 2.53 GHz, which must be at least the 0.19 pF fixed in the tank.
+
+![g_L and SRF of the four sets](inductor-sweep.png)
 
 ### First set [N_min, W_max], N 2, W 15 um, S 4 um
 
