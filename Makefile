@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set undo_type me
 
 PAIRS := pair_n pair_p
 CELLS := $(PAIRS) pair_n_iso swcap bank4 varactor spiral
-BENCHES := pair_tb iso_tb swcap_tb bank_tb varactor_tb
+BENCHES := pair_tb iso_tb swcap_tb bank_tb varactor_tb spiral_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -17,10 +17,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/bench/%.spice)
 RING_REPORTS := $(CELLS:%=build/checks/%.ring.txt)
 
-.PHONY: all layouts netlists benches checks studies test unit clean
+.PHONY: all layouts netlists benches checks studies extractions test unit clean
 .DELETE_ON_ERROR:
 
-all: layouts netlists benches checks studies
+all: layouts netlists benches checks studies extractions
 
 layouts: $(GDS)
 checks: $(RING_REPORTS)
@@ -82,6 +82,16 @@ build/gds/bank4.gds: layout/bank.tcl layout/swcap.tcl layout/args.tcl layout/dra
 		{ tail -5 magic.log; exit 1; }
 	$(PYTHON_EXE) layout/post/extblock.py $@.magic $@
 	rm $@.magic
+
+# OWN EXTRACTION of cells that hold the spiral
+extractions: build/extract/spiral.spice
+
+build/extract/spiral.spice: build/gds/spiral.gds build/netlist/spiral.spice layout/extract.tcl layout/spiral_geometry.tcl layout/args.tcl model/inductor.tcl sizing/sizes.tcl
+	@mkdir -p $(@D)
+	args=$$(tclsh sizing/args.tcl spiral) && \
+	echo "extract::main -cell spiral -gds $(CURDIR)/build/gds/spiral.gds -schematic $(CURDIR)/build/netlist/spiral.spice $$args -spice $(CURDIR)/$@" | \
+		$(MAGIC) $(CURDIR)/layout/extract.tcl > $(@D)/spiral.log 2>&1 || \
+		{ tail -5 $(@D)/spiral.log; exit 1; }
 
 # OWN RULE DECKS
 build/checks/%.ring.txt: build/gds/%.gds layout/checks/ring_shield.drc
