@@ -739,13 +739,30 @@ proc extract::build {options} {
         }
         lappend lines [join $words]
     }
+
+    # SPIRAL SHARES
+    # The oxide shares to the substrate end on nodes of their own, each with
+    # the model's substrate network under it to the substrate. signoff sums
+    # every capacitor between two different nodes and shorts ideal resistors
+    # when it compares with the schematic, so the shares still count as
+    # Magic's capacitance and the new nodes read as the substrate.
+    set under [dict create]
+    foreach pin {LA LC LB} {
+        set node spiral_sub_[string tolower $pin]
+        while {$node in $named} {
+            append node _
+        }
+        dict set under $pin $node
+    }
     set index 0
     dict for {node farads} $own {
         foreach {pin from share} [list la $la $split lc $lc [expr {1.0 - 2.0 * $split}] lb $lb $split] {
-            lappend lines "Cspiral_${pin}$index $from $node [format %.6g [expr {$farads * $share}]]"
+            set to [expr {$node eq $substrate ? [dict get $under [string toupper $pin]] : $node}]
+            lappend lines "Cspiral_${pin}$index $from $to [format %.6g [expr {$farads * $share}]]"
         }
         incr index
     }
+    lappend lines {*}[inductor::substrate_spice $model $under $substrate]
 
     # DC PATHS
     # as the route through Magic: floating metal to ground through 1e15 Ohm,
@@ -773,6 +790,10 @@ proc extract::build {options} {
     close $out
     file rename -force $spice.part $spice
     puts "extract: $cell: inductor3 on $la $lc $lb [dict get $nets B], w [dict get $lvs w] s [dict get $lvs s] d [dict get $lvs d] nr_r [dict get $lvs nr_r]"
+    set network [inductor::substrate $model]
+    puts "extract: substrate network under LA LC LB\
+        [join [lmap pin {LA LC LB} {format "%.4g Ohm %.4g fF" [dict get $network $pin r] [expr {[dict get $network $pin c] * 1e15}]}] {, }]\
+        to $substrate"
     dict for {node farads} $own {
         puts "extract: spiral to $node [format %.4f [expr {$farads * 1e15}]] fF, split [format %.4f [expr {$farads * $split * 1e15}]] [format %.4f [expr {$farads * (1.0 - 2.0 * $split) * 1e15}]] [format %.4f [expr {$farads * $split * 1e15}]] fF over LA LC LB"
     }

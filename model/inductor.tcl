@@ -457,18 +457,13 @@ proc inductor::winding {model f temp} {
 
 # SHUNT
 # Oxide capacitance in series with the substrate, the whole spiral to B.
-proc inductor::shunt {model f temp {oxide 1}} {
+proc inductor::shunt {model f temp} {
     variable pi
     set w [expr {2.0 * $pi * $f}]
     set r_sub [expr {[dict get $model r_sub] * [rho_sub_at $temp] / [rho_sub_at 27.0]}]
     set y_sub [list [expr {1.0 / $r_sub}] [expr {$w * [dict get $model c_sub]}]]
     set z [cadd [cinv [list 0.0 [expr {$w * [dict get $model c_ox]}]]] [cinv $y_sub]]
-    set y [cinv $z]
-    if {!$oxide} {
-        # what the subcircuit must add beside the extraction's oxide capacitance
-        set y [cadd $y [list 0.0 [expr {-$w * [dict get $model c_ox]}]]]
-    }
-    return $y
+    return [cinv $z]
 }
 
 # Differential admittance from LA to LB with LC open and B grounded.
@@ -586,36 +581,6 @@ proc inductor::ladder_z {ladder f scale} {
     return $z
 }
 
-# Substrate loss without oxide capacitance: R, L and C in series from a
-# node to B for the whole spiral, with C ten times the oxide capacitance so
-# that it only blocks DC. Beside the extraction's oxide capacitance the
-# branch must add a negative susceptance that grows with frequency, which no
-# passive branch does, so R and L are matched to the complete network at
-# 2.44 GHz; a least-squares fit over 2 to 3 GHz moves the error into the
-# tuning band. Returns {r l c}.
-proc inductor::loss_branch {model temp} {
-    variable pi
-    set c_block [expr {10.0 * [dict get $model c_ox]}]
-    set w [expr {2.0 * $pi * 2.44e9}]
-    lassign [cinv [shunt $model 2.44e9 $temp 0]] r x
-    return [list $r [expr {($x + 1.0 / ($w * $c_block)) / $w}] $c_block]
-}
-
-# Differential Q and L of the subcircuit's network beside the oxide
-# capacitance, against the complete network, at f: {q_error l_error}.
-proc inductor::branch_error {model temp f} {
-    variable pi
-    lassign [loss_branch $model $temp] r l c
-    set w [expr {2.0 * $pi * $f}]
-    set full [admittance $model $f $temp]
-    set half [expr {[dict get $model split] / 2.0}]
-    set rest [cadd $full [cscale [shunt $model $f $temp 0] [expr {-$half}]]]
-    set y [cadd $rest [cscale [cinv [list $r [expr {$w * $l - 1.0 / ($w * $c)}]]] $half]]
-    lassign [cinv $full] r1 x1
-    lassign [cinv $y] r2 x2
-    return [list [expr {$x2 / $r2 * $r1 / $x1 - 1.0}] [expr {$x2 / $x1 - 1.0}]]
-}
-
 # tc1 and tc2 of a value known at -40, 27 and 125 C.
 proc inductor::coefficients {cold nominal hot} {
     variable tnom
@@ -628,31 +593,60 @@ proc inductor::coefficients {cold nominal hot} {
     return [list $tc1 $tc2]
 }
 
-# SUBCIRCUIT
-# inductor3 with the kit symbol's pins (LA LC LB B) and parameters. The
-# element values belong to the spiral it was written for; w, s, d and nr_r
-# are declared with the drawn values for the instance line and LVS.
-proc inductor::subcircuit {model command} {
+# SUBSTRATE NETWORK FOR THE EXTRACTION
+# The extraction splits Magic's oxide capacitance over LA, LC and LB and
+# puts each share's substrate, R_sub / share parallel with C_sub x share,
+# between that capacitor and B, so each share is the complete shunt scaled.
+# R carries tc1 and tc2 fitted to the T^2.2 resistivity at -40, 27 and
+# 125 C. Returns {LA {share r c tc1 tc2} LC {...} LB {...}}.
+proc inductor::substrate {model} {
+    set values [lmap temp {-40.0 27.0 125.0} {
+        expr {[dict get $model r_sub] * [rho_sub_at $temp] / [rho_sub_at 27.0]}
+    }]
+    lassign [coefficients {*}$values] tc1 tc2
+    set split [dict get $model split]
+    set out [dict create]
+    foreach {pin share} [list LA $split LC [expr {1.0 - 2.0 * $split}] LB $split] {
+        dict set out $pin [dict create share $share r [expr {[dict get $model r_sub] / $share}] \
+            c [expr {[dict get $model c_sub] * $share}] tc1 $tc1 tc2 $tc2]
+    }
+    return $out
+}
+
+# SPICE lines of the substrate network from each node of nodes {LA node LC
+# node LB node} to bulk. The coefficients are instance parameters, so the
+# lines need no model card; they act from the circuit's TNOM, which neither
+# the kit nor signoff moves from 27 C.
+proc inductor::substrate_spice {model nodes bulk} {
+    set lines {}
+    dict for {pin part} [substrate $model] {
+        set tag [string tolower $pin]
+        set node [dict get $nodes $pin]
+        lappend lines "Rsub_$tag $node $bulk [format %.6g [dict get $part r]] tc1=[format %.6g [dict get $part tc1]] tc2=[format %.6g [dict get $part tc2]]"
+        lappend lines "Csub_$tag $node $bulk [format %.6g [dict get $part c]]"
+    }
+    return $lines
+}
+
+# WINDING OF THE SUBCIRCUIT
+# The ladders' own reactance moves with temperature, so the main inductors
+# carry a coefficient that keeps the 2.44 GHz inductance at L. Returns
+# {ladders l_half ht1 ht2 k l_greenhouse via}, via being each half's TopVia2.
+proc inductor::written_winding {model} {
     variable metal
-    variable via_tc1
     variable pi
-    if {![dict exists $model k]} {
-        lassign [greenhouse [dict get $model geometry]] l_gh l_half k
-        dict set model l_greenhouse $l_gh
-        dict set model k $k
+    if {[dict exists $model k]} {
+        set k [dict get $model k]
+        set l_gh [dict get $model l_greenhouse]
+    } else {
+        lassign [greenhouse [dict get $model geometry]] l_gh - k
     }
     set f0 2.44e9
     set w0 [expr {2.0 * $pi * $f0}]
-    set lvs [dict get $model geometry lvs]
-
-    # WINDING
-    # The ladders' own reactance moves with temperature, so the main
-    # inductors carry a coefficient that keeps the 2.44 GHz inductance at L.
     set ladders {}
     foreach layer {TopMetal2 TopMetal1} {
         dict set ladders $layer [ladder $model $layer]
     }
-    set k [dict get $model k]
     set halves {}
     foreach temp {-40.0 27.0 125.0} {
         set x_ladder 0.0
@@ -662,34 +656,77 @@ proc inductor::subcircuit {model command} {
         }
         lappend halves [expr {([dict get $model l] - $x_ladder / $w0) / (2.0 * (1.0 + $k))}]
     }
-    set l_half [lindex $halves 1]
     lassign [coefficients {*}$halves] ht1 ht2
-    set via [expr {[dict get $model via_dc] / 2.0}]
+    return [dict create ladders $ladders l_half [lindex $halves 1] ht1 $ht1 ht2 $ht2 k $k \
+        l_greenhouse $l_gh via [expr {[dict get $model via_dc] / 2.0}]]
+}
 
-    # SUBSTRATE LOSS
-    set branches {}
-    foreach temp {-40.0 27.0 125.0} {
-        lappend branches [loss_branch $model $temp]
+# Differential admittance of the subcircuit with the extraction's split
+# oxide capacitance and substrate networks, with every coefficient applied
+# as ngspice applies it. LC sits at the midpoint of two equal halves, so its
+# share carries no differential current.
+proc inductor::written_admittance {model winding f temp} {
+    variable metal
+    variable via_tc1
+    variable pi
+    set w [expr {2.0 * $pi * $f}]
+    dict with winding {}
+    set x [expr {$w * 2.0 * $l_half * [tc $ht1 $ht2 $temp] * (1.0 + $k)}]
+    set z [list [expr {2.0 * $via * [tc $via_tc1 0.0 $temp]}] $x]
+    foreach layer {TopMetal2 TopMetal1} {
+        set scale [tc [dict get $metal $layer tc1] [dict get $metal $layer tc2] $temp]
+        set z [cadd $z [ladder_z [dict get $ladders $layer] $f $scale]]
     }
-    lassign [lindex $branches 1] r_loss l_loss c_block
-    lassign [coefficients [lindex $branches 0 0] $r_loss [lindex $branches 2 0]] rt1 rt2
-    lassign [coefficients [lindex $branches 0 1] $l_loss [lindex $branches 2 1]] lt1 lt2
+    set y [cadd [cinv $z] [list 0.0 [expr {$w * ([dict get $model c_turns] + [dict get $model c_cross])}]]]
+    set part [dict get [substrate $model] LA]
+    set r [expr {[dict get $part r] * [tc [dict get $part tc1] [dict get $part tc2] $temp]}]
+    set y_sub [list [expr {1.0 / $r}] [expr {$w * [dict get $part c]}]]
+    set c_share [expr {[dict get $model c_ox] * [dict get $part share]}]
+    set y_share [cinv [cadd [cinv [list 0.0 [expr {$w * $c_share}]]] [cinv $y_sub]]]
+    return [cadd $y [cscale $y_share 0.5]]
+}
+
+# Differential Q and L of that network against the complete network at f:
+# {q_error l_error}.
+proc inductor::branch_error {model temp f} {
+    set full [admittance $model $f $temp]
+    set y [written_admittance $model [written_winding $model] $f $temp]
+    lassign [cinv $full] r1 x1
+    lassign [cinv $y] r2 x2
+    return [list [expr {$x2 / $r2 * $r1 / $x1 - 1.0}] [expr {$x2 / $x1 - 1.0}]]
+}
+
+# SUBCIRCUIT
+# inductor3 with the kit symbol's pins (LA LC LB B) and parameters. The
+# element values belong to the spiral it was written for; w, s, d and nr_r
+# are declared with the drawn values for the instance line and LVS. B is
+# reached only through the extraction's oxide capacitance and substrate
+# network, so nothing inside connects to it.
+proc inductor::subcircuit {model command} {
+    variable metal
+    variable via_tc1
+    set lvs [dict get $model geometry lvs]
+    set winding [written_winding $model]
+    dict with winding {}
     set split [dict get $model split]
     set centre [expr {1.0 - 2.0 * $split}]
+    set network [substrate $model]
 
     set c_tt [expr {[dict get $model c_turns] + [dict get $model c_cross]}]
     set lines {}
     lappend lines "* inductor3: N [dict get $model n], W [dict get $model w] um, S [dict get $model s] um, d_out [dict get $model d_out] um"
     lappend lines "* written by $command"
-    lappend lines "* L [format %.4g [expr {[dict get $model l] * 1e9}]] nH (current sheet), Greenhouse [format %.4g [expr {[dict get $model l_greenhouse] * 1e9}]] nH, k [format %.4f $k]"
+    lappend lines "* L [format %.4g [expr {[dict get $model l] * 1e9}]] nH (current sheet), Greenhouse [format %.4g [expr {$l_greenhouse * 1e9}]] nH, k [format %.4f $k]"
     lappend lines "* the extraction holds the oxide capacitance [format %.4g [expr {[dict get $model c_ox] * 1e15}]] fF, to be split over LA, LC, LB as [format %.4f $split] [format %.4f $centre] [format %.4f $split]"
+    lappend lines "* and each share in series with its substrate network to B (R, C):\
+        [join [lmap pin {LA LC LB} {format "%s %.4g Ohm %.4g fF" $pin [dict get $network $pin r] [expr {[dict get $network $pin c] * 1e15}]}] {, }],\
+        tc1 [format %.6g [dict get $network LA tc1]] tc2 [format %.6g [dict get $network LA tc2]]"
     lappend lines ".subckt inductor3 LA LC LB B w=[format %.6g [expr {[dict get $lvs w] * 1e-6}]] s=[format %.6g [expr {[dict get $lvs s] * 1e-6}]] d=[format %.6g [expr {[dict get $lvs d] * 1e-6}]] nr_r=[dict get $lvs nr_r]"
     lappend lines "* TC1 of TopMetal2 and TopMetal1 from SG13G2 Process Specification section 2.13, which gives no TC2"
     lappend lines ".model rtm2 r tnom=27 tc1=[dict get $metal TopMetal2 tc1] tc2=0"
     lappend lines ".model rtm1 r tnom=27 tc1=[dict get $metal TopMetal1 tc1] tc2=0"
-    lappend lines "* TopVia2 takes the TopMetal1 coefficient, and the substrate resistivity follows T^2.2"
+    lappend lines "* TopVia2 takes the TopMetal1 coefficient"
     lappend lines ".model rtv2 r tnom=27 tc1=$via_tc1 tc2=0"
-    lappend lines ".model rsub r tnom=27 tc1=[format %.6g $rt1] tc2=[format %.6g $rt2]"
     foreach {side from to} {a LA LC b LC LB} {
         lappend lines "* WINDING $from TO $to"
         lappend lines "l_half_$side $from ${side}0 [format %.6g $l_half] tc1=[format %.6g $ht1] tc2=[format %.6g $ht2]"
@@ -713,13 +750,6 @@ proc inductor::subcircuit {model command} {
     lappend lines "k_halves l_half_a l_half_b [format %.6f $k]"
     lappend lines "* TURNS AND CROSS-UNDERS"
     lappend lines "c_turns LA LB [format %.6g $c_tt]"
-    lappend lines "* SUBSTRATE LOSS, NO OXIDE CAPACITANCE"
-    foreach {node share} [list LA $split LC $centre LB $split] {
-        set tag [string tolower $node]
-        lappend lines "r_sub_$tag $node sub_${tag}1 [format %.6g [expr {$r_loss / $share}]] rsub"
-        lappend lines "l_sub_$tag sub_${tag}1 sub_${tag}2 [format %.6g [expr {$l_loss / $share}]] tc1=[format %.6g $lt1] tc2=[format %.6g $lt2]"
-        lappend lines "c_sub_$tag sub_${tag}2 B [format %.6g [expr {$c_block * $share}]]"
-    }
     lappend lines ".ends inductor3"
     return [join $lines \n]
 }

@@ -81,8 +81,10 @@ check "inductor figures follow eqs 8 to 10" \
     "figures $fig"
 
 # SUBCIRCUIT IN NGSPICE
-# beside the oxide capacitance that the extraction adds, split as the
-# subcircuit states, against the complete network at 2.44 GHz
+# with the oxide capacitance split as the subcircuit states and the
+# substrate network under each share, as layout/extract.tcl writes them,
+# against the complete network: L and Q at 2.44 GHz, and the SRF from 1401
+# points 10 MHz apart
 set dir [run_folder inductor_spice]
 set model [inductor::build {*}$chosen 1]
 set out [open [file join $dir inductor3.spice] w]
@@ -92,12 +94,13 @@ set c_ox [dict get $model c_ox]
 set split [dict get $model split]
 set lvs [dict get $model geometry lvs]
 set deck [open [file join $dir inductor_ac.spice] w]
-puts $deck "inductor3 beside the extraction's oxide capacitance"
+puts $deck "inductor3 with the extraction's oxide capacitance and substrate network"
 puts $deck ".include inductor3.spice"
 puts $deck "xl1 la lc lb 0 inductor3 w=[dict get $lvs w]e-6 s=[dict get $lvs s]e-6 d=[dict get $lvs d]e-6 nr_r=[dict get $lvs nr_r] m=1"
-puts $deck "c_la la 0 [expr {$c_ox * $split}]"
-puts $deck "c_lc lc 0 [expr {$c_ox * (1.0 - 2.0 * $split)}]"
-puts $deck "c_lb lb 0 [expr {$c_ox * $split}]"
+puts $deck "c_la la sub_la [expr {$c_ox * $split}]"
+puts $deck "c_lc lc sub_lc [expr {$c_ox * (1.0 - 2.0 * $split)}]"
+puts $deck "c_lb lb sub_lb [expr {$c_ox * $split}]"
+puts $deck [join [inductor::substrate_spice $model {LA sub_la LC sub_lc LB sub_lb} 0] \n]
 puts $deck "i1 lb la dc 0 ac 1"
 puts $deck ".control"
 puts $deck "set num_threads=1"
@@ -107,6 +110,10 @@ foreach temp {27 125} {
     puts $deck "let l_$temp = imag(v(la) - v(lb)) / (2 * pi * $f0)"
     puts $deck "let q_$temp = imag(v(la) - v(lb)) / real(v(la) - v(lb))"
     puts $deck "print l_$temp q_$temp"
+    puts $deck "ac lin 1401 1e9 15e9"
+    puts $deck "let x = imag(v(la) - v(lb))"
+    puts $deck "meas ac srf_$temp when x=0 fall=1"
+    puts $deck "print srf_$temp"
 }
 puts $deck ".endc\n.end"
 close $deck
@@ -119,7 +126,13 @@ foreach temp {27 125} {
         "ngspice [expr {$l * 1e9}] nH, model [expr {[dict get $fig l_eff] * 1e9}] nH"
     check "inductor subcircuit Q at $temp C" [near $q [dict get $fig q] 0.02] \
         "ngspice $q, model [dict get $fig q]"
-    puts "note inductor subcircuit at $temp C: L [format %.3f [expr {$l * 1e9}]] nH, Q [format %.3f $q]; model [format %.3f [expr {[dict get $fig l_eff] * 1e9}]] nH, [format %.3f [dict get $fig q]]"
+    set srf [expr {[catch {printed $output srf_$temp} found] ? 0.0 : $found}]
+    set srf_model [inductor::srf $model $temp]
+    check "inductor subcircuit SRF at $temp C" [near $srf $srf_model 0.02] \
+        "ngspice [expr {$srf / 1e9}] GHz, model [expr {$srf_model / 1e9}] GHz"
+    puts "note inductor subcircuit at $temp C: L [format %.3f [expr {$l * 1e9}]] nH, Q [format %.3f $q],\
+        SRF [format %.3f [expr {$srf / 1e9}]] GHz; model [format %.3f [expr {[dict get $fig l_eff] * 1e9}]] nH,\
+        [format %.3f [dict get $fig q]], [format %.3f [expr {$srf_model / 1e9}]] GHz"
 }
 
 # CHOICE

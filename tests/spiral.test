@@ -228,6 +228,39 @@ proc capacitors {text} {
     return $out
 }
 
+# Faults of the substrate network: each spiral share to the substrate ends
+# on a node of its own, which carries the model's R and C to bulk.
+proc network_faults {text model bulk} {
+    set faults {}
+    set tops {}
+    dict for {pin part} [inductor::substrate $model] {
+        set tag [string tolower $pin]
+        set oxide [regexp -all -inline -line "^Cspiral_$tag\\d+\\s+\\S+\\s+(\\S+)\\s" $text]
+        if {[llength $oxide] != 2} {
+            lappend faults "[expr {[llength $oxide] / 2}] Cspiral_$tag lines, not 1"
+            continue
+        }
+        set top [lindex $oxide 1]
+        lappend tops $top
+        if {![regexp -line "^Rsub_$tag\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+tc1=(\\S+)\\s+tc2=(\\S+)\\s*$" $text -> a b ohms tc1 tc2]} {
+            lappend faults "no line Rsub_$tag NODE NODE OHMS tc1= tc2="
+        } elseif {$a ne $top || $b ne $bulk || ![near $ohms [dict get $part r] 1e-5]
+                || ![near $tc1 [dict get $part tc1] 1e-5] || ![near $tc2 [dict get $part tc2] 1e-5]} {
+            lappend faults "Rsub_$tag $a $b $ohms tc1=$tc1 tc2=$tc2, the model's $top $bulk [dict get $part r]\
+                tc1=[dict get $part tc1] tc2=[dict get $part tc2]"
+        }
+        if {![regexp -line "^Csub_$tag\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s*$" $text -> a b farads]} {
+            lappend faults "no line Csub_$tag NODE NODE FARADS"
+        } elseif {$a ne $top || $b ne $bulk || ![near $farads [dict get $part c] 1e-5]} {
+            lappend faults "Csub_$tag $a $b $farads, the model's $top $bulk [dict get $part c]"
+        }
+    }
+    if {[llength [lsort -unique $tops]] != 3 || $bulk in $tops} {
+        lappend faults "the shares end on [join $tops {, }]"
+    }
+    return $faults
+}
+
 if {![dict exists $drawn pick]} {
     check "spiral_extract pick" 0 "no GDS of the pick was drawn"
 } else {
@@ -256,7 +289,7 @@ if {![dict exists $drawn pick]} {
             lassign $capacitor name a b farads
             if {[regexp {^Cspiral_(la|lc|lb)} $name -> pin]} {
                 dict set shares $pin $farads
-            } else {
+            } elseif {![string match Csub_* $name]} {
                 set leads [expr {$leads + $farads}]
             }
         }
@@ -268,6 +301,9 @@ if {![dict exists $drawn pick]} {
                 [expr {[near [dict get $shares la] [expr {$own * $split}] 1e-5] && [near [dict get $shares lb] [expr {$own * $split}] 1e-5]
                     && [near [dict get $shares lc] [expr {$own * (1.0 - 2.0 * $split)}] 1e-5]}] \
                 "shares [dict values $shares] of $own F, split $split"
+            set faults [network_faults $text $model SUB]
+            check "spiral_extract substrate network under each share as the model's" [expr {![llength $faults]}] \
+                [join $faults "; "]
 
             # Magic reads the fill obstructions over IND as fringe shields, so
             # they are erased here as in the extraction.
@@ -346,18 +382,17 @@ if {![dict exists $drawn pick]} {
         set text [read_text $spice]
         set nets [lrange [lindex [regexp -all -inline -line {^Xinductor\s.*$} $text] 0] 1 4]
         set shares 0.0
-        set tied {}
         foreach capacitor [capacitors $text] {
             lassign $capacitor name a b farads
             if {[string match Cspiral_* $name]} {
                 set shares [expr {$shares + $farads}]
-                lappend tied $b
             }
         }
+        set faults [network_faults $text $model [lindex $nets 3]]
         check "spiral_extract spiral as a turned subcell" \
-            [expr {[llength [lsort -unique $nets]] == 4 && [lsort -unique $tied] eq [lindex $nets 3]
+            [expr {[llength [lsort -unique $nets]] == 4 && ![llength $faults]
                 && [info exists own] && [near $shares $own 0.005] && [regexp -line {^\* .*centre 1000\.000 500\.000 um$} $text]}] \
-            "inductor3 on $nets, spiral capacitance [expr {$shares * 1e15}] fF to [lsort -unique $tied]"
+            "inductor3 on $nets, spiral capacitance [expr {$shares * 1e15}] fF; [join $faults {; }]"
         check "spiral_extract floating metal gets a DC path" [regexp -line {^Rfloat0 \S+ 0 1e15$} $text] \
             "no Rfloat line for the Metal2 piece"
     }

@@ -226,23 +226,46 @@ The sheet resistance row is from the sweep. The command line of model/inductor.t
 
 `inductor::subcircuit` writes `.subckt inductor3 LA LC LB B w= s= d= nr_r=`. It has the kit symbol's pins in its order and the four parameters declared with the drawn values. The element values belong to the spiral that they were written for. The sweep writes the pick's subcircuit to build/study/inductor/inductor3.spice.
 
-| Part | Contents |
-|---|---|
-| winding | LA to LC and LC to LB, each L/(2(1 + k)) coupled by k, then a three-section skin ladder per metal (corners 0.8, 2.5 and 8 GHz) and the TopVia2 resistance |
-| turns and cross-unders | one capacitor from LA to LB |
-| substrate loss | R, L and C in series from each of LA, LC and LB to B, with no oxide capacitance |
+The shunt path of the spiral is the oxide capacitance in series with the substrate, from the metal to B. Magic already reports the oxide capacitance to substrate, and no passive branch beside a grounded capacitor can stand for a network in series with it. We therefore split the model at that capacitance. The subcircuit holds the winding and the capacitance between turns, and nothing inside it connects to B. Our extraction (layout/extract.tcl) holds the whole shunt path.
 
-Every resistor uses a resistor model with tnom = 27 and the TC1 of its metal, or the TC1 and TC2 fitted to the substrate at −40, 27 and 125 °C. Each ladder is matched at 2.44 GHz divided by its resistance change at those three temperatures. Since all its resistors share one coefficient, that makes it exact at 2.44 GHz at all three. The main inductors carry a small coefficient that cancels the ladders' own reactance change, so the 2.44 GHz inductance stays at L.
+| Part | Written by | Contents |
+|---|---|---|
+| winding | `inductor::subcircuit` | LA to LC and LC to LB, each L/(2(1 + k)) coupled by k, then a three-section skin ladder per metal (corners 0.8, 2.5 and 8 GHz) and the TopVia2 resistance |
+| turns and cross-unders | `inductor::subcircuit` | one capacitor from LA to LB |
+| oxide capacitance | layout/extract.tcl | Magic's capacitance of the spiral to substrate, split over LA, LC and LB, each share from its lead to a node of its own |
+| substrate | layout/extract.tcl, lines from `inductor::substrate_spice` | R_sub/share in parallel with C_sub × share, from each of those nodes to the substrate |
 
-The extraction holds Magic's oxide capacitance of the spiral and must split it over LA, LC and LB as 0.171, 0.659 and 0.171. These are the differential shares for a voltage linear along the winding, and the subcircuit's header states them for the spiral that it was written for. Beside that capacitance the substrate branch would have to add a negative susceptance that grows with frequency, which no passive branch does. It is therefore matched to the complete network at 2.44 GHz, where a least-squares fit over 2 to 3 GHz moved the error into the tuning band. The series R keeps the branch above R to B at every frequency, and the C (ten times the oxide capacitance) blocks DC. The error of subcircuit plus oxide capacitance against the complete network, same run:
+Every resistor of the winding uses a resistor model with tnom = 27 and the TC1 of its metal. Each ladder is matched at 2.44 GHz divided by its resistance change at −40, 27 and 125 °C. Since all its resistors share one coefficient, that makes it exact at 2.44 GHz at all three. The main inductors carry a small coefficient that cancels the ladders' own reactance change, so the 2.44 GHz inductance stays at L.
+
+The shares 0.171, 0.659 and 0.171 are the differential shares for a voltage linear along the winding. With R_sub divided and C_sub multiplied by the same share, each share is the complete shunt path scaled, so the split reproduces the model's network at every frequency. `inductor::substrate` returns the network of a spiral, and the subcircuit's header states the shares and the network for the spiral that it was written for. The substrate resistors carry tc1 and tc2, fitted to the T^2.2 resistivity at −40, 27 and 125 °C, as instance parameters. They take effect from the circuit's TNOM, which is 27 °C because neither the kit nor signoff sets it. For the pick (build/extract/spiral.spice, from `make all` on 2026-12-23):
+
+| Lead | Share | Oxide, Magic (fF) | R_sub/share at 27 °C (Ω) | C_sub × share (fF) |
+|---|---|---|---|---|
+| LA | 0.1706 | 77.27 | 3963 | 13.29 |
+| LC | 0.6587 | 298.30 | 1026 | 51.32 |
+| LB | 0.1706 | 77.27 | 3963 | 13.29 |
+
+The substrate coefficients are tc1 = 7.351e-3 and tc2 = 1.474e-5. Magic gives the spiral 452.8 fF of its own, against 457.2 fF in the model, and the leads outside IND add 3.9 fF straight to substrate. signoff counts every capacitor between two different nodes, so its wiring figure for the spiral (534.7 fF) includes the 77.9 fF of C_sub as well. It also treats the substrate resistors as shorts when it compares with the schematic, so the new nodes read as the substrate.
+
+Against the complete network, the subcircuit with the split oxide capacitance and the substrate network differs only through the skin ladders. `inductor::branch_error` evaluates it with every coefficient as ngspice applies it (same sweep run):
 
 | Temperature | 2.00 GHz Q, L | 2.34 GHz Q, L | 2.53 GHz Q, L | 3.00 GHz Q, L |
 |---|---|---|---|---|
-| −40 °C | −11.2%, −3.9% | −2.4%, −1.1% | +2.1%, +1.0% | +11.4%, +8.5% |
-| 27 °C | −5.4%, −4.2% | −1.1%, −1.1% | +0.9%, +1.1% | +3.4%, +8.6% |
-| 125 °C | −0.5%, −4.3% | 0.0%, −1.1% | −0.1%, +1.1% | −2.4%, +8.6% |
+| −40 °C | +0.12%, +0.38% | +0.02%, +0.08% | −0.02%, −0.07% | −0.08%, −0.44% |
+| 27 °C | +0.16%, +0.47% | +0.01%, +0.10% | −0.01%, −0.08% | +0.02%, −0.51% |
+| 125 °C | +0.77%, +0.63% | +0.11%, +0.13% | −0.07%, −0.11% | −0.18%, −0.66% |
 
-Inside the tuning band the subcircuit stays within 2.5% of the model. Outside it the error grows, most at −40 °C, where the substrate share is largest.
+At 2.44 GHz the error is zero at all three temperatures. We also ran this network once in ngspice on 2026-12-23, as a scratch deck of the pick's subcircuit with the model's oxide capacitance and substrate network. Its SRF is 5.635 GHz against the model's 5.598 GHz (+0.65%), also from the ladders.
+
+The spiral bench runs on our extraction with the subcircuit attached. From `signoff run signoff/primitives.toml --only pex,spec`, run on 2026-12-23 (build/signoff/primitives/spec/values.csv):
+
+| Corner | Temperature | SRF | L error | Q error | SRF error |
+|---|---|---|---|---|---|
+| tt, fs, sf | 27 °C | 5.602 GHz | +0.27% | −0.20% | +0.07% |
+| ss_hot | 125 °C | 5.614 GHz | +0.27% | −0.25% | +0.19% |
+| ff_cold | −40 °C | 5.581 GHz | +0.28% | −0.12% | +0.02% |
+
+The errors are against the model's own figures for the complete network. spiral_srf (at least 5.3 GHz) holds at every corner. The L and Q errors come from the 3.9 fF of the leads outside IND, which the model does not hold. In the scratch deck above at 27 °C, Magic's 452.8 fF in place of the model's oxide capacitance gives the model's L and Q_L at 2.44 GHz within 0.1%, and adding the lead capacitors gives the bench's figures. The lead capacitance lowers the SRF by 0.6%, about as much as the ladders raise it.
 
 ## Checks run once
 
@@ -261,7 +284,7 @@ tests/inductor.test runs in under a second and covers the following:
 - Greenhouse against the current sheet for a small (0.94 against 1.03 nH), the first pick (12.64 against 12.95 nH) and a large spiral (10.32 against 10.84 nH), within 10%, and a doubled value of either failing
 - R_s(125 °C)/R_s(27 °C) at DC against the coefficients, and of TopMetal2 at 2.44 GHz against a worked skin-depth value of 1.25428
 - Eqs. 7 to 10 at one point against hand values, and the figures of the first pick against the same equations
-- the subcircuit written for the first pick, in ngspice (build/tests/inductor_spice), beside the split oxide capacitance, against the model's L_eff and Q_L at 2.44 GHz and 27 and 125 °C, within 2%
+- the subcircuit written for the first pick, in ngspice (build/tests/inductor_spice), with the split oxide capacitance and the substrate network under each share as the extraction writes them, against the model's L_eff and Q_L at 2.44 GHz and its SRF, at 27 and 125 °C, within 2%. A subcircuit with a matched substrate branch beside oxide capacitance straight to ground, as we had before, reads an SRF 14% low there (run once on 2026-12-23).
 - the choice between two passing candidates in both orders, and against one just under the SRF rule, one just under the SRF rule at 1.1 L (5.55 GHz, which passes the bare rule), one over the area and one short of the tuning range, and with nothing passing (tests/cases/inductor_choice.tcl)
 - the geometry refusals in tests/cases/inductor_bad_geometry.tcl, and the grid, angle and LVS sizes of the first pick
 

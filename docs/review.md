@@ -10,7 +10,7 @@ Each finding of the design review of the first plan, and each case of the second
 | R2 | detectors settle at forward bias | body-lever study, docs/body-lever.md (Gm and current at 0 to 0.5 V forward bias at the five corners, junction current at 125 °C, Eq. 3 check in tests/body_lever.test); the iso bench rows on the extracted pair_n_iso; the osc bench and the rows body_fwd_n and body_fwd_p are not built yet (plan:bench:osc) |
 | R3 | current at ff_cold once the loop saturates | the inductor is chosen for the least g_L at 125 °C and reaches R_p(ff_cold) of 2.47 kΩ against the 1.7 kΩ aim (docs/inductor.md, model/sweep.tcl, tests/inductor.test); docs/body-lever.md gives the zero-bias core current at ff_cold (411 µA at 1.32 V, DC point with no tank); the sizing check is not built yet (plan:sizing:size, vco:spec:core_current) |
 | R4 | inductor model has no temperature coefficient | every resistor of model/inductor.tcl and of the written inductor3 carries the TC1 of section 2.13 of the process specification (tnom 27 °C); tests/inductor.test checks R_s(125 °C) / R_s(27 °C) against a hand value and the subcircuit's L and Q at 27 and 125 °C against the model |
-| R5 | inductor instance on three nets, capacitance counted twice | model part built: inductor3 has the kit's four pins (LA LC LB B) and w, s, d, nr_r, and its substrate branch holds no oxide capacitance (docs/inductor.md, tests/inductor.test adds Magic's share in the AC check); the extraction part waits for the spiral (plan:cell:spiral) |
+| R5 | inductor instance on three nets, capacitance counted twice | built: inductor3 has the kit's four pins (LA LC LB B) and w, s, d, nr_r; layout/extract.tcl puts it on four nets with the drawn sizes and splits Magic's oxide capacitance over LA, LC and LB, each share over the model's substrate network to SUB, and the subcircuit holds no oxide or substrate part (docs/inductor.md). The rows spiral_l_err and spiral_q_err hold model plus extraction within 5% of the model's complete network, and tests/inductor.test and tests/spiral.test check the split and the SRF |
 | R6 | two planted faults cannot fail their rows | not built yet (plan:fault:c2_disconnected, plan:fault:msb_gate_open) |
 | R7 | trnoise check blind to F and too coarse | not built yet (plan:bench:pn) |
 | R8 | CI time on two cores | not built yet for the VCO benches (plan:ci:budget); with the primitives alone .ci/run took 128 s pinned to two CPUs (taskset -c 0,1) on commit f045981, 2026-12-23 |
