@@ -158,3 +158,28 @@ The C at VCTRL = VDD on the schematic was compared with a hand value from the ga
 ![C-V of the varactor](varactor-cv.png)
 
 The small-signal slope sits between about 0.8 V and 1.1 V of VCTRL at every corner, where the source has risen far enough above the gate's common mode to invert. We do not AC-couple the gates through MIM with an rppd bias, as the class-C VCO paper does, for three reasons. The tank swings the gate about ±0.6 V around that common mode, so in oscillation the capacitance moves over most of the range: the large-signal study of one device with its n-well on VDD moves from 15.2 fF at VCTRL = 0 through 15.9 fF at 0.4 V to 48.0 fF at VDD (varactor_tt.spice in bench/review). The varactor only has to span 1.5 bank LSB, which it does with margin. And AC coupling would put two MIMs in series, which must be several times the varactor's 20 to 45 fF to keep the range, and two rppd bias paths on every gate, whose loss the bank shows to be the larger cost (about 150 kΩ of parallel resistance per biased pair). The tune bench measures the large-signal curve, and if the PLL needs a gain centred in VCTRL, AC coupling with a gate bias near VSS is the change to make.
+
+## Spiral
+
+spiral is the tank inductor, the pick of the inductor study (docs/inductor.md): a symmetric octagonal spiral of 6 turns, W 10 µm, S 5 µm and d_out 360 µm on TopMetal2, with TopMetal1 cross-unders through TopVia2 and a centre tap. layout/spiral.tcl draws it polygon by polygon from the same geometry procedure that the model uses (layout/spiral_geometry.tcl), with every vertex on the 5 nm grid, every diagonal at 45 degrees and the corners at each cross-over chamfered by s(√2 - 1). Magic has no layer for the IND pins and texts, so layout/post/indmarks.py adds the 27/2 pin boxes, their LA, LB and LC texts and the 63/0 "inductor3" text from a marks file that the generator writes. The substrate tie SUB is a PTAP in a corner outside the IND octagon.
+
+| Port | Function |
+|---|---|
+| LA, LB | the two ends, on TopMetal1 where they cross the IND edge, to OUTP and OUTN |
+| LC | centre tap on TopMetal2, labelled for benches and not driven |
+| SUB | substrate tie under the spiral |
+
+The kit's KLayout LVS deck compares the spiral as an inductor3, and its w, s, d and nr_r agree with the geometry within 1% (tests/spiral.test draws the pick and one more spiral, N 4, W 8, S 3, d_out 220, and reads what the deck extracts). The generator cannot yet draw an odd number of turns that the deck accepts: with odd N the centre tap leaves on the far side, and the deck then measures d as 0.
+
+Simulation runs on our own netlist (layout/extract.tcl). It is a Magic C extraction of the cell with the winding taken out, the inductor3 instance on LA, LC, LB and SUB with the drawn sizes, and Magic's own oxide capacitance of the winding (452.8 fF) split over LA, LC and LB as 0.171, 0.659 and 0.171. Each share reaches SUB through the model's substrate network, and the model's subcircuit holds only the winding and the capacitance between turns, so that no capacitance is counted twice (R5). The spiral bench (bench/spiral_tb.sch) takes the differential L and Q at 2.44 GHz, LA to LB with LC open, and the SRF, and bench/spiral_errors.py sets them against the model's own figures at the corner's temperature. Figures are from `signoff run signoff/primitives.toml` on commit bfdb608.
+
+| Figure | tt, fs, sf (27 °C) | ss_hot (125 °C) | ff_cold (-40 °C) |
+|---|---|---|---|
+| L at 2.44 GHz (L_eff of the whole network) | 16.61 nH | 16.57 nH | 16.71 nH |
+| Q at 2.44 GHz | 9.69 | 8.81 | 9.66 |
+| SRF (locked row: at least 5.3 GHz) | 5.602 GHz | 5.614 GHz | 5.581 GHz |
+| L against the model (row: within 5%) | +0.27% | +0.27% | +0.28% |
+| Q against the model (row: within 5%) | -0.20% | -0.25% | -0.12% |
+| area | 0.146 mm² (380 × 380 µm and the tap) | | |
+
+The remaining +0.27% in L is the 3.9 fF of the leads outside the IND region, which the model does not hold.
