@@ -26,7 +26,13 @@ namespace eval spiral {
 proc spiral::main {args} {
     args::run {
         variable spec
-        spiral::build [args::parse $spec $args]
+        set options [args::parse $spec $args]
+        # with an odd N the centre tap leaves on the far edge, where the kit's
+        # deck takes d from, and it then reads d = 0
+        if {[dict get $options n] % 2} {
+            error "argument -n is [dict get $options n], odd: the kit's LVS deck cannot measure d when the centre tap leaves on the far side"
+        }
+        spiral::build $options
     }
     exit 0
 }

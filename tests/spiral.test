@@ -9,7 +9,6 @@ set errors_script [file join $root bench spiral_errors.py]
 set obstructions obsactive,obspoly,obsm1,obsm2,obsm3,obsm4,obsm5,obsm6,obsm7
 set pick {6 10 5 360}
 set other {4 8 3 220}
-set odd {3 8 3 200}
 set dir [run_folder spiral]
 
 proc near {value reference tolerance} {
@@ -169,9 +168,10 @@ proc deck_sizes {name gds} {
 # w, s and d within the 1% that LVS allows; the TopMetal2 pieces exactly.
 # The deck takes d from the extent edge of the core that no port touches
 # nor meets at a corner. An odd N puts LC on the top edge, so no edge is
-# left and the deck reads d = 0: that case is printed, not checked.
+# left and the deck reads d = 0; layout/spiral.tcl refuses odd N
+# (tests/spiral_args.test).
 set drawn [dict create]
-foreach {name geometry} [list pick $pick other $other odd $odd] {
+foreach {name geometry} [list pick $pick other $other] {
     set label "spiral_lvs [join $geometry /]"
     set expected [spiral::geometry {*}$geometry]
     set lvs [dict get $expected lvs]

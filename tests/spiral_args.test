@@ -17,6 +17,7 @@ set cases {
     {-s - "missing argument -s"}
     {-w 10.003 "off the 5 nm grid"}
     {-d_out 120 "d_out is too small for 6 turns"}
+    {-n 5 "argument -n is 5, odd"}
 }
 set index 0
 foreach case $cases {

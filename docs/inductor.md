@@ -154,7 +154,7 @@ The choice scans 5758 candidates: N from 2 to 7, W from 5 to 15 µm in 1 µm ste
 - its bounding box is under 0.15 mm²
 - the external tank capacitance at 2.53 GHz is at least 0.19 pF (the bank at code 0, about 130 fF, with about 60 fF of core, varactor and wiring)
 
-Among those we take the least g_L at 2.44 GHz and 125 °C. Figures are from `tclsh model/sweep.tcl`, run on 2026-12-23 (build/study/inductor/figures.txt).
+Among those we take the least g_L at 2.44 GHz and 125 °C. Note that the rule does not yet leave out odd N, which the spiral generator refuses because the kit's LVS deck cannot measure d when the centre tap leaves on the far side (docs/primitives.md). The pick has six turns, and the odd rows below stand for comparison only. Figures are from `tclsh model/sweep.tcl`, run on 2026-12-23 (build/study/inductor/figures.txt).
 
 | Best with | N | W (µm) | S (µm) | d_out (µm) | L (nH) | Q_L 125 °C | g_L 125 °C (mS) | R_p −40 °C (Ω) | SRF (GHz) | area (mm²) | C tank 2.53 GHz (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -169,7 +169,7 @@ spiral is the tank inductor, the pick of the inductor study (docs/inductor.md): 
 | LC | centre tap on TopMetal2, labelled for benches and not driven |
 | SUB | substrate tie under the spiral |
 
-The kit's KLayout LVS deck compares the spiral as an inductor3, and its w, s, d and nr_r agree with the geometry within 1% (tests/spiral.test draws the pick and one more spiral, N 4, W 8, S 3, d_out 220, and reads what the deck extracts). The generator cannot yet draw an odd number of turns that the deck accepts: with odd N the centre tap leaves on the far side, and the deck then measures d as 0.
+The kit's KLayout LVS deck compares the spiral as an inductor3, and its w, s, d and nr_r agree with the geometry within 1% (tests/spiral.test draws the pick and one more spiral, N 4, W 8, S 3, d_out 220, and reads what the deck extracts). The generator refuses an odd number of turns: with odd N the centre tap leaves on the far side, and the kit's deck then measures d as 0.
 
 Simulation runs on our own netlist (layout/extract.tcl). It is a Magic C extraction of the cell with the winding taken out, the inductor3 instance on LA, LC, LB and SUB with the drawn sizes, and Magic's own oxide capacitance of the winding (452.8 fF) split over LA, LC and LB as 0.171, 0.659 and 0.171. Each share reaches SUB through the model's substrate network, and the model's subcircuit holds only the winding and the capacitance between turns, so that no capacitance is counted twice (R5). The spiral bench (bench/spiral_tb.sch) takes the differential L and Q at 2.44 GHz, LA to LB with LC open, and the SRF, and bench/spiral_errors.py sets them against the model's own figures at the corner's temperature. Figures are from `signoff run signoff/primitives.toml` on commit bfdb608.
 
@@ -180,6 +180,6 @@ Simulation runs on our own netlist (layout/extract.tcl). It is a Magic C extract
 | SRF (locked row: at least 5.3 GHz) | 5.602 GHz | 5.614 GHz | 5.581 GHz |
 | L against the model (row: within 5%) | +0.27% | +0.27% | +0.28% |
 | Q against the model (row: within 5%) | -0.20% | -0.25% | -0.12% |
-| area | 0.146 mm² (380 × 380 µm and the tap) | | |
+| area | 0.146 mm², the 380 µm IND octagon with its leads | | |
 
 The remaining +0.27% in L is the 3.9 fF of the leads outside the IND region, which the model does not hold.
