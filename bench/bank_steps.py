@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from postlib import input_path
+
 CODES = 16
 FILE_NAME = "bank_codes.txt"
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -65,16 +67,7 @@ def steps(capacitance):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: bank_steps.py [CODES_FILE]", file=sys.stderr)
-        return 2
-    if arguments:
-        path = arguments[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], FILE_NAME)
-    else:
-        print("error: no codes file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
+    path = input_path(arguments, FILE_NAME, "bank_steps.py [CODES_FILE]", "codes file")
     try:
         error_pct, monotonic, worst = steps(read_codes(path))
     except CodesError as error:

@@ -5,6 +5,8 @@ import re
 import subprocess
 import sys
 
+from postlib import input_path
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOG_NAME = "run.log"
 SUBCIRCUIT = os.path.join("build", "study", "inductor", "inductor3.spice")
@@ -85,16 +87,7 @@ def model(sizes, temperature):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: spiral_errors.py [RUN_LOG]", file=sys.stderr)
-        return 2
-    if arguments:
-        path = arguments[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], LOG_NAME)
-    else:
-        print("error: no bench log given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
+    path = input_path(arguments, LOG_NAME, "spiral_errors.py [RUN_LOG]", "bench log")
     try:
         temperature = os.environ.get("SIGNOFF_TEMP")
         if temperature is None:

@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from postlib import input_path
+
 FILE_NAME = "varactor_cv.txt"
 LEAST_POINTS = 3
 VCTRL_TOLERANCE = 1e-6
@@ -93,16 +95,7 @@ def figures(vctrl, capacitance):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: varactor_cv.py [CV_FILE]", file=sys.stderr)
-        return 2
-    if arguments:
-        path = arguments[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], FILE_NAME)
-    else:
-        print("error: no C-V file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
+    path = input_path(arguments, FILE_NAME, "varactor_cv.py [CV_FILE]", "C-V file")
     supply = os.environ.get("SIGNOFF_VDD")
     try:
         if supply is not None:
