@@ -27,59 +27,37 @@ checks: $(RING_REPORTS)
 netlists: $(NETLISTS)
 benches: $(DECKS)
 
+# $(call generate,GENERATOR,CELL,COMMAND,OUT): run a Magic generator in its own folder
+define generate
+	@mkdir -p $(@D) build/magic/$(2)
+	cd build/magic/$(2) && echo "$(3) -gds $(CURDIR)/$(4)" | \
+		$(MAGIC) $(CURDIR)/layout/$(1) > magic.log 2>&1 || \
+		{ tail -5 magic.log; exit 1; }
+endef
+
 # LAYOUT
 build/gds/pair_%.gds: layout/pair.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl
-	@mkdir -p $(@D) build/magic/pair_$*
-	args=$$(tclsh sizing/args.tcl pair_$*) && \
-	cd build/magic/pair_$* && \
-	echo "pair::main -name pair_$* $$args -gds $(CURDIR)/$@" | \
-		$(MAGIC) $(CURDIR)/layout/pair.tcl > magic.log 2>&1 || \
-		{ tail -5 magic.log; exit 1; }
+	$(call generate,pair.tcl,pair_$*,pair::main -name pair_$* $$(tclsh $(CURDIR)/sizing/args.tcl pair_$*),$@)
 
 build/gds/pair_n_iso.gds: build/gds/pair_n.gds layout/isoring.tcl layout/args.tcl layout/draw.tcl
-	@mkdir -p $(@D) build/magic/pair_n_iso
-	cd build/magic/pair_n_iso && \
-	echo "isoring::main -name pair_n_iso -inner pair_n -inner_gds $(CURDIR)/$< -gds $(CURDIR)/$@" | \
-		$(MAGIC) $(CURDIR)/layout/isoring.tcl > magic.log 2>&1 || \
-		{ tail -5 magic.log; exit 1; }
+	$(call generate,isoring.tcl,pair_n_iso,isoring::main -name pair_n_iso -inner pair_n -inner_gds $(CURDIR)/$<,$@)
 
 build/gds/swcap.gds: layout/swcap.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl layout/post/extblock.py
-	@mkdir -p $(@D) build/magic/swcap
-	args=$$(tclsh sizing/args.tcl swcap) && \
-	cd build/magic/swcap && \
-	echo "swcap::main -name swcap $$args -gds $(CURDIR)/$@.magic" | \
-		$(MAGIC) $(CURDIR)/layout/swcap.tcl > magic.log 2>&1 || \
-		{ tail -5 magic.log; exit 1; }
+	$(call generate,swcap.tcl,swcap,swcap::main -name swcap $$(tclsh $(CURDIR)/sizing/args.tcl swcap),$@.magic)
 	$(PYTHON_EXE) layout/post/extblock.py $@.magic $@
 	rm $@.magic
 
 build/gds/varactor.gds: layout/varactor.tcl layout/pair.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl
-	@mkdir -p $(@D) build/magic/varactor
-	args=$$(tclsh sizing/args.tcl varactor | sed 's/-type pmos //') && \
-	cd build/magic/varactor && \
-	echo "varactor::main -name varactor $$args -gds $(CURDIR)/$@" | \
-		$(MAGIC) $(CURDIR)/layout/varactor.tcl > magic.log 2>&1 || \
-		{ tail -5 magic.log; exit 1; }
+	$(call generate,varactor.tcl,varactor,varactor::main -name varactor $$(tclsh $(CURDIR)/sizing/args.tcl varactor | sed 's/-type pmos //'),$@)
 
 build/gds/spiral.gds: layout/spiral.tcl layout/spiral_geometry.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl layout/post/indmarks.py
-	@mkdir -p $(@D) build/magic/spiral
-	args=$$(tclsh sizing/args.tcl spiral) && \
-	cd build/magic/spiral && \
-	echo "spiral::main -name spiral $$args -gds $(CURDIR)/$@.magic" | \
-		$(MAGIC) $(CURDIR)/layout/spiral.tcl > magic.log 2>&1 || \
-		{ tail -5 magic.log; exit 1; }
+	$(call generate,spiral.tcl,spiral,spiral::main -name spiral $$(tclsh $(CURDIR)/sizing/args.tcl spiral),$@.magic)
 	$(PYTHON_EXE) layout/post/indmarks.py $@.magic $@.magic.marks $@
 	rm $@.magic $@.magic.marks
 
 # the unit is drawn again in the same session: a GDS read loses the rppd
 build/gds/bank4.gds: layout/bank.tcl layout/swcap.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl layout/post/extblock.py
-	@mkdir -p $(@D) build/magic/bank4
-	args=$$(tclsh sizing/args.tcl bank4) && \
-	unit=$$(tclsh sizing/args.tcl swcap | sed 's/^-/-unit_/; s/ -/ -unit_/g') && \
-	cd build/magic/bank4 && \
-	echo "bank::main -name bank4 $$args $$unit -gds $(CURDIR)/$@.magic" | \
-		$(MAGIC) $(CURDIR)/layout/bank.tcl > magic.log 2>&1 || \
-		{ tail -5 magic.log; exit 1; }
+	$(call generate,bank.tcl,bank4,bank::main -name bank4 $$(tclsh $(CURDIR)/sizing/args.tcl bank4) $$(tclsh $(CURDIR)/sizing/args.tcl swcap | sed 's/^-/-unit_/; s/ -/ -unit_/g'),$@.magic)
 	$(PYTHON_EXE) layout/post/extblock.py $@.magic $@
 	rm $@.magic
 
