@@ -274,7 +274,7 @@ These were run once on 2026-12-23 and are not kept in the repository.
 - Magic (`extract all`, `ext2spice`) on the polygons of five spirals, the first pick among them, gave an oxide capacitance within 3.2% of the model (461.8 fF against 463.7 fF for the first pick). Before the model followed Magic's unshielded 45-degree edges, N = 6, W = 10 µm, S = 5 µm, d_out = 365 µm read 355 fF in the model against Magic's 464 fF.
 - The kit's KLayout DRC (`run_drc.py`, tables topmetal1, topvia2 and topmetal2, with the grid and angle checks) on five geometries, the first pick among them, found no violation. With the chamfers removed it failed on TopMetal2.
 
-Both checks were run before the SRF rule moved to 1.1 L.
+Both checks were run before the SRF rule moved to 1.1 L. The present pick is drawn by layout/spiral.tcl on every CI run, where `signoff run signoff/primitives.toml` finds it clean in the kit's DRC and LVS, and our extraction gives 452.8 fF of oxide capacitance inside IND against the model's 457.2 fF (commit bfdb608, docs/primitives.md).
 
 ## Tests
 
