@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import os
 import re
 import sys
 
 import numpy as np
 
-from postlib import input_path
+from postlib import input_path, read_text
 
 CODES = 16
 FILE_NAME = "bank_codes.txt"
@@ -19,14 +18,7 @@ class CodesError(Exception):
 
 # READING
 def read_codes(path):
-    if not os.path.isfile(path):
-        raise CodesError(f"missing codes file {path}")
-    with open(path) as handle:
-        text = handle.read()
-    if not text.strip():
-        raise CodesError(f"empty codes file {path}")
-    if not text.endswith("\n"):
-        raise CodesError(f"{path}: truncated, last line has no end")
+    text = read_text(path, "codes file", CodesError)
     values = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()

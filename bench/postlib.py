@@ -15,3 +15,16 @@ def input_path(arguments, file_name, usage, what):
         return os.path.join(os.environ["SIGNOFF_DIR"], file_name)
     print(f"error: no {what} given and SIGNOFF_DIR is not set", file=sys.stderr)
     sys.exit(1)
+
+
+def read_text(path, what, error):
+    """The whole of a file the simulator wrote; raises error on a missing, empty or cut file."""
+    if not os.path.isfile(path):
+        raise error(f"missing {what} {path}")
+    with open(path) as handle:
+        text = handle.read()
+    if not text.strip():
+        raise error(f"empty {what} {path}")
+    if not text.endswith("\n"):
+        raise error(f"{path}: truncated, last line has no end")
+    return text

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from postlib import input_path
+from postlib import input_path, read_text
 
 FILE_NAME = "varactor_cv.txt"
 LEAST_POINTS = 3
@@ -20,14 +20,7 @@ class CurveError(Exception):
 
 # READING
 def read_curve(path, supply=None):
-    if not os.path.isfile(path):
-        raise CurveError(f"missing C-V file {path}")
-    with open(path) as handle:
-        text = handle.read()
-    if not text.strip():
-        raise CurveError(f"empty C-V file {path}")
-    if not text.endswith("\n"):
-        raise CurveError(f"{path}: truncated, last line has no end")
+    text = read_text(path, "C-V file", CurveError)
     lines = text.splitlines()
     rows = []
     for number, line in enumerate(lines, start=1):

@@ -5,6 +5,10 @@ import sys
 
 import numpy as np
 
+# the bench folder's shared helpers
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from postlib import read_text  # noqa: E402
+
 CORE_COLUMNS = [
     "v-sweep", "v(vdd)", "v(nb1)", "v(nb2)", "v(cm)",
     "@n.xn1.nsg13_lv_nmos[gm]", "@n.xp1.nsg13_lv_pmos[gm]",
@@ -56,14 +60,7 @@ def axis(grid, key, path):
 
 
 def read_table(path, columns):
-    if not os.path.isfile(path):
-        raise StudyError(f"missing simulation output {path}")
-    with open(path) as handle:
-        text = handle.read()
-    if not text.strip():
-        raise StudyError(f"empty simulation output {path}")
-    if not text.endswith("\n"):
-        raise StudyError(f"{path}: truncated, last line has no end")
+    text = read_text(path, "simulation output", StudyError)
     lines = text.splitlines()
     header = lines[0].split()
     if header != columns:
