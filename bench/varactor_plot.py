@@ -13,7 +13,7 @@ from varactor_cv import FILE_NAME, CurveError, read_curve
 
 CORNERS = ["tt", "ss_hot", "ff_cold", "fs", "sf"]
 RUNS = "build/signoff/primitives/spec/varactor"
-OUTPUT = "docs/varactor-cv.png"
+OUTPUT = "doc/varactor-cv.png"
 
 
 def main(arguments):

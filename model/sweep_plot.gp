@@ -1,7 +1,7 @@
 # gnuplot -e "dir='build/study/inductor'" model/sweep_plot.gp
 # Reads the four set tables that model/sweep.tcl writes into study.md.
 set terminal pngcairo size 900,380 font ",10" noenhanced
-set output 'docs/inductor-sweep.png'
+set output 'doc/inductor-sweep.png'
 set multiplot layout 1,2
 set datafile separator '|'
 set grid

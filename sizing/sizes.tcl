@@ -1,7 +1,7 @@
 # Core pair sizes, the 12 nH point of the feasibility sweep (architecture, Block).
 # Bank unit: MIM side in um, switch fingers, rppd stripe length and count;
 # bank4: the bias drivers. Varactor: fingers per side (P and N).
-# Spiral: the pick of model/sweep.tcl (docs/inductor.md), in um.
+# Spiral: the pick of model/sweep.tcl (doc/inductor.md), in um.
 # A fixed pick until the sizing script writes this file.
 set sizes {
     pair_n {type nmos w 1.0 l 0.13 nf 4 rows 2}

@@ -12,4 +12,4 @@ study:
 
 # needs matplotlib, which CI does not install
 plot:
-	cd $(ROOT) && python3 bench/body_lever/plot.py $(OUT) docs/body-lever.png
+	cd $(ROOT) && python3 bench/body_lever/plot.py $(OUT) doc/body-lever.png

@@ -40,6 +40,6 @@ The kit is IHP SG13G2 0.3.0 under $PDK_ROOT (/opt/pdk). The build exports PDK=ih
 | sizing/ | device sizes, stated once |
 | signoff/ | configurations, copies of the locked limits, pending |
 | tests/ | unit tests (tests/run), cases/ and fixtures/ for their inputs, faults/ for deliberate test bugs |
-| docs/ | datasheets, studies and the review table |
+| doc/ | datasheets, studies and the review table (design_review.rst) |
 
 GDS, netlists, extraction output and waveforms are built into build/ and never committed.

@@ -161,7 +161,7 @@ The small-signal slope sits between about 0.8 V and 1.1 V of VCTRL at every corn
 
 ## Spiral
 
-spiral is the tank inductor, the pick of the inductor study (docs/inductor.md): a symmetric octagonal spiral of 6 turns, W 10 µm, S 5 µm and d_out 360 µm on TopMetal2, with TopMetal1 cross-unders through TopVia2 and a centre tap. layout/spiral.tcl draws it polygon by polygon from the same geometry procedure that the model uses (layout/spiral_geometry.tcl), with every vertex on the 5 nm grid, every diagonal at 45 degrees and the corners at each cross-over chamfered by s(√2 - 1). Magic has no layer for the IND pins and texts, so layout/post/indmarks.py adds the 27/2 pin boxes, their LA, LB and LC texts and the 63/0 "inductor3" text from a marks file that the generator writes. The substrate tie SUB is a PTAP in a corner outside the IND octagon.
+spiral is the tank inductor, the pick of the inductor study (doc/inductor.md): a symmetric octagonal spiral of 6 turns, W 10 µm, S 5 µm and d_out 360 µm on TopMetal2, with TopMetal1 cross-unders through TopVia2 and a centre tap. layout/spiral.tcl draws it polygon by polygon from the same geometry procedure that the model uses (layout/spiral_geometry.tcl), with every vertex on the 5 nm grid, every diagonal at 45 degrees and the corners at each cross-over chamfered by s(√2 - 1). Magic has no layer for the IND pins and texts, so layout/post/indmarks.py adds the 27/2 pin boxes, their LA, LB and LC texts and the 63/0 "inductor3" text from a marks file that the generator writes. The substrate tie SUB is a PTAP in a corner outside the IND octagon.
 
 | Port | Function |
 |---|---|

@@ -101,7 +101,7 @@ The current is through the body terminal, positive in the forward direction, in 
 
 At 0.35 V and 125 °C the detectors must supply 3.97 nA into the p-well (junctions and isolbox together, ss) and sink 25.0 nA (ss) to 26.7 nA (tt) from the n-well. The ss and tt models give nearly the same junction current, within 0.3% in the p-well and 7% in the n-well, where the supplies differ. From 27 to 125 °C the current at 0.35 V grows 4600× in the p-well junctions and 1400× in the n-well.
 
-The drawn pair reads higher. The iso bench on the extracted pair_n_iso gives 26.6 nA into the body at 0.35 V, 125 °C and 1.32 V (docs/primitives.md), because the layout holds more n+ diffusion on S than the two schematic devices (four dummies and unshared unit sources), all of it forward biased. The sizing should take the extracted figure.
+The drawn pair reads higher. The iso bench on the extracted pair_n_iso gives 26.6 nA into the body at 0.35 V, 125 °C and 1.32 V (doc/primitives.md), because the layout holds more n+ diffusion on S than the two schematic devices (four dummies and unshared unit sources), all of it forward biased. The sizing should take the extracted figure.
 
 The parasitic vertical NPN (n+ source, p-well, nBuLay) is not in any model: the PSP models hold only the junctions and the isolbox model states that it leaves the bipolar out. Its collector current would be drawn from VDD through nBuLay, outside both the body terminal and the core current above. The current shown is therefore a lower bound. The same holds for the vertical PNP of the PMOS pair (p+ source, n-well, substrate). The n-well to substrate junction of the PMOS pair is reversed by VB1 and is not modelled either.
 

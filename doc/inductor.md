@@ -154,7 +154,7 @@ The choice scans 5758 candidates: N from 2 to 7, W from 5 to 15 µm in 1 µm ste
 - its bounding box is under 0.15 mm²
 - the external tank capacitance at 2.53 GHz is at least 0.19 pF (the bank at code 0, about 130 fF, with about 60 fF of core, varactor and wiring)
 
-Among those we take the least g_L at 2.44 GHz and 125 °C. Note that the rule does not yet leave out odd N, which the spiral generator refuses because the kit's LVS deck cannot measure d when the centre tap leaves on the far side (docs/primitives.md). The pick has six turns, and the odd rows below stand for comparison only. Figures are from `tclsh model/sweep.tcl`, run on 2026-12-23 (build/study/inductor/figures.txt).
+Among those we take the least g_L at 2.44 GHz and 125 °C. Note that the rule does not yet leave out odd N, which the spiral generator refuses because the kit's LVS deck cannot measure d when the centre tap leaves on the far side (doc/primitives.md). The pick has six turns, and the odd rows below stand for comparison only. Figures are from `tclsh model/sweep.tcl`, run on 2026-12-23 (build/study/inductor/figures.txt).
 
 | Best with | N | W (µm) | S (µm) | d_out (µm) | L (nH) | Q_L 125 °C | g_L 125 °C (mS) | R_p −40 °C (Ω) | SRF (GHz) | area (mm²) | C tank 2.53 GHz (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -274,7 +274,7 @@ These were run once on 2026-12-23 and are not kept in the repository.
 - Magic (`extract all`, `ext2spice`) on the polygons of five spirals, the first pick among them, gave an oxide capacitance within 3.2% of the model (461.8 fF against 463.7 fF for the first pick). Before the model followed Magic's unshielded 45-degree edges, N = 6, W = 10 µm, S = 5 µm, d_out = 365 µm read 355 fF in the model against Magic's 464 fF.
 - The kit's KLayout DRC (`run_drc.py`, tables topmetal1, topvia2 and topmetal2, with the grid and angle checks) on five geometries, the first pick among them, found no violation. With the chamfers removed it failed on TopMetal2.
 
-Both checks were run before the SRF rule moved to 1.1 L. The present pick is drawn by layout/spiral.tcl on every CI run, where `signoff run signoff/primitives.toml` finds it clean in the kit's DRC and LVS, and our extraction gives 452.8 fF of oxide capacitance inside IND against the model's 457.2 fF (commit bfdb608, docs/primitives.md).
+Both checks were run before the SRF rule moved to 1.1 L. The present pick is drawn by layout/spiral.tcl on every CI run, where `signoff run signoff/primitives.toml` finds it clean in the kit's DRC and LVS, and our extraction gives 452.8 fF of oxide capacitance inside IND against the model's 457.2 fF (commit bfdb608, doc/primitives.md).
 
 ## Tests
 
