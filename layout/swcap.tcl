@@ -19,6 +19,10 @@ namespace eval swcap {
         gds  {text}
     }
     variable rail_w 0.4
+    variable node_w 0.72   ;# nd and ns rails, two via2 cuts high
+    # via3 and via4 arrays of 3 x 5 cuts. Magic keeps the 0.22 um cut space
+    # only in areas under 1.42 um wide, so the width must stay below that.
+    variable stack {1.02 1.84}
     variable gap 0.3
     variable bar_pitch 1.2
 }
@@ -106,6 +110,18 @@ proc swcap::cap {name side} {
     return [dict create cell $cell bbox $bbox]
 }
 
+# Via array of the stack size centred on x y, with each metal 0.05 um around it.
+proc swcap::stack {via metals x y} {
+    variable stack
+    lassign $stack width height
+    set hx [expr {$width / 2.0}]
+    set hy [expr {$height / 2.0}]
+    draw::rect $via [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    foreach metal $metals {
+        draw::rect $metal [expr {$x - $hx - 0.05}] [expr {$y - $hy - 0.05}] [expr {$x + $hx + 0.05}] [expr {$y + $hy + 0.05}]
+    }
+}
+
 proc swcap::centre {box} {
     lassign $box x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
@@ -120,12 +136,17 @@ proc swcap::build {options} {
 # substrate ring and port positions.
 proc swcap::draw {options} {
     variable rail_w
+    variable node_w
+    variable stack
     variable gap
     variable bar_pitch
     dict with options {}
     units microns
     load $name
     set half [expr {$rail_w / 2.0}]
+    set node_half [expr {$node_w / 2.0}]
+    set stack_x [expr {[lindex $stack 0] / 2.0 + 0.05}]
+    set stack_y [expr {[lindex $stack 1] / 2.0 + 0.05}]
 
     # DEVICE CELLS
     set bar [resistor probe_rppd $rl]
@@ -150,10 +171,12 @@ proc swcap::draw {options} {
     set x_end [expr {$x_r2 + $rwidth}]
 
     # ROWS from the bottom: bias line, ns rail, nd rail, switch, gate rail, C2, C1
-    set y_bias 1.0
-    set y_ns [expr {$y_bias + 0.8}]
-    set y_nd [expr {$y_ns + 0.8}]
-    set oy_sw [expr {$y_nd + $half + 0.6 - $my1}]
+    # The switch sits right on the nd rail because drain strips running beside
+    # source strips add to C_off.
+    set y_bias 0.65
+    set y_ns [expr {$y_bias + 0.95}]
+    set y_nd [expr {$y_ns + 1.0}]
+    set oy_sw [expr {$y_nd + $node_half - $my1}]
     lassign [dict get $sw pad] p1 p2
     set y_gate [expr {$oy_sw + $p2 + 0.5}]
     set oy_c2 [expr {$y_gate + $half + 0.8 - $cy1}]
@@ -163,10 +186,12 @@ proc swcap::draw {options} {
     set ox_sw $x_mid
     draw::place [dict get $sw cell] $ox_sw $oy_sw
     lassign [dict get $sw strip] s1 s2
+    set contact_x {}
     foreach {xc side} [draw::mos_contacts $sw $ox_sw] {
+        dict lappend contact_x $side $xc
         set yc [expr {$side eq "drain" ? $y_nd : $y_ns}]
-        draw::rect metal2 [expr {$xc - 0.1}] [expr {$yc - $half}] [expr {$xc + 0.1}] [expr {$oy_sw + $s2}]
-        draw::via via2 $xc $yc
+        draw::rect metal2 [expr {$xc - 0.1}] [expr {$yc - $node_half}] [expr {$xc + 0.1}] [expr {$oy_sw + $s2}]
+        draw::rect via2 [expr {$xc - 0.1}] [expr {$yc - 0.305}] [expr {$xc + 0.1}] [expr {$yc + 0.305}]
     }
     set gates [draw::mos_gates $sw $ox_sw]
     if {[llength $gates] > 1} {
@@ -192,9 +217,11 @@ proc swcap::draw {options} {
     set r2_outer [lindex [dict get $r2 last] 0]
     set oy_r1 [lindex [dict get $r1 bbox] 1]
 
-    # RAILS: nd to R1 and C1, ns to R2 and C2
-    draw::rect metal3 [expr {$r1_inner - 0.2}] [expr {$y_nd - $half}] [expr {max($x_sw2, $x_nd) + 0.2}] [expr {$y_nd + $half}]
-    draw::rect metal3 [expr {min($x_sw1, $x_ns) - 0.2}] [expr {$y_ns - $half}] [expr {$r2_inner + 0.2}] [expr {$y_ns + $half}]
+    # RAILS: nd to R1 and C1, ns to R2 and C2, each ending at its last strip
+    set x_drain [lindex [dict get $contact_x drain] end]
+    set x_source [lindex [dict get $contact_x source] 0]
+    draw::rect metal3 [expr {$r1_inner - 0.2}] [expr {$y_nd - $node_half}] [expr {max($x_drain, $x_nd) + 0.15}] [expr {$y_nd + $node_half}]
+    draw::rect metal3 [expr {min($x_source, $x_ns) - 0.15}] [expr {$y_ns - $node_half}] [expr {$r2_inner + 0.2}] [expr {$y_ns + $node_half}]
     draw::via via2 $r1_inner $y_nd
     draw::via via2 $r2_inner $y_ns
 
@@ -209,18 +236,19 @@ proc swcap::draw {options} {
     set x_cap [expr {$x_mid}]
     draw::place [dict get $mim cell] $x_cap $oy_c2
     draw::place [dict get $mim cell] $x_cap $oy_c1
-    set y_tab2 [expr {$oy_c2 + $cy1 + 0.5}]
-    set y_tab1 [expr {$oy_c1 + $cy1 + 0.5}]
-    draw::rect metal5 [expr {$x_cap + $cx2 - 0.1}] [expr {$y_tab2 - 0.4}] [expr {$x_ns + 0.4}] [expr {$y_tab2 + 0.4}]
-    draw::rect metal5 [expr {$x_nd - 0.4}] [expr {$y_tab1 - 0.4}] [expr {$x_cap + $cx1 + 0.1}] [expr {$y_tab1 + 0.4}]
-    draw::via via4 $x_ns $y_tab2
-    draw::via via4 $x_nd $y_tab1
+    set y_tab2 [expr {$oy_c2 + $cy1 + $stack_y}]
+    set y_tab1 [expr {$oy_c1 + $cy1 + $stack_y}]
+    draw::rect metal5 [expr {$x_cap + $cx2 - 0.1}] [expr {$y_tab2 - $stack_y}] $x_ns [expr {$y_tab2 + $stack_y}]
+    draw::rect metal5 $x_nd [expr {$y_tab1 - $stack_y}] [expr {$x_cap + $cx1 + 0.1}] [expr {$y_tab1 + $stack_y}]
+    stack via4 {metal4 metal5} $x_ns $y_tab2
+    stack via4 {metal4 metal5} $x_nd $y_tab1
 
-    # RISERS on Metal4
-    draw::rect metal4 [expr {$x_nd - 0.2}] [expr {$y_nd - $half}] [expr {$x_nd + 0.2}] [expr {$y_tab1 + 0.4}]
-    draw::rect metal4 [expr {$x_ns - 0.2}] [expr {$y_ns - $half}] [expr {$x_ns + 0.2}] [expr {$y_tab2 + 0.4}]
-    draw::via via3 $x_nd $y_nd
-    draw::via via3 $x_ns $y_ns
+    # RISERS on Metal4, each stack standing on its rail
+    foreach x [list $x_nd $x_ns] y [list $y_nd $y_ns] top [list $y_tab1 $y_tab2] {
+        set y_stack [expr {$y - $node_half + $stack_y}]
+        stack via3 {metal3 metal4} $x $y_stack
+        draw::rect metal4 [expr {$x - $stack_x}] $y_stack [expr {$x + $stack_x}] $top
+    }
 
     # GATE AND BIAS PINS at the bottom edge, on Metal4
     # both pins left of the centre, so that a unit turned by 180 degrees
