@@ -16,6 +16,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/bench/%.spice)
 RING_REPORTS := $(CELLS:%=build/checks/%.ring.txt)
+# isolated p-wells a cell must hold, 0 for a cell not listed
+ISOLATED_WELLS := pair_n_iso=1
 
 .PHONY: all layouts netlists benches checks studies extractions test unit clean
 .DELETE_ON_ERROR:
@@ -74,7 +76,8 @@ build/extract/spiral.spice: build/gds/spiral.gds build/netlist/spiral.spice layo
 # OWN RULE DECKS
 build/checks/%.ring.txt: build/gds/%.gds layout/checks/ring_shield.drc
 	@mkdir -p $(@D)
-	klayout -b -r layout/checks/ring_shield.drc -rd input=$< -rd report=$@.part > $@.log 2>&1 || \
+	klayout -b -r layout/checks/ring_shield.drc -rd input=$< -rd report=$@.part \
+		-rd wells=$(or $(patsubst $*=%,%,$(filter $*=%,$(ISOLATED_WELLS))),0) > $@.log 2>&1 || \
 		{ cat $@.part $@.log; exit 1; }
 	mv $@.part $@
 

@@ -97,12 +97,16 @@ proc bench_deck {dir bench corner includes} {
     return [file tail $deck]
 }
 
-# The ring and shield deck on one GDS; return {exit-code report-text}.
-proc ring_deck {gds report} {
+# The ring and shield deck on one GDS with extra -rd settings; return {exit-code report-text output}.
+proc ring_deck {gds report args} {
     file delete -force $report
+    set defines {}
+    foreach setting $args {
+        lappend defines -rd $setting
+    }
     set code [catch {
         exec klayout -b -r [file join $::root layout checks ring_shield.drc] \
-            -rd input=$gds -rd report=$report 2>@1
+            -rd input=$gds -rd report=$report {*}$defines 2>@1
     } output]
     set text ""
     if {[file readable $report]} {
@@ -110,7 +114,7 @@ proc ring_deck {gds report} {
         set text [read $in]
         close $in
     }
-    return [list $code $text]
+    return [list $code $text $output]
 }
 
 # An argument list with one value changed, or the pair left out when value is "-".

@@ -52,7 +52,7 @@ pair_n_iso is pair_n inside an isolated p-well, so that the body of the NMOS pai
 | NISO | n-well ring over nBuLay, tied to VDD in use |
 | SUB | substrate tie |
 
-Magic's LVS does not see an open ring, so layout/checks/ring_shield.drc runs on every built GDS (`make checks`). It fails where nBuLay outside the n-well does not fill a closed n-well hole, where nBuLay stops short of the ring, and where a side of the ring has no tap contact. The fault guard_ring_deleted opens the east side of the ring in isoring.tcl and must fail the deck on every `signoff run`.
+Magic's LVS does not see an open ring, so layout/checks/ring_shield.drc runs on every built GDS (`make checks`). It fails where nBuLay outside the n-well does not fill a closed n-well hole, where nBuLay stops short of the ring, and where a side of the ring has no tap contact. Following the SG13G2 Layout Rules, section 6.5 (nmosi.c, nmosi.d), it also fails where NWell over nBuLay is narrower than 0.62 µm anywhere around the hole, where NMOS active that touches nBuLay lies outside a closed hole, and where active over nBuLay comes closer than 0.39 µm to the n-well. Each cell must also hold at least the number of isolated wells that the Makefile passes to the deck (ISOLATED_WELLS, 1 for pair_n_iso and 0 for every other cell). The fault guard_ring_deleted opens the east side of the ring in isoring.tcl and must fail the deck on every `signoff run`.
 
 The well junctions are not extracted by Magic, so the iso bench (bench/iso_tb.sch) adds the kit's isolbox model at the drawn nBuLay size of 14.82 × 17.06 µm. The kit fits isolbox in reverse only and no model holds the vertical bipolar (n+ source, p-well, nBuLay), so the body current is a lower bound. Figures are from `signoff run signoff/primitives.toml` on commit 49e8e02.
 
