@@ -236,9 +236,73 @@ proc inductor::greenhouse {geometry} {
     return [list $total $first [expr {$mutual / $first}]]
 }
 
+# WINDING WITHOUT LEADS
+# The generator's rings and crossing sides, for any N, W, S and d_out. Every
+# crossing is drawn as two 45-degree diagonals one pitch long, the bridge on
+# TopMetal2 and the cross-under on TopMetal1, with a TopVia2 array of W x W at
+# each end of the cross-under. LA and LB are the ends of the inner turn, S
+# apart at the bottom, and LC is where the halves of the outer turn meet.
+# Left out against the drawn spiral: the TopMetal1 leads from the inner turn
+# to LA and LB, their TopVia2 landings and their crossings under the outer
+# turns, the TopMetal2 lead to LC, and the TopMetal1 runs out to the wide
+# cross-under landings. The area is still taken with the 10 um IND margin.
+proc inductor::octagon {n w s d_out} {
+    lassign [spiral::check_arguments $n $w $s $d_out] wn sn dn
+    set pitch [expr {$wn + $sn}]
+    set d_in [expr {$dn - 2 * $n * $wn - 2 * ($n - 1) * $sn}]
+    if {$d_in <= 0} {
+        error "inductor: d_out is too small for $n turns of W $w um and S $s um: the inner diameter would be [spiral::um $d_in] um"
+    }
+
+    # RINGS
+    set ring [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        set ho [expr {$dn / 2 - ($n - 1 - $i) * $pitch}]
+        set hi [expr {$ho - $wn}]
+        dict set ring $i [dict create h_out $ho h_in $hi \
+            k_out [spiral::k_outer $ho] k_in [spiral::k_inner $hi]]
+    }
+    set r0 [dict get $ring 0]
+    set flat [expr {([dict get $r0 k_in] + [dict get $r0 k_out] - [dict get $r0 h_in] - [dict get $r0 h_out]) / 2.0}]
+    if {2.0 * $flat < $pitch} {
+        error "inductor: d_out is too small for $n turns of W $w um and S $s um: a crossing one pitch wide does not fit on the straight side of the inner turn (d_in is [spiral::um $d_in] um)"
+    }
+
+    # CROSSINGS AND ENDS
+    set crossings [dict create]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        dict set crossings $i [spiral::crossing $ring $i [expr {$i + 1}] $wn $sn]
+    }
+    set ends [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        foreach end {top bottom} {
+            foreach sx {-1 1} {
+                set kind [lindex [spiral::end_of $i $end $sx $n $crossings 0 $wn $pitch] 3]
+                set reach [expr {$kind eq "join" ? 0.0 : $pitch / 2000.0}]
+                dict set ends $i $end $sx [list 0 none $reach $kind]
+            }
+        }
+    }
+    set h0 [expr {([dict get $r0 h_in] + [dict get $r0 h_out]) / 2000.0}]
+    set path [spiral::path_of $n $ring $crossings $ends [expr {$pitch / 2000.0}] $h0 $wn]
+
+    set cuts [llength [spiral::via_array 0 0 $wn $wn]]
+    set landings [dict create]
+    dict for {i x} $crossings {
+        dict set landings $i,outer $cuts
+        dict set landings $i,inner $cuts
+    }
+    set h_ind [expr {$dn / 2 + 10000}]
+    return [dict create n $n w [spiral::um $wn] s [spiral::um $sn] d_out [spiral::um $dn] \
+        d_in [spiral::um $d_in] path [dict get $path segments] half [dict get $path half] \
+        landings $landings area_mm2 [expr {(2.0 * $h_ind / 1e6) ** 2}] \
+        lvs [dict create w [spiral::um $wn] s [spiral::um $sn] d [spiral::um $d_in] nr_r $n]]
+}
+
 # MODEL
-# Everything that depends on the drawn spiral alone, at tnom.
-proc inductor::build {n w s d_out {greenhouse 0}} {
+# Everything that depends on the spiral alone, at tnom. leads is drawn for
+# the generator's geometry or none for the winding alone.
+proc inductor::build {n w s d_out {greenhouse 0} {leads drawn}} {
     variable metal
     variable via_ohm
     variable fringe
@@ -252,7 +316,11 @@ proc inductor::build {n w s d_out {greenhouse 0}} {
     variable eps_si
     variable rho_sub
 
-    set geometry [spiral::geometry $n $w $s $d_out]
+    switch $leads {
+        drawn {set geometry [spiral::geometry $n $w $s $d_out]}
+        none {set geometry [octagon $n $w $s $d_out]}
+        default {error "inductor: leads must be drawn or none, not '$leads'"}
+    }
     set w [dict get $geometry w]
     set s [dict get $geometry s]
     set pitch [expr {$w + $s}]
@@ -376,7 +444,7 @@ proc inductor::build {n w s d_out {greenhouse 0}} {
 
     set d_in [dict get $geometry d_in]
     set model [dict create n $n w $w s $s d_out [dict get $geometry d_out] d_in $d_in \
-        geometry $geometry l [current_sheet $n $d_out $d_in] \
+        leads $leads geometry $geometry l [current_sheet $n $d_out $d_in] \
         squares $squares length $length via_dc $via_dc \
         c_turns $c_turns c_cross $c_cross crossings $crossings facing $facing \
         c_ox $c_ox split $split r_sub $r_sub c_sub $c_sub \
@@ -466,14 +534,24 @@ proc inductor::shunt {model f temp} {
     return [cinv $z]
 }
 
-# Differential admittance from LA to LB with LC open and B grounded.
-proc inductor::admittance {model f temp} {
+# Admittance from LA to LB with LC open and B grounded, driven
+# differentially or single-ended with LB grounded too. Single-ended, the
+# voltage falls linearly from LA to LB, so the shunt carries the LA share at
+# full voltage, the LC share at half and the LB share at none: 1/4 + split/2
+# of the whole, against split/2 differentially.
+proc inductor::admittance {model f temp {drive differential}} {
     variable pi
     set w [expr {2.0 * $pi * $f}]
     set r [lindex [winding $model $f $temp] 0]
     set y [cinv [list $r [expr {$w * [dict get $model l]}]]]
     set y [cadd $y [list 0.0 [expr {$w * ([dict get $model c_turns] + [dict get $model c_cross])}]]]
-    return [cadd $y [cscale [shunt $model $f $temp] [expr {[dict get $model split] / 2.0}]]]
+    set split [dict get $model split]
+    switch $drive {
+        differential {set share [expr {$split / 2.0}]}
+        single {set share [expr {0.25 + $split / 2.0}]}
+        default {error "inductor: drive must be differential or single, not '$drive'"}
+    }
+    return [cadd $y [cscale [shunt $model $f $temp] $share]]
 }
 
 # FIGURES
@@ -494,11 +572,11 @@ proc inductor::figures {model f temp} {
         c_self [expr {$own / $w}]]
 }
 
-# First frequency where the differential reactance changes sign, or 1 THz
-# when there is none below.
-proc inductor::srf {model temp} {
+# First frequency where the reactance changes sign, or 1 THz when there is
+# none below.
+proc inductor::srf {model temp {drive differential}} {
     set f 1e9
-    while {[lindex [cinv [admittance $model $f $temp]] 1] > 0} {
+    while {[lindex [cinv [admittance $model $f $temp $drive]] 1] > 0} {
         set f [expr {$f * 1.05}]
         if {$f > 1e12} {
             return 1e12
@@ -508,7 +586,7 @@ proc inductor::srf {model temp} {
     set hi $f
     for {set i 0} {$i < 40} {incr i} {
         set mid [expr {($lo + $hi) / 2.0}]
-        if {[lindex [cinv [admittance $model $mid $temp]] 1] > 0} {
+        if {[lindex [cinv [admittance $model $mid $temp $drive]] 1] > 0} {
             set lo $mid
         } else {
             set hi $mid
@@ -716,6 +794,9 @@ proc inductor::subcircuit {model command} {
     set lines {}
     lappend lines "* inductor3: N [dict get $model n], W [dict get $model w] um, S [dict get $model s] um, d_out [dict get $model d_out] um"
     lappend lines "* written by $command"
+    if {[dict get $model leads] eq "none"} {
+        lappend lines "* winding alone, without the generator's leads and landings"
+    }
     lappend lines "* L [format %.4g [expr {[dict get $model l] * 1e9}]] nH (current sheet), Greenhouse [format %.4g [expr {$l_greenhouse * 1e9}]] nH, k [format %.4f $k]"
     lappend lines "* the extraction holds the oxide capacitance [format %.4g [expr {[dict get $model c_ox] * 1e15}]] fF, to be split over LA, LC, LB as [format %.4f $split] [format %.4f $centre] [format %.4f $split]"
     lappend lines "* and each share in series with its substrate network to B (R, C):\
@@ -755,9 +836,10 @@ proc inductor::subcircuit {model command} {
 }
 
 # COMMAND LINE
-# tclsh model/inductor.tcl -n N -w W -s S -d_out D [-f Hz] [-temp C] [-spice FILE]
+# tclsh model/inductor.tcl -n N -w W -s S -d_out D [-f Hz] [-temp C]
+#     [-leads drawn|none] [-spice FILE]
 proc inductor::main {argv} {
-    set defaults {-f 2.44e9 -temp 27 -spice -}
+    set defaults {-f 2.44e9 -temp 27 -leads drawn -spice -}
     foreach {key value} $defaults {
         if {[lsearch -exact $argv $key] < 0} {
             lappend argv $key $value
@@ -765,12 +847,16 @@ proc inductor::main {argv} {
     }
     set options [args::parse {
         n {int 2 12} w {real 2 30} s {real 2 20} d_out {real 10 2000}
-        f {real 1e6 1e11} temp {real -60 200} spice {text}
+        f {real 1e6 1e11} temp {real -60 200} leads {word {drawn none}} spice {text}
     } $argv]
     dict with options {}
-    set model [build $n $w $s $d_out 1]
+    if {$leads eq "drawn" && $n % 2} {
+        error "argument -n is $n, odd: the generator draws even N only, because the kit's LVS deck cannot measure d when the centre tap leaves on the far side (-leads none evaluates the winding alone)"
+    }
+    set model [build $n $w $s $d_out 1 $leads]
     set fig [figures $model $f $temp]
     set srf [srf $model $temp]
+    set srf_se [srf $model $temp single]
     puts "l_nh = [format %.4f [expr {[dict get $model l] * 1e9}]]"
     puts "l_greenhouse_nh = [format %.4f [expr {[dict get $model l_greenhouse] * 1e9}]]"
     puts "k_halves = [format %.4f [dict get $model k]]"
@@ -783,6 +869,7 @@ proc inductor::main {argv} {
     puts "c_self_ff = [format %.2f [expr {[dict get $fig c_self] * 1e15}]]"
     puts "c_ox_ff = [format %.2f [expr {[dict get $model c_ox] * 1e15}]]"
     puts "srf_ghz = [format %.3f [expr {$srf / 1e9}]]"
+    puts "srf_se_ghz = [format %.3f [expr {$srf_se / 1e9}]]"
     puts "area_mm2 = [format %.4f [dict get $model area_mm2]]"
     if {$spice ne "-"} {
         set out [open $spice w]

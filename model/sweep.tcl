@@ -130,6 +130,14 @@ proc sweep::verdict {candidate {band ""}} {
     if {$band eq ""} {
         set band $srf_band
     }
+    foreach key {g_l,125 srf area_mm2 c_ext_high} {
+        if {![dict exists $candidate $key]} {
+            error "sweep: candidate without $key: $candidate"
+        }
+        if {![string is double -strict [dict get $candidate $key]]} {
+            error "sweep: candidate $key '[dict get $candidate $key]' is not a number"
+        }
+    }
     set reasons {}
     set srf_need [expr {$srf_min * $band}]
     if {[dict get $candidate srf] < $srf_need} {
@@ -144,11 +152,28 @@ proc sweep::verdict {candidate {band ""}} {
     return $reasons
 }
 
+# Whether the generator draws a candidate. It draws even N only, because
+# the kit's LVS deck cannot measure d when the centre tap leaves on the far
+# side.
+proc sweep::drawable {candidate} {
+    if {![dict exists $candidate n]} {
+        error "sweep: candidate without N: $candidate"
+    }
+    set n [dict get $candidate n]
+    if {![string is integer -strict $n] || $n < 2} {
+        error "sweep: candidate N '$n' is not a whole number of turns"
+    }
+    return [expr {$n % 2 == 0}]
+}
+
 # The passing candidate with the least g_L at 2.44 GHz and 125 C, or "".
-proc sweep::choose {candidates {band ""}} {
+# Odd N is left out unless any_n is set.
+proc sweep::choose {candidates {band ""} {any_n 0}} {
     set best ""
     foreach candidate $candidates {
+        set drawn [drawable $candidate]
         if {[llength [verdict $candidate $band]]} continue
+        if {!$drawn && !$any_n} continue
         if {$best eq "" || [dict get $candidate g_l,125] < [dict get $best g_l,125]} {
             set best $candidate
         }
@@ -197,6 +222,10 @@ proc sweep::main {folder} {
         set w [set ::sweep::$w_key]
         lappend study "### $name set $label, N $n, W [format %.0f $w] um, S [format %.0f $spacing] um"
         lappend study ""
+        if {$n % 2} {
+            lappend study "N $n is odd, so the generator cannot draw these spirals. They stand for comparison only."
+            lappend study ""
+        }
         set rows {}
         set missing {}
         foreach target $targets {
@@ -243,7 +272,8 @@ proc sweep::main {folder} {
     set chosen [evaluate [dict get $best n] [dict get $best w] [dict get $best s] [dict get $best d_out] 1]
 
     # RUNNERS-UP
-    # the best passing spiral of each N, and the best of each S
+    # the best passing spiral of each N, odd ones for comparison, and the
+    # best drawable one of each S
     set runners {}
     foreach key {n s} {
         foreach value [set choice_$key] {
@@ -253,7 +283,7 @@ proc sweep::main {folder} {
                     lappend group $c
                 }
             }
-            set pick [choose $group]
+            set pick [choose $group "" [expr {$key eq "n"}]]
             if {$pick ne ""} {
                 lappend runners [list $key $value $pick]
             }
@@ -270,7 +300,7 @@ proc sweep::main {folder} {
     # WRITE
     set out [open [file join $folder study.md] w]
     puts $out [join $study \n]
-    puts $out "### Best passing spiral of each N and of each S, [llength $candidates] candidates"
+    puts $out "### Best passing spiral of each N and best drawable one of each S, [llength $candidates] candidates"
     puts $out ""
     puts $out "| best with | N | W (um) | S (um) | d_out (um) | L (nH) | Q_L 27 C | Q_L 125 C | g_L 27 C (mS) | g_L 125 C (mS) | R_p -40 C (Ohm) | SRF (GHz) | area (mm2) | C tank 2.53 GHz (fF) |"
     puts $out "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
@@ -278,15 +308,21 @@ proc sweep::main {folder} {
         lassign $runner key value c
         set cells [lmap cell [lrange [split [row $c] |] 1 end-1] {string trim $cell}]
         set by [expr {$key eq "SRF" ? "SRF $value" : "[string toupper $key] = $value"}]
+        if {![drawable $c]} {
+            append by ", not drawn"
+        }
         puts $out "| $by | [join [linsert $cells 2 [format %.0f [dict get $c s]]] { | }] |"
     }
     close $out
 
+    set model [inductor::build [dict get $chosen n] [dict get $chosen w] [dict get $chosen s] [dict get $chosen d_out] 1]
     set out [open [file join $folder figures.txt] w]
     foreach {key value} [list n [dict get $chosen n] w_um [dict get $chosen w] s_um [dict get $chosen s] \
             d_out_um [dict get $chosen d_out] d_in_um [dict get $chosen d_in] \
             l_nh [expr {[dict get $chosen l] * 1e9}] l_greenhouse_nh [expr {[dict get $chosen l_greenhouse] * 1e9}] \
-            srf_ghz [expr {[dict get $chosen srf] / 1e9}] area_mm2 [dict get $chosen area_mm2] \
+            srf_ghz [expr {[dict get $chosen srf] / 1e9}] \
+            srf_se_ghz [expr {min([inductor::srf $model 27.0 single], [inductor::srf $model 125.0 single]) / 1e9}] \
+            area_mm2 [dict get $chosen area_mm2] \
             c_ext_low_ff [expr {[dict get $chosen c_ext_low] * 1e15}] \
             c_ext_high_ff [expr {[dict get $chosen c_ext_high] * 1e15}] \
             c_turns_ff [expr {[dict get $chosen c_turns] * 1e15}] c_ox_ff [expr {[dict get $chosen c_ox] * 1e15}] \
@@ -299,7 +335,6 @@ proc sweep::main {folder} {
         }
     }
     puts $out "r_p_goal_met = [expr {[dict get $chosen r_p,-40] >= $r_p_goal}]"
-    set model [inductor::build [dict get $chosen n] [dict get $chosen w] [dict get $chosen s] [dict get $chosen d_out] 1]
 
     # L AT 0.9 AND 1.1 OF THE MODEL
     foreach scale {0.9 1.1} {

@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join $root model sweep.tcl]
 source [file join $root tests cases inductor_choice.tcl]
 source [file join $root tests cases inductor_bad_geometry.tcl]
+source [file join $root tests cases inductor_leads.tcl]
 
 set chosen {6 11 4 355}
 set f0 2.44e9
@@ -135,6 +136,110 @@ foreach temp {27 125} {
         [format %.3f [dict get $fig q]], [format %.3f [expr {$srf_model / 1e9}]] GHz"
 }
 
+# SRF AGAINST HAND
+# The present pick, N 6, W 10, S 5, d_out 360, with R left out, so that the
+# reactance turns at 1/(2 pi sqrt(L C)). Its parts: L 13.450 nH (current
+# sheet), turns 40.00 fF, cross-unders 14.12 fF, oxide 457.15 fF, substrate
+# C_sub 77.91 fF, share of LA and of LB split = 0.17063.
+# Differential: the LA and LB shares in series, each the oxide share in
+# series with the substrate share.
+#   oxide 457.15 x 0.17063 / 2 = 39.00 fF, substrate 77.91 x 0.17063 / 2 =
+#   6.65 fF, in series 5.68 fF; C = 40.00 + 14.12 + 5.68 = 59.80 fF;
+#   SRF = 1 / (2 pi sqrt(13.450 nH x 59.80 fF)) = 5.612 GHz
+# Single-ended, driven at LA with LB grounded: the LA share at full voltage,
+# the LC share at half and the LB share at none, so the shunt counts
+# 0.17063 + (1 - 2 x 0.17063) / 4 = 0.33532 of the whole.
+#   oxide 153.29 fF, substrate 26.13 fF, in series 22.32 fF;
+#   C = 40.00 + 14.12 + 22.32 = 76.44 fF; SRF = 4.963 GHz
+# The hand value leaves out R_s and R_sub (676 Ohm for the whole spiral,
+# against 365 Ohm of C_sub at 5.6 GHz). A factor of 2 in C moves the SRF by
+# 41%, so a band of 10% holds what is left out and still catches it.
+set pick {6 10 5 360}
+set model [inductor::build {*}$pick]
+proc hand_srf {model share} {
+    set c_between [expr {[dict get $model c_turns] + [dict get $model c_cross]}]
+    set oxide [expr {[dict get $model c_ox] * $share}]
+    set substrate [expr {[dict get $model c_sub] * $share}]
+    set c [expr {$c_between + $oxide * $substrate / ($oxide + $substrate)}]
+    return [expr {1.0 / (2.0 * acos(-1.0) * sqrt([dict get $model l] * $c))}]
+}
+set split [dict get $model split]
+set doubled $model
+foreach key {c_turns c_cross c_ox c_sub} {
+    dict set doubled $key [expr {2.0 * [dict get $model $key]}]
+}
+foreach {drive share worked} [list differential [expr {$split / 2.0}] 5.612e9 \
+        single [expr {0.25 + $split / 2.0}] 4.963e9] {
+    set label [expr {$drive eq "single" ? "single-ended" : $drive}]
+    set hand [hand_srf $model $share]
+    set srf [inductor::srf $model 27.0 $drive]
+    check "inductor $label SRF hand value from the pick's parts" [near $hand $worked 0.01] \
+        "from the parts [expr {$hand / 1e9}] GHz, worked [expr {$worked / 1e9}] GHz"
+    check "inductor $label SRF against hand" [near $srf $hand 0.10] \
+        "model [expr {$srf / 1e9}] GHz, hand [expr {$hand / 1e9}] GHz"
+    set srf_doubled [inductor::srf $doubled 27.0 $drive]
+    check "inductor $label SRF with every C doubled is caught" [expr {![near $srf_doubled $hand 0.10]}] \
+        "doubled [expr {$srf_doubled / 1e9}] GHz, hand [expr {$hand / 1e9}] GHz"
+    puts "note inductor $label SRF of the pick: model [format %.3f [expr {$srf / 1e9}]] GHz, hand [format %.3f [expr {$hand / 1e9}]] GHz"
+}
+check "inductor single-ended SRF below the differential" \
+    [expr {[inductor::srf $model 27.0 single] < [inductor::srf $model 27.0]}] "single-ended not below"
+check "inductor drive garbled is refused" \
+    [expr {[catch {inductor::srf $model 27.0 common} message] == 1
+        && [string first "drive must be differential or single" $message] >= 0}] "got: $message"
+
+# WINDING WITHOUT LEADS
+proc model_run {arguments} {
+    set code [catch {exec tclsh [file join $::root model inductor.tcl] {*}$arguments 2>@1} output]
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            dict set values $key $value
+        }
+    }
+    return [list $code $output $values]
+}
+foreach case $lead_cases {
+    lassign $case name n w s d_out refusals(drawn) refusals(none)
+    foreach leads {drawn none} {
+        lassign [model_run [list -n $n -w $w -s $s -d_out $d_out -leads $leads]] code output values
+        set words $refusals($leads)
+        if {$words eq ""} {
+            set ok [expr {$code == 0 && [dict exists $values srf_ghz] && [dict exists $values srf_se_ghz]
+                && [string is double -strict [dict get $values q_l]]}]
+            check "inductor leads $leads evaluates $name" $ok "got: $output"
+        } else {
+            set ok [expr {$code == 1 && [string first $words $output] >= 0}]
+            check "inductor leads $leads refuses $name" $ok "got: $output"
+        }
+    }
+}
+foreach case $lead_refusals {
+    lassign $case name arguments words
+    lassign [model_run $arguments] code output
+    check "inductor command line refuses $name" [expr {$code == 1 && [string first $words $output] >= 0}] \
+        "got: $output"
+}
+
+# The pick without its leads: L is the same current sheet, and the leads
+# add about 4% to R_s, 7% to the oxide capacitance and 4% to the SRF.
+set drawn [inductor::build {*}$pick 1]
+set bare [inductor::build {*}$pick 1 none]
+set fig_drawn [inductor::figures $drawn $f0 27.0]
+set fig_bare [inductor::figures $bare $f0 27.0]
+check "inductor pick without leads keeps L" [near [dict get $bare l] [dict get $drawn l] 1e-9] \
+    "[dict get $bare l] against [dict get $drawn l]"
+foreach {name bare_value drawn_value} [list \
+        R_s [dict get $fig_bare r_s] [dict get $fig_drawn r_s] \
+        Q_L [dict get $fig_bare q] [dict get $fig_drawn q] \
+        "oxide capacitance" [dict get $bare c_ox] [dict get $drawn c_ox] \
+        SRF [inductor::srf $bare 27.0] [inductor::srf $drawn 27.0] \
+        "single-ended SRF" [inductor::srf $bare 27.0 single] [inductor::srf $drawn 27.0 single]] {
+    check "inductor pick without leads, $name within 10%" [near $bare_value $drawn_value 0.10] \
+        "without $bare_value, with $drawn_value"
+    puts "note inductor pick without leads, $name: [format %+.1f [expr {($bare_value / $drawn_value - 1.0) * 100.0}]]%"
+}
+
 # CHOICE
 foreach case $choice_cases {
     lassign $case name order expected
@@ -142,6 +247,12 @@ foreach case $choice_cases {
     set pick [sweep::choose $group]
     set got [expr {$pick eq "" ? "" : [dict get $pick name]}]
     check "inductor choice $name" [expr {$got eq $expected}] "picked '$got', expected '$expected'"
+}
+foreach case $choice_refusals {
+    lassign $case name candidate words
+    set code [catch {sweep::choose [list [dict get $candidates low_loss] $candidate]} message]
+    check "inductor choice refuses $name" [expr {$code == 1 && [string first $words $message] >= 0}] \
+        "got: $message"
 }
 
 # GEOMETRY

@@ -38,7 +38,19 @@ model/inductor.tcl builds the model of one spiral from the same geometry. It con
 
 Q_L, R_p and g_L come from the series equivalent Z = R + jωL_eff of the complete differential network (LA to LB, LC open, B grounded): Q_L = ωL_eff/R (Eq. 10), R_p = Q_L² R (Eq. 9) and g_L = 1/R_p (Eq. 8). Once R_p is defined by Eq. 9, the second term of Eq. 8, R_s/(ωL)², equals 1/R_p, so the paper's sum would count the series loss twice. We take g_L as the whole parallel loss, which is what the tank sees. Note that Q_L includes the rise of L_eff towards self-resonance. In the architecture's terms (R_p = Q ωL at 13.45 nH) the pick has a tank Q of 10.8 at 125 °C. The SRF is the first frequency where the differential reactance changes sign, and the sweep takes the lower of its values at 27 and 125 °C.
 
-`tclsh model/inductor.tcl -n N -w W -s S -d_out D [-f Hz] [-temp C] [-spice FILE]` prints the figures at any frequency and temperature as `name = value` lines, and writes the subcircuit if asked.
+Published EM figures often give the single-ended SRF instead, with the coil driven at LA, LB grounded and LC open. The model gives it from the same network. Only the share of the shunt path changes, because the voltage then falls linearly from LA to LB. The LA share of the oxide capacitance sees the full voltage, the LC share half of it and the LB share none, so the shunt counts 1/4 + split/2 of the whole instead of the split/2 of the differential mode. For the pick the single-ended SRF is 4.93 GHz against 5.60 GHz differential (`srf_se_ghz` and `srf_ghz` of build/study/inductor/figures.txt, from the sweep run named under The choice).
+
+`tclsh model/inductor.tcl -n N -w W -s S -d_out D [-f Hz] [-temp C] [-leads drawn|none] [-spice FILE]` prints the figures at any frequency and temperature as `name = value` lines (`srf_ghz` differential, `srf_se_ghz` single-ended), and writes the subcircuit if asked.
+
+### Winding without leads
+
+By default (`-leads drawn`) the model builds the generator's geometry and refuses every coil that the generator refuses, odd N included. `-leads none` evaluates the winding alone, so that the model can be compared with published EM figures of coils that this generator cannot draw, such as odd N or turns too wide for the lead landing at that d_out. It takes any N, W, S and d_out whose inner turn holds a crossing one pitch wide. The turns and the sides of the crossings are those of the generator, but each crossing is two 45-degree diagonals one pitch long, with a W × W TopVia2 array at each end of the cross-under. LA and LB are the ends of the inner turn, S apart, and LC is the middle of the outer turn. The following are left out:
+
+- the TopMetal1 leads from the inner turn to LA and LB, their TopVia2 landings and their crossings under the outer turns
+- the TopMetal2 lead to LC
+- the TopMetal1 runs out to the generator's wide cross-under landings
+
+The current-sheet L does not depend on these parts. On the pick at 2.44 GHz and 27 °C the winding alone has 4.2% less R_s (12.77 against 13.32 Ω), 6.9% less oxide capacitance (425.8 against 457.2 fF), 6.2% more Q_L (10.32 against 9.71) and an SRF 3.8% higher (5.81 against 5.60 GHz), or 3.0% higher single-ended (5.08 against 4.93 GHz). These come from `tclsh model/inductor.tcl -n 6 -w 10 -s 5 -d_out 360`, with and without `-leads none`, run on 2026-12-23. The width, spacing and grid checks still apply. The generator itself (layout/spiral.tcl and `spiral::geometry`) is unchanged and keeps every refusal.
 
 ### Process figures
 
@@ -65,7 +77,7 @@ The kit's figures agree with the published ones for TopMetal2 (3.0 µm, about 11
 
 ## The [N, W] study
 
-We repeated the study of Ghorbel et al., section 3.2.1, over L from 1 to 16 nH at 2.44 GHz with four sets: [N_min, W_max], [N_max, W_max], [N_min, W_min] and [N_max, W_min]. The paper lists its second set twice, so the fourth is taken as [N_max, W_min]. For TopMetal2 we use N_min = 2, N_max = 5, W_min = 5 µm (the paper's lower bound) and W_max = 15 µm, at S = 4 µm, one step under the pick's 5 µm. Each L is reached by the d_out on the 10 nm grid whose current-sheet L meets it. A set that cannot draw a spiral that small says so.
+We repeated the study of Ghorbel et al., section 3.2.1, over L from 1 to 16 nH at 2.44 GHz with four sets: [N_min, W_max], [N_max, W_max], [N_min, W_min] and [N_max, W_min]. The paper lists its second set twice, so the fourth is taken as [N_max, W_min]. For TopMetal2 we use N_min = 2, N_max = 5, W_min = 5 µm (the paper's lower bound) and W_max = 15 µm, at S = 4 µm, one step under the pick's 5 µm. N_max = 5 is odd, so the generator cannot draw the second and fourth sets, and they stand for comparison only. Each L is reached by the d_out on the 10 nm grid whose current-sheet L meets it. A set that cannot draw a spiral that small says so.
 
 The plot below shows g_L and the SRF of the four sets against L (`gnuplot -e "dir='build/study/inductor'" model/sweep_plot.gp`, gnuplot 6.0.2, from the same run; the dashed line is the 5.3 GHz of spiral_srf). The figures come from `tclsh model/sweep.tcl`, run on 2026-12-23 (build/study/inductor/study.md). "C tank" is the external differential capacitance that tunes the spiral to 2.53 GHz, which must be at least the 0.19 pF fixed in the tank.
 
@@ -154,21 +166,22 @@ The choice scans 5758 candidates: N from 2 to 7, W from 5 to 15 µm in 1 µm ste
 - its bounding box is under 0.15 mm²
 - the external tank capacitance at 2.53 GHz is at least 0.19 pF (the bank at code 0, about 130 fF, with about 60 fF of core, varactor and wiring)
 
-Among those we take the least g_L at 2.44 GHz and 125 °C. Note that the rule does not yet leave out odd N, which the spiral generator refuses because the kit's LVS deck cannot measure d when the centre tap leaves on the far side (doc/primitives.md). The pick has six turns, and the odd rows below stand for comparison only. Figures are from `tclsh model/sweep.tcl`, run on 2026-12-23 (build/study/inductor/figures.txt).
+Among those we take the least g_L at 2.44 GHz and 125 °C, of even N only. The spiral generator refuses odd N, because the kit's LVS deck cannot measure d when the centre tap leaves on the far side (Primitives datasheet, section Spiral). The sweep still evaluates odd N, and the best of each odd N is marked as not drawn in the table below, for comparison only. Figures are from `tclsh model/sweep.tcl`, run on 2026-12-23 (build/study/inductor/figures.txt).
 
 | Best with | N | W (µm) | S (µm) | d_out (µm) | L (nH) | Q_L 125 °C | g_L 125 °C (mS) | R_p −40 °C (Ω) | SRF (GHz) | area (mm²) | C tank 2.53 GHz (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | N = 2 | 2 | 15 | 2 | 365 | 2.84 | 9.62 | 2.350 | 628 | 19.45 | 0.148 | 1360 |
-| N = 3 | 3 | 15 | 2 | 365 | 5.16 | 11.46 | 1.044 | 1300 | 10.48 | 0.148 | 719 |
+| N = 3, not drawn | 3 | 15 | 2 | 365 | 5.16 | 11.46 | 1.044 | 1300 | 10.48 | 0.148 | 719 |
 | N = 4 | 4 | 12 | 2 | 365 | 8.65 | 10.40 | 0.633 | 1955 | 6.80 | 0.148 | 392 |
-| N = 5 | 5 | 14 | 2 | 360 | 10.09 | 11.06 | 0.474 | 2372 | 5.58 | 0.144 | 310 |
+| N = 5, not drawn | 5 | 14 | 2 | 360 | 10.09 | 11.06 | 0.474 | 2372 | 5.58 | 0.144 | 310 |
 | N = 6 | 6 | 10 | 5 | 360 | 13.45 | 8.83 | 0.447 | 2471 | 5.60 | 0.144 | 232 |
-| N = 7 | 7 | 7 | 5 | 305 | 14.17 | 6.70 | 0.564 | 2181 | 5.67 | 0.106 | 221 |
-| S = 3 | 5 | 12 | 3 | 365 | 11.05 | 10.21 | 0.478 | 2369 | 5.81 | 0.148 | 288 |
+| N = 7, not drawn | 7 | 7 | 5 | 305 | 14.17 | 6.70 | 0.564 | 2181 | 5.67 | 0.106 | 221 |
+| S = 2 | 6 | 10 | 2 | 290 | 10.61 | 9.01 | 0.556 | 2221 | 5.64 | 0.096 | 296 |
+| S = 3 | 6 | 10 | 3 | 315 | 11.68 | 9.00 | 0.506 | 2343 | 5.64 | 0.112 | 269 |
 | S = 4 | 6 | 10 | 4 | 340 | 12.74 | 8.91 | 0.466 | 2440 | 5.57 | 0.130 | 245 |
 | SRF 5.3 GHz at nominal L | 6 | 11 | 4 | 355 | 12.95 | 9.27 | 0.433 | 2528 | 5.38 | 0.141 | 236 |
 
-The best of S = 2 µm is the N = 5 row and the best of S = 5 µm is the pick. The last row is the pick under the bare rule, SRF ≥ 5.3 GHz at the model's L, for comparison. It is N = 6, W = 11 µm, S = 4 µm, d_out = 355 µm, our first pick (see Uncertainty). The optimum is fairly flat. The best at S = 4 µm loses 4% in g_L and five turns lose 6%, but seven turns lose 26%. Up to four turns the area binds, and from five the SRF rule binds first.
+The S rows are the best drawable spirals of each S, and the best of S = 5 µm is the pick. The last row is the pick under the bare rule, SRF ≥ 5.3 GHz at the model's L, for comparison. It is N = 6, W = 11 µm, S = 4 µm, d_out = 355 µm, our first pick (see Uncertainty). The optimum is fairly flat. The best at S = 4 µm loses 4% in g_L, but at S = 3 and 2 µm the turn capacitance holds six turns to a smaller d_out, and they lose 13% and 24%. Five turns would lose only 6% but cannot be drawn, and seven turns lose 26%. Up to four turns the area binds, and from five the SRF rule binds first.
 
 The pick is N = 6, W = 10 µm, S = 5 µm, d_out = 360 µm (d_in = 190 µm). Its figures at 2.44 GHz:
 
@@ -187,6 +200,7 @@ The pick is N = 6, W = 10 µm, S = 5 µm, d_out = 360 µm (d_in = 190 µm). Its 
 | L by Greenhouse | 13.11 nH (2.6% under the current sheet) |
 | coupling of the two halves | 0.776 |
 | SRF | 5.60 GHz |
+| SRF, single-ended (LB grounded, LC open) | 4.93 GHz |
 | bounding box | 380 × 380 µm, 0.144 mm² |
 | own capacitance at 27 °C | 60.9 fF, of which 54.1 fF is between turns and at cross-unders |
 | oxide capacitance | 457.2 fF |
@@ -285,8 +299,10 @@ tests/inductor.test runs in under a second and covers the following:
 - R_s(125 °C)/R_s(27 °C) at DC against the coefficients, and of TopMetal2 at 2.44 GHz against a worked skin-depth value of 1.25428
 - Eqs. 7 to 10 at one point against hand values, and the figures of the first pick against the same equations
 - the subcircuit written for the first pick, in ngspice (build/tests/inductor_spice), with the split oxide capacitance and the substrate network under each share as the extraction writes them, against the model's L_eff and Q_L at 2.44 GHz and its SRF, at 27 and 125 °C, within 2%. A subcircuit with a matched substrate branch beside oxide capacitance straight to ground, as we had before, reads an SRF 14% low there (run once on 2026-12-23).
-- the choice between two passing candidates in both orders, and against one just under the SRF rule, one just under the SRF rule at 1.1 L (5.55 GHz, which passes the bare rule), one over the area and one short of the tuning range, and with nothing passing (tests/cases/inductor_choice.tcl)
+- the differential and single-ended SRF of the pick against hand values of 5.612 and 4.963 GHz (model 5.598 and 4.926 GHz), within 10%, with the capacitance built from the model's parts: the turns and cross-unders, plus the oxide share in series with the substrate share (C_sub, with R_sub and R_s left out). A factor of 2 in C moves the SRF by 41%, and the same model with every capacitance doubled fails.
+- the choice between two passing candidates in both orders, and against one just under the SRF rule, one just under the SRF rule at 1.1 L (5.55 GHz, which passes the bare rule), one over the area and one short of the tuning range, with nothing passing, and with an odd N of less g_L before and after the even ones, which must not be taken. A candidate with no N, an N that is not a whole number or a g_L or SRF that is missing or not a number must be refused (tests/cases/inductor_choice.tcl).
 - the geometry refusals in tests/cases/inductor_bad_geometry.tcl, and the grid, angle and LVS sizes of the first pick
+- the command line with and without `-leads none` on the coils of tests/cases/inductor_leads.tcl: an odd N and a turn too wide for the lead landing are refused by default and evaluated without leads, a crossing just past the inner turn is refused by both, and a garbled `-leads` is refused. The pick without leads keeps its L and lies within 10% of the full model in R_s, Q_L, oxide capacitance and both SRFs.
 
 ## Running it
 
