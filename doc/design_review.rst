@@ -1,0 +1,289 @@
+Design review
+=============
+
+Every finding of the design reviews of the plan is listed here with the
+failing case, its severity, the fix and the test or run that covers it. A
+finding whose part is not built yet names the row of signoff/pending that
+stands for it until then.
+
+R10 to R18 carry the severity that their review gave them. The first review
+(R1 to R9) and the second reading of the plan (cases 1 to 4) graded none, so
+their grades were set here by reading each failing case: serious where a row
+would pass on a broken design or could not run at all, moderate where a
+figure would be judged on the wrong point or a check would be too weak to
+see a fault.
+
+Design review of the first plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A core that never starts leaves the kick decaying, so the settled
+       envelope is near zero and t90 is read at the kick. A mismatch sample
+       that never starts passes the same way, and tune reads a ring-down.
+     - serious
+     - Figures only where the final envelope is at least 0.4 Vpp and moved
+       under 1% over its last 300 ns, otherwise the measure fails. Start-up
+       runs for 4 µs.
+     - not built yet: plan:bench:startup (with the dead, still-growing and
+       squegging unit cases) and plan:bench:tune
+   * - R2
+     - M5 and M6 pass the low output to VB2, so the loop settles at about
+       0.39 V of forward bias at ss_hot and gives no help at t = 0, while
+       the junctions and the vertical bipolar conduct at 125 °C.
+     - serious
+     - Start-up must hold at ss_hot with zero body bias, forward bias
+       limited to 0.35 V by the locked rows body_fwd_n and body_fwd_p, the
+       osc bench prints VB1, VB2 and both forward biases.
+     - body-lever study (doc/body-lever.md, tests/body_lever.test for
+       Eq. 3) and the iso bench rows on the extracted pair_n_iso; the osc
+       bench is not built yet: plan:bench:osc, vco:spec:body_fwd_n,
+       vco:spec:body_fwd_p
+   * - R3
+     - From ss_hot to ff_cold each device gains 0.3 V of overdrive and
+       twice the mobility, the loop sits at zero bias and the rail-limited
+       current is about 1 mA against 600 µA.
+     - serious
+     - The inductor is chosen for the least g_L at 125 °C, and the sizing
+       checks the current at ff_cold (now set by the head source, R10).
+     - inductor choice with R_p(ff_cold) of 2.47 kΩ against the 1.7 kΩ aim
+       (doc/inductor.md, tests/inductor.test); the sizing check is not
+       built yet: plan:sizing:size, vco:spec:core_current
+   * - R4
+     - TopMetal2 and TopMetal1 rise about 0.38%/K, so R_s at 125 °C is 20
+       to 40% above the model's 27 °C value and amplitude and start-up are
+       judged on too good a tank.
+     - moderate
+     - Every resistor of the model and of the written inductor3 carries the
+       TC1 of section 2.13 of the process specification, tnom 27 °C.
+     - tests/inductor.test: R_s(125 °C) / R_s(27 °C) against a hand value,
+       and the subcircuit's L and Q at 27 and 125 °C against the model
+   * - R5
+     - The kit symbol writes inductor3 on four pins with w, s, d and nr_r,
+       so a three-net instance cannot call the model, and Magic's oxide
+       capacitance plus the model's would count it twice.
+     - serious
+     - Our extraction places inductor3 on LA, LC, LB and SUB with the drawn
+       sizes, splits Magic's oxide capacitance over LA, LC and LB with each
+       share over the model's substrate network to SUB, and the subcircuit
+       holds no oxide or substrate part.
+     - rows spiral_l_err and spiral_q_err (within 5% of the model's complete
+       network) in signoff/primitives.toml; tests/inductor.test and
+       tests/spiral.test check the split and the SRF
+   * - R6
+     - C2 removed, or the MSB gate opened, in the netlist or the layout
+       alone breaks LVS, so the vco rows cannot run and the fault is no
+       catch. An open gate also voids the operating point.
+     - moderate
+     - Both faults are planted in the schematic and the generator alike,
+       `[spice]` sets rshunt = 1e12, and each is first confirmed with
+       ``signoff run --only spec`` on a patched copy.
+     - not built yet: plan:fault:c2_disconnected, plan:fault:msb_gate_open;
+       rshunt = 1e12 is set in signoff/primitives.toml
+   * - R7
+     - Trnoise densities taken from the same F and R_p as the Leeson figure
+       move with it, and a short run holds too few intervals to resolve
+       1 dB.
+     - moderate
+     - Sources built from the operating point alone and scaled by 30 dB,
+       settled start with a noiseless twin subtracted, at least 400
+       intervals with fixed seeds, own standard error under 0.3 dB,
+       agreement within 1.5 dB, F compared once by hand.
+     - not built yet: plan:bench:pn, plan:fault:leeson_noise_doubled
+   * - R8
+     - 35 start-ups, 165 tuning points, osc, divide, faults and trnoise
+       cost about 180 CPU-minutes, some 90 minutes on two cores.
+     - moderate
+     - A budget of 100 CPU-minutes for the whole of .ci/run, timed pinned
+       to two CPUs, one tune transient per corner, start-up at a 30 ps step
+       checked once against 15 ps.
+     - with the primitives alone .ci/run took 128 s pinned to two CPUs
+       (taskset -c 0,1, commit f045981); the VCO benches are not built yet:
+       plan:ci:budget
+   * - R9
+     - A CML latch with its clock pair on the tank common mode and no
+       current source has no clock path and no bias, and its current
+       spreads 4 to 10 times over the corners, past 500 µA at ff_cold.
+     - serious
+     - Tracking, regenerative and clock pair in each latch, tails mirrored
+       from an rppd reference, the clock MIM-coupled with an rppd bias, and
+       the VCO benches loaded with that input.
+     - not built yet: plan:cell:div2, plan:bench:divide
+
+Design review of the changed plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - With the feasibility table's own tank the 4/8 µm pair does not start
+       at ss_hot and draws 566 µA at ff_cold; at the landed tank's worst
+       code the ff_cold current is 617 µA.
+     - serious
+     - The table is withdrawn and replaced by dated runs, and a PMOS head
+       source mirrored from an rppd reference caps the current at the fast
+       corners. The sizing checks the simulated current.
+     - not built yet: plan:cell:head_source, plan:sizing:size,
+       vco:spec:core_current
+   * - R11
+     - At SS, 1.08 V, -40 °C the 4/8 µm pair draws 23 µA and gives 0.19 mS
+       against the 0.4 to 0.5 mS that the tank needs, so it never starts.
+     - serious
+     - The head source lets the pairs be sized for this corner, ss_cold is
+       a locked corner of the VCO, and the sizing checks Eq. 6 there with
+       the detector bias of the first microsecond.
+     - ss_cold is in the locked corners (signoff/vco.limits.toml); not
+       built yet: plan:cell:head_source, plan:sizing:size,
+       vco:spec:startup
+   * - R12
+     - At ss_hot, code 0, the bank, varactor, pair wiring, pair devices and
+       detectors hold 204 fF against the 206 fF that 2.53 GHz allows at
+       1.1 L, before routes, C1, C2 and the prescaler.
+     - serious
+     - The budget is a sizing check built from extracted figures, and the
+       bank's code-0 capacitance and the pair and varactor wiring are cut
+       first.
+     - the primitives' R+C figures in doc/primitives.md; not built yet:
+       plan:sizing:size
+   * - R13
+     - With C2 replaced by 50 fF the amplitude at ss_hot is 1.509 Vpp
+       against 1.508 with C2, so the fault cannot fail the amplitude row.
+     - serious
+     - The osc bench fails its measure unless VB1 and VB2 follow the output
+       peaks within a stated error and ripple; the fault is confirmed on a
+       patched copy and listed as a miss if it still cannot fail.
+     - not built yet: plan:case:dead_body_loop,
+       plan:fault:c2_disconnected
+   * - R14
+     - The SRF rule needs 5.267 GHz and the model gives 5.339 GHz at 1.1 L,
+       a 1.4% margin, while the spiral bench accepts 5% between model and
+       extraction.
+     - moderate
+     - The sizing takes the spiral's SRF and capacitance from the extracted
+       netlist with the model attached, and the bench's error rows stay
+       within 1%.
+     - the spiral bench reads 0.07 to 0.19% in SRF and 0.25 to 0.28% in L
+       and Q (doc/primitives.md); the sizing part is not built yet:
+       plan:sizing:size
+
+Design review of the head source
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - At ss_hot VT averages 0.825 V and VB1 0.665 V, so VDD - VB1 reads
+       0.415 V and fails the row on a healthy core whose real source-to-well
+       bias, VT - VB1, is 0.160 V.
+     - serious
+     - Both rows measure the source junctions of their pair, VB2 - VSS and
+       VT - VB1, at the largest value over a period; the limit stays
+       0.35 V.
+     - the locked row texts of body_fwd_n and body_fwd_p; not built yet:
+       plan:bench:osc, vco:spec:body_fwd_p
+   * - R16
+     - At ss_cold 12/24 µm starts in 0.32 µs at 1.98 kΩ, in 1.39 µs at
+       1.88 kΩ and never at 1.78 kΩ; the band-bottom tank gives about
+       1.74 kΩ.
+     - serious
+     - Eq. 6 and start-up at ss_cold are held at the code of most loss with
+       L at 0.9 times the model, with a forward body bias from power-up in
+       the cold that falls with temperature.
+     - not built yet: plan:cell:head_source, plan:sizing:size,
+       vco:spec:startup
+   * - R17
+     - A core running at 1.98 kΩ keeps 1.12 Vpp when switched to 1.78 kΩ,
+       where a power-up never starts, so the tune bench's settled start
+       reports band edges at codes that cannot power up.
+     - moderate
+     - The start-up bench runs at each corner at the codes that set
+       band_low and band_high and at the code of most loss, and a band edge
+       counts only where that power-up succeeds.
+     - not built yet: plan:bench:startup, plan:bench:tune
+   * - R18
+     - 6/24 µm at ss_hot starts in 0.08 µs because the head source fixes
+       the current, and at ss_cold it never starts.
+     - moderate
+     - The fault is caught by spec:startup at ss_cold, the ss_hot
+       expectation is listed as a miss with these figures, and it is
+       confirmed again once the forward bias of R16 is built.
+     - not built yet: plan:fault:pair_width_halved
+
+Second reading of the plan
+--------------------------
+
+Cases 2 and 3 were simulated on the kit's device models in bench/review
+(``make -C bench/review``, notes in bench/review/README.md, run on
+2026-12-23). Cases 1 and 4 need the VCO and were judged by reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - case 1
+     - Start-up and current are never taken at the bank code that loads the
+       tank most: the start-up and osc benches name no code, and tune
+       reaches code 15 already oscillating.
+     - serious
+     - Start-up, the Eq. 6 check and the osc figures also run at code 15
+       with the VCTRL of the lowest frequency, and each osc figure is taken
+       at its worst code.
+     - not built yet: plan:case:code15_startup
+   * - case 2
+     - A varactor with its n-well on VCTRL reverses the tuning slope: one
+       10 µm PMOS falls from 29.7 to 20.8 fF as VCTRL goes from 0 to 0.40 V
+       and rises to 48.0 fF at VDD (varactor_tt.spice, and the same in
+       varactor_ff.spice).
+     - serious
+     - The n-well has its own port NW, tied to VDD in the VCO, and the tune
+       bench uses its spare dwells to show one sign of slope in
+       oscillation.
+     - row varactor_monotonic at every corner (signoff/primitives.toml);
+       the tune bench part is not built yet: plan:case:varactor_slope
+   * - case 3
+     - Off switches with drain and source resting at VSS reach -0.58 V at
+       0.7 V per side and ff_cold and carry 570 µA peaks, and the unit's
+       parallel resistance falls from 45 to 4.5 kΩ (swcap_ff.spice). The
+       body diode carries under 3 pA, so that part of the case did not
+       hold.
+     - serious
+     - swcap has a BIAS port, and each bank4 bit drives it from VMID when
+       off and from VSS when on.
+     - row swcap_off_swing (large-signal C_off within 10% of small signal
+       at every corner) and the stretch row swcap_vmin_off in
+       signoff/primitives.toml
+   * - case 4
+     - A dead body-bias loop passes every row: the oscillating points hold
+       at least 1.2 Vpp against the 0.4 Vpp row, and a detector that leaves
+       VB2 at VSS meets the 0.35 V forward-bias row.
+     - moderate
+     - The osc bench fails its measure unless VB1 and VB2 follow the output
+       peaks within a stated error and ripple.
+     - not built yet: plan:case:dead_body_loop
