@@ -246,6 +246,23 @@ proc spiral::check_reach {ring index reach what d_in w s n} {
     }
 }
 
+# Inner diameter and rings of N turns, all in nm. Ring 0 is the innermost
+# and carries LA and LB, the outermost carries LC.
+proc spiral::rings {n wn sn dn} {
+    set pitch [expr {$wn + $sn}]
+    set d_in [expr {$dn - 2 * $n * $wn - 2 * ($n - 1) * $sn}]
+    if {$d_in <= 0} {
+        error "spiral: d_out is too small for $n turns of W [um $wn] um and S [um $sn] um: the inner diameter would be [um $d_in] um"
+    }
+    set ring [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        set ho [expr {$dn / 2 - ($n - 1 - $i) * $pitch}]
+        set hi [expr {$ho - $wn}]
+        dict set ring $i [dict create h_out $ho h_in $hi k_out [k_outer $ho] k_in [k_inner $hi]]
+    }
+    return [list $d_in $ring]
+}
+
 # GEOMETRY
 # Returns a dict: polygons {layer points-in-um}, vias, pins, ind, path (the
 # centreline from LA to LB as segments {layer x1 y1 x2 y2 width}), half (the
@@ -261,19 +278,7 @@ proc spiral::geometry {n w s d_out {margin 10.0} {stub 5.0}} {
         error "spiral: the lead stub is $stub um, the pin box needs at least 1 um"
     }
     set pitch [expr {$wn + $sn}]
-    set d_in [expr {$dn - 2 * $n * $wn - 2 * ($n - 1) * $sn}]
-    if {$d_in <= 0} {
-        error "spiral: d_out is too small for $n turns of W $w um and S $s um: the inner diameter would be [um $d_in] um"
-    }
-
-    # RINGS
-    # ring 0 is the innermost and carries LA and LB, the outermost carries LC
-    set ring [dict create]
-    for {set i 0} {$i < $n} {incr i} {
-        set ho [expr {$dn / 2 - ($n - 1 - $i) * $pitch}]
-        set hi [expr {$ho - $wn}]
-        dict set ring $i [dict create h_out $ho h_in $hi k_out [k_outer $ho] k_in [k_inner $hi]]
-    }
+    lassign [rings $n $wn $sn $dn] d_in ring
 
     # CROSSINGS
     # crossing i joins ring i and i+1, at the top for even i, at the bottom for odd i

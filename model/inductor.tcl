@@ -249,19 +249,7 @@ proc inductor::greenhouse {geometry} {
 proc inductor::octagon {n w s d_out} {
     lassign [spiral::check_arguments $n $w $s $d_out] wn sn dn
     set pitch [expr {$wn + $sn}]
-    set d_in [expr {$dn - 2 * $n * $wn - 2 * ($n - 1) * $sn}]
-    if {$d_in <= 0} {
-        error "inductor: d_out is too small for $n turns of W $w um and S $s um: the inner diameter would be [spiral::um $d_in] um"
-    }
-
-    # RINGS
-    set ring [dict create]
-    for {set i 0} {$i < $n} {incr i} {
-        set ho [expr {$dn / 2 - ($n - 1 - $i) * $pitch}]
-        set hi [expr {$ho - $wn}]
-        dict set ring $i [dict create h_out $ho h_in $hi \
-            k_out [spiral::k_outer $ho] k_in [spiral::k_inner $hi]]
-    }
+    lassign [spiral::rings $n $wn $sn $dn] d_in ring
     set r0 [dict get $ring 0]
     set flat [expr {([dict get $r0 k_in] + [dict get $r0 k_out] - [dict get $r0 h_in] - [dict get $r0 h_out]) / 2.0}]
     if {2.0 * $flat < $pitch} {
