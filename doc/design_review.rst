@@ -177,9 +177,9 @@ Design review of the changed plan
      - The sizing takes the spiral's SRF and capacitance from the extracted
        netlist with the model attached, and the bench's error rows stay
        within 1%.
-     - the spiral bench reads 0.07 to 0.19% in SRF and 0.25 to 0.28% in L
-       and Q (doc/primitives.md); the sizing part is not built yet:
-       plan:sizing:size
+     - the spiral bench reads 0.02 to 0.19% in SRF, 0.27 to 0.28% in L and
+       -0.12 to -0.25% in Q (run on commit 34fa3d5, doc/primitives.md); the
+       sizing part is not built yet: plan:sizing:size
 
 Design review of the head source
 --------------------------------

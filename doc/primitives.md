@@ -1,6 +1,19 @@
 # Primitives datasheet
 
-The primitives are drawn by our own Magic Tcl generators in layout/ and signed off by `signoff run signoff/primitives.toml`. Figures below are taken after extraction (Magic C extraction from the built GDS), at the five corners of the specification.
+The primitives are drawn by our own Magic Tcl generators in layout/ and signed off by `signoff run signoff/primitives.toml`. Every figure below comes from one run, `signoff run signoff/primitives.toml` on commit 34fa3d5 (2026-12-23, build/signoff/primitives/spec/values.csv and the bench logs beside it), taken after Magic's R+C extraction of the built GDS at the five corners of the specification. The spiral alone is simulated on our own extraction (see Spiral).
+
+Magic's R+C extraction holds the resistance of every metal layer, via and contact at the values of the kit's Magic extraction rules (for example 9 Ω a cut for Via1 to Via4, 17 Ω a diffusion contact, 15 Ω a poly contact). Those rules give no sheet resistance for GatPoly or diffusion, so gate poly and source and drain diffusion carry none, and the quasi-static device models hold no channel resistance. The move from C to R+C changed these figures most (C only from the same bench on commit 5665e22):
+
+| Figure | C only | R+C |
+|---|---|---|
+| pair_n gm at tt | 0.762 mS | 0.747 mS |
+| pair_p gm at tt | 0.942 mS | 0.919 mS |
+| swcap Q_on at ss_hot | 42.9 | 38.2 (28.1 before the via arrays of the switch path) |
+| varactor Q at VCTRL = VDD, ff_cold | 8856 | 85.5 |
+| varactor Q at VCTRL = 0, ss_hot | 63290 | 234 |
+| pair_n_iso body current at 0.35 V, 125 °C | 26.6 nA | 11.0 nA |
+
+The last line is an artefact of the extraction, not of the layout. With resistance extraction Magic gives each dummy (drain and source both on S) a source area of zero, so a quarter of the S diffusion leaves the junction count. The C-only netlist instead lumps the whole S area onto one device and counts more diffusion than is drawn.
 
 ## Cross-coupled pairs
 
@@ -24,22 +37,22 @@ The generator refuses a finger under 0.6 µm. Below that the kit's own contact a
 
 ## Results
 
-The pair bench (bench/pair_tb.sch) holds both drains at VDD/2, steps each gate by ±1 mV and prints gm of each side, the drain current and the input-referred offset, (I_A - I_B) / gm. gm and offset are our own stretch rows in signoff/primitives.toml. Figures are from `signoff run signoff/primitives.toml` on commit 8a1d1ff (build/signoff/primitives/spec/values.csv), and again unchanged on 49e8e02.
+The pair bench (bench/pair_tb.sch) holds both drains at VDD/2, steps each gate by ±1 mV and prints gm of each side, the drain current and the input-referred offset, (I_A - I_B) / gm. gm and offset are our own stretch rows in signoff/primitives.toml.
 
 | Figure | pair_n | pair_p |
 |---|---|---|
 | area | 146.1 µm² | 249.8 µm² |
 | wiring capacitance | 25.0 fF | 38.3 fF |
-| gm of A = gm of B at tt | 0.762 mS | 0.942 mS |
-| gm at ss_hot | 0.398 mS | 0.500 mS |
-| gm at ff_cold | 1.408 mS | 1.744 mS |
-| gm at fs | 0.936 mS | 0.753 mS |
-| gm at sf | 0.615 mS | 1.143 mS |
-| offset sigma at tt, 30 fixed-seed samples | 6.74 mV | 2.83 mV |
+| gm of A = gm of B at tt | 0.747 mS | 0.919 mS |
+| gm at ss_hot | 0.394 mS | 0.493 mS |
+| gm at ff_cold | 1.360 mS | 1.670 mS |
+| gm at fs | 0.914 mS | 0.739 mS |
+| gm at sf | 0.605 mS | 1.110 mS |
+| offset sigma at tt, 30 fixed-seed samples | 6.78 mV | 2.85 mV |
 
-The drain currents at VDD/2 and tt are 73.5 µA (pair_n) and 102.0 µA (pair_p). Note that these are bias points of the bench, not of the oscillator, whose common mode settles where the two pairs carry equal current. Start-up margin is judged by the sizing script and the start-up bench, not here.
+The drain currents at VDD/2 and tt are 72.4 µA (pair_n) and 100.1 µA (pair_p). The source and drain resistance of the wiring takes about 2% of gm against the C-only netlist. Note that these are bias points of the bench, not of the oscillator, whose common mode settles where the two pairs carry equal current. Start-up margin is judged by the sizing script and the start-up bench, not here.
 
-The gm of pair_n side A at tt was compared with the square law, 2 I_D / (V_GS - V_TH), using I_D and V_TH from an operating point of the same device (tests/gm_hand.test). The law gives 1.022 mS against the bench's 0.762 mS, a ratio of 0.745, which is the overestimate expected in moderate inversion at V_GS - V_TH = 0.14 V. The test accepts 0.55 to 1.1, so a factor of 2 either way fails.
+The gm of pair_n side A at tt was compared with the square law, 2 I_D / (V_GS - V_TH), using I_D and V_TH from an operating point of the same device (tests/gm_hand.test). The law gives 1.022 mS against the bench's 0.762 mS on the schematic netlist, a ratio of 0.745, which is the overestimate expected in moderate inversion at V_GS - V_TH = 0.14 V. The test accepts 0.55 to 1.1, so a factor of 2 either way fails.
 
 ## Isolated NMOS pair
 
@@ -54,15 +67,15 @@ pair_n_iso is pair_n inside an isolated p-well, so that the body of the NMOS pai
 
 Magic's LVS does not see an open ring, so layout/checks/ring_shield.drc runs on every built GDS (`make checks`). It fails where nBuLay outside the n-well does not fill a closed n-well hole, where nBuLay stops short of the ring, and where a side of the ring has no tap contact. Following the SG13G2 Layout Rules, section 6.5 (nmosi.c, nmosi.d), it also fails where NWell over nBuLay is narrower than 0.62 µm anywhere around the hole, where NMOS active that touches nBuLay lies outside a closed hole, and where active over nBuLay comes closer than 0.39 µm to the n-well. Each cell must also hold at least the number of isolated wells that the Makefile passes to the deck (ISOLATED_WELLS, 1 for pair_n_iso and 0 for every other cell). The fault guard_ring_deleted opens the east side of the ring in isoring.tcl and must fail the deck on every `signoff run`.
 
-The well junctions are not extracted by Magic, so the iso bench (bench/iso_tb.sch) adds the kit's isolbox model at the drawn nBuLay size of 14.82 × 17.06 µm. The kit fits isolbox in reverse only and no model holds the vertical bipolar (n+ source, p-well, nBuLay), so the body current is a lower bound. Figures are from `signoff run signoff/primitives.toml` on commit 49e8e02.
+The well junctions are not extracted by Magic, so the iso bench (bench/iso_tb.sch) adds the kit's isolbox model at the drawn nBuLay size of 14.82 × 17.06 µm. The kit fits isolbox in reverse only and no model holds the vertical bipolar (n+ source, p-well, nBuLay), so the body current is a lower bound, and the R+C netlist drops the dummies' source area as well (see above).
 
 | Figure | Value |
 |---|---|
 | area | 330.0 µm² |
 | wiring capacitance | 30.4 fF |
-| current into BODY at 0.35 V forward bias, ring at 1.32 V, 125 °C | 26.6 nA at every process corner |
+| current into BODY at 0.35 V forward bias, ring at 1.32 V, 125 °C | 10.6 to 11.3 nA over the process corners (26.6 nA on the C-only netlist) |
 | current into NISO in the same state | 0.40 nA |
-| threshold drop of side A for 0.3 V forward bias (100 nA × W/L) | 40.4 mV at tt, 44.5 mV at ss_hot, 38.4 mV at ff_cold, 41.0 mV at fs, 39.0 mV at sf |
+| threshold drop of side A for 0.3 V forward bias (100 nA × W/L) | 40.2 mV at tt, 44.4 mV at ss_hot, 38.1 mV at ff_cold, 40.8 mV at fs, 38.9 mV at sf |
 
 ## Switched MIM unit
 
@@ -83,20 +96,23 @@ BIAS is the fix of second review case 3. The bank holds nd and ns at VMID (about
 | M1 | sg13_lv_nmos, 5 fingers of 2 µm, L 0.13 µm |
 | R1, R2 | rppd w 0.5 µm, 8 bars of 20 µm in series, about 83 kΩ |
 
-The sizes stand in sizing/sizes.tcl. The unit suits the 12 nH tank of the feasibility sweep, whose whole differential capacitance is about 0.33 to 0.39 pF over 2.34 to 2.53 GHz. The bias resistance was chosen by an AC sweep of the off unit on the kit models (2026-12-23, not kept): its differential parallel resistance grew from 33 kΩ at 20 µm of rppd to 334 kΩ at 160 µm on the schematic. The extracted unit reads lower: Q_off of 15.4 at a C_off of 6.6 fF is a parallel resistance of about 150 kΩ, so fifteen off units add about 19% to the loss of a tank of 1.84 kΩ (12 nH at Q 10). The sizing must count that loss in g_v of Eq. 6.
+The sizes stand in sizing/sizes.tcl. The unit suits the 12 nH tank of the feasibility sweep, whose whole differential capacitance is about 0.33 to 0.39 pF over 2.34 to 2.53 GHz. The bias resistance was chosen by an AC sweep of the off unit on the kit models (2026-12-23, not kept): its differential parallel resistance grew from 33 kΩ at 20 µm of rppd to 334 kΩ at 160 µm on the schematic. The extracted unit reads lower: Q_off of 16.3 at a C_off of 6.54 fF is a parallel resistance of about 163 kΩ, so fifteen off units add about 17% to the loss of a tank of 1.84 kΩ (12 nH at Q 10). The sizing must count that loss in g_v of Eq. 6.
 
-Figures are differential at 2.44 GHz, from `signoff run signoff/primitives.toml` on commit d04fa1a (build/signoff/primitives/spec/values.csv and the swcap run logs).
+The switch path carries most of the unit's series resistance, so it is drawn with via arrays: 3 × 5 cuts of Via4 and Via3 from each bottom plate down a Metal4 riser 1.12 µm wide, nd and ns rails two Via2 cuts high, and the switch standing directly on the nd rail so that drain and source strips run side by side over the shortest length. The extracted resistance from each plate to its rail fell from about 20 Ω to 2 Ω, and Q_on at ss_hot rose from 28.1 to 38.2 (R+C, same bench) for 0.004 fF more C_off at any corner and no change in area. What remains is about 10 Ω a strip, two thirds of it inside the kit's device cell (contacts and Via1), so the stretch row swcap_q_on (at least 40) still misses at ss_hot and stands in signoff/pending.
+
+Figures are differential at 2.44 GHz.
 
 | Figure | tt | ss_hot | ff_cold | fs | sf |
 |---|---|---|---|---|---|
-| C_on | 14.80 fF | 16.18 fF | 13.41 fF | 14.80 fF | 14.80 fF |
-| C_off | 6.59 fF | 6.84 fF | 6.32 fF | 6.58 fF | 6.60 fF |
-| C_on / C_off (row: at least 2) | 2.24 | 2.36 | 2.12 | 2.25 | 2.24 |
-| Q_on (stretch: at least 40) | 71.1 | 42.9 | 99.0 | 71.6 | 69.5 |
-| Q_off | 15.4 | 15.8 | 15.1 | 15.3 | 15.4 |
-| C_off at 0.7 V per side over small-signal C_off (row: at most 1.1) | 0.997 | 0.997 | 0.997 | 0.997 | 0.997 |
-| lowest nd or ns at 0.7 V per side, off | 0.197 V | 0.121 V | 0.275 V | 0.196 V | 0.197 V |
+| C_on | 14.81 fF | 16.19 fF | 13.42 fF | 14.81 fF | 14.81 fF |
+| C_off | 6.54 fF | 6.79 fF | 6.28 fF | 6.53 fF | 6.55 fF |
+| C_on / C_off (row: at least 2) | 2.26 | 2.38 | 2.14 | 2.27 | 2.26 |
+| Q_on (stretch: at least 40) | 59.9 | 38.2 | 80.3 | 60.3 | 58.8 |
+| Q_off | 16.3 | 16.7 | 16.1 | 16.3 | 16.4 |
+| C_off at 0.7 V per side over small-signal C_off (row: at most 1.1) | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
+| lowest nd or ns at 0.7 V per side, off (stretch: at least 0) | 0.195 V | 0.120 V | 0.273 V | 0.195 V | 0.195 V |
 | area | 736.9 µm² | | | | |
+| wiring capacitance | 58.5 fF | | | | |
 
 C_on at tt was compared with a hand value from the MIM area (tests/swcap_bench.test): 1.5 fF/µm² × 4.3² µm² = 27.7 fF a plate, 13.87 fF for the two in series, against 14.21 fF from the bench on the schematic (ratio 1.025). The test accepts 10%, and a netlist with one plate left out falls outside it. The extracted C_off is 40% above the schematic's (4.66 fF at tt), from the wiring of nd and ns.
 
@@ -111,15 +127,16 @@ bank4 repeats the swcap unit 1, 2, 4 and 8 times (B0 to B3, B3 the MSB) in two r
 | VMID | off-state bias of the units, about VDD/2 |
 | VSS | ground |
 
-The bank bench (bench/bank_tb.sch) takes the differential capacitance at 2.44 GHz at all 16 codes, and bench/bank_steps.py finds the largest error of any code against the straight line from code 0 to code 15, in % of the LSB. Figures are from the same run on commit d04fa1a.
+The bank bench (bench/bank_tb.sch) takes the differential capacitance at 2.44 GHz at all 16 codes, and bench/bank_steps.py finds the largest error of any code against the straight line from code 0 to code 15, in % of the LSB. 
 
 | Figure | tt | ss_hot | ff_cold | fs | sf |
 |---|---|---|---|---|---|
-| C at code 0 | 129.8 fF | 133.6 fF | 125.8 fF | 129.7 fF | 129.9 fF |
-| C at code 15 | 254.2 fF | 275.0 fF | 233.4 fF | 254.2 fF | 254.2 fF |
+| C at code 0 | 129.6 fF | 133.3 fF | 125.6 fF | 129.5 fF | 129.7 fF |
+| C at code 15 | 255.2 fF | 275.8 fF | 234.4 fF | 255.2 fF | 255.2 fF |
 | monotonic (row) | yes | yes | yes | yes | yes |
-| largest step error (stretch: at most 25%) | 0.064% | 0.064% | 0.059% | 0.064% | 0.056% |
+| largest step error (stretch: at most 25%) | 0.032% | 0.098% | 0.049% | 0.044% | 0.040% |
 | area | 14649 µm² | | | | |
+| wiring capacitance | 1190 fF | | | | |
 
 Note that code 0 already holds 130 fF, of which the fifteen off units give about 99 fF and the plate buses most of the rest. That is a third of the whole tank capacitance of a 12 nH tank, which leaves less room for the spiral and the core. The sizing script takes the bank's figures from here.
 
@@ -139,7 +156,7 @@ The n-well has its own port, NW, which the VCO ties to VDD. With the n-well on C
 |---|---|
 | each side (P, N) | sg13_lv_pmos, 12 fingers of 1 µm, L 0.5 µm, in 4 units of 3 fingers |
 
-The bench (bench/varactor_tb.sch) steps VCTRL from 0 to VDD in 25 steps with the tank common mode at VDD/2 and NW on VDD, and takes the small-signal differential capacitance and Q at 2.44 GHz. bench/varactor_cv.py finds C_min and C_max wherever they lie, the monotonic flag and the VCTRL where C crosses its middle. Figures are from `signoff run signoff/primitives.toml` on commit 73b075c, on the extracted netlist.
+The bench (bench/varactor_tb.sch) steps VCTRL from 0 to VDD in 25 steps with the tank common mode at VDD/2 and NW on VDD, and takes the small-signal differential capacitance and Q at 2.44 GHz. bench/varactor_cv.py finds C_min and C_max wherever they lie, the monotonic flag and the VCTRL where C crosses its middle.
 
 | Figure | tt | ss_hot | ff_cold | fs | sf |
 |---|---|---|---|---|---|
@@ -148,16 +165,32 @@ The bench (bench/varactor_tb.sch) steps VCTRL from 0 to VDD in 25 steps with the
 | C_max / C_min (row: at least 1.75) | 2.19 | 2.03 | 2.33 | 2.16 | 2.22 |
 | monotonic (row) | yes | yes | yes | yes | yes |
 | VCTRL at mid C | 1.00 V | 0.91 V | 1.06 V | 1.02 V | 0.98 V |
-| Q at VCTRL = VDD (stretch: at least 100) | 9800 | 11100 | 8860 | 10100 | 9500 |
+| Q at VCTRL = 0 (stretch: at least 100) | 236 | 234 | 236 | 236 | 235 |
+| Q at VCTRL = VDD/2 (stretch: at least 100) | 230 | 231 | 229 | 231 | 229 |
+| Q at VCTRL = VDD (stretch: at least 100) | 91.6 | 99.5 | 85.5 | 93.5 | 89.7 |
 | area | 283.5 µm² | | | | |
+| wiring capacitance | 28.9 fF | | | | |
 
-The Q figures are upper bounds, because neither the models nor the C-only extraction hold the gate resistance. About 10.7 fF of C_min is wiring, 8.2 fF of it directly between P and N along the adjacent gate rails, and that wiring sets the ratio. Note that the minimum of 1.75 was derived for this C_min: it asks for 1.5 bank LSB (14.0 fF at ss_hot, whose LSB of 9.34 fF is the largest), so a layout with less wiring must be held to the range in fF.
+The Q figures hold the resistance of the metal, vias and contacts that Magic extracts, which brought Q at VCTRL = VDD down from about 9800 on the C-only netlist to 91.6. They still leave out the gate poly, the source and drain diffusion, and above all the channel, because the quasi-static PSP model has no channel resistance. So they remain upper bounds, and the stretch row varactor_q_high misses at every corner. It stands in signoff/pending.
+
+One finger at VCTRL = VDD and tt, estimated by hand (tests/varactor_finger.test):
+
+| Part | Estimate |
+|---|---|
+| channel, fed from both ends, R_ch / 12 with 1 / R_ch = g_ds0 = 46.4 µS (model operating point at V_DS = 0) | 1794 Ω |
+| gate poly, contacted at one end, 7 Ω/sq (salicided poly of the kit's rsil card) × W / (3 L) | 4.7 Ω |
+| series resistance | 1.80 kΩ |
+| C of the finger (quasi-static model) | 5.94 fF |
+| Q = 1 / (ω R C) at 2.44 GHz | 6.1 |
+| Q of the same finger in the kit's RF model (rfmode = 1, NQS and gate resistance) | 6.8 |
+
+The channel, not the wiring, sets the varactor's loss. Together with the extracted 91.6 the hand figure gives a Q of about 5.7 at VCTRL = VDD, a differential parallel resistance of about 8.6 kΩ at C_max, which would add about 29% to the loss of the spiral's 2.47 kΩ at 27 °C. The channel term grows with L², so the sizing must count this loss and weigh a shorter L against C_max. About 10.7 fF of C_min is wiring, 8.2 fF of it directly between P and N along the adjacent gate rails, and that wiring sets the ratio. Note that the minimum of 1.75 was derived for this C_min: it asks for 1.5 bank LSB (14.0 fF at ss_hot, whose LSB of 9.34 fF is the largest), so a layout with less wiring must be held to the range in fF.
 
 The C at VCTRL = VDD on the schematic was compared with a hand value from the gate area and the model's oxide (tests/varactor_bench.test). toxo = 1.9704 nm of the sg13g2_lv_pmos_psp card gives 17.5 fF/µm², so 105.2 fF a side and 52.6 fF differential, against 34.5 fF from the bench, a ratio of 0.656. At |V_GS| = 0.6 V the device is near but not at strong inversion, and a one-off check (not kept) found deep inversion at about 0.70 of W L C_ox. The test accepts 0.47 to 0.92, so a missing side or a missing factor of 2 fails.
 
 ![C-V of the varactor](varactor-cv.png)
 
-The small-signal slope sits between about 0.8 V and 1.1 V of VCTRL at every corner, where the source has risen far enough above the gate's common mode to invert. We do not AC-couple the gates through MIM with an rppd bias, as the class-C VCO paper does, for three reasons. The tank swings the gate about ±0.6 V around that common mode, so in oscillation the capacitance moves over most of the range: the large-signal study of one device with its n-well on VDD moves from 15.2 fF at VCTRL = 0 through 15.9 fF at 0.4 V to 48.0 fF at VDD (varactor_tt.spice in bench/review). The varactor only has to span 1.5 bank LSB, which it does with margin. And AC coupling would put two MIMs in series, which must be several times the varactor's 20 to 45 fF to keep the range, and two rppd bias paths on every gate, whose loss the bank shows to be the larger cost (about 150 kΩ of parallel resistance per biased pair). The tune bench measures the large-signal curve, and if the PLL needs a gain centred in VCTRL, AC coupling with a gate bias near VSS is the change to make.
+The small-signal slope sits between about 0.8 V and 1.1 V of VCTRL at every corner, where the source has risen far enough above the gate's common mode to invert. We do not AC-couple the gates through MIM with an rppd bias, as the class-C VCO paper does, for three reasons. The tank swings the gate about ±0.6 V around that common mode, so in oscillation the capacitance moves over most of the range: the large-signal study of one device with its n-well on VDD moves from 15.2 fF at VCTRL = 0 through 15.9 fF at 0.4 V to 48.0 fF at VDD (varactor_tt.spice in bench/review). The varactor only has to span 1.5 bank LSB, which it does with margin. And AC coupling would put two MIMs in series, which must be several times the varactor's 20 to 45 fF to keep the range, and two rppd bias paths on every gate, whose loss the bank shows to be the larger cost (about 160 kΩ of parallel resistance per biased pair). The tune bench measures the large-signal curve, and if the PLL needs a gain centred in VCTRL, AC coupling with a gate bias near VSS is the change to make.
 
 ## Spiral
 
@@ -171,7 +204,7 @@ spiral is the tank inductor, the pick of the inductor study (doc/inductor.md): a
 
 The kit's KLayout LVS deck compares the spiral as an inductor3, and its w, s, d and nr_r agree with the geometry within 1% (tests/spiral.test draws the pick and one more spiral, N 4, W 8, S 3, d_out 220, and reads what the deck extracts). The generator refuses an odd number of turns: with odd N the centre tap leaves on the far side, and the kit's deck then measures d as 0.
 
-Simulation runs on our own netlist (layout/extract.tcl). It is a Magic C extraction of the cell with the winding taken out, the inductor3 instance on LA, LC, LB and SUB with the drawn sizes, and Magic's own oxide capacitance of the winding (452.8 fF) split over LA, LC and LB as 0.171, 0.659 and 0.171. Each share reaches SUB through the model's substrate network, and the model's subcircuit holds only the winding and the capacitance between turns, so that no capacitance is counted twice (R5). The spiral bench (bench/spiral_tb.sch) takes the differential L and Q at 2.44 GHz, LA to LB with LC open, and the SRF, and bench/spiral_errors.py sets them against the model's own figures at the corner's temperature. Figures are from `signoff run signoff/primitives.toml` on commit bfdb608.
+Simulation runs on our own netlist (layout/extract.tcl). It is a Magic C extraction of the cell with the winding taken out, the inductor3 instance on LA, LC, LB and SUB with the drawn sizes, and Magic's own oxide capacitance of the winding (452.8 fF) split over LA, LC and LB as 0.171, 0.659 and 0.171. Each share reaches SUB through the model's substrate network, and the model's subcircuit holds only the winding and the capacitance between turns, so that no capacitance is counted twice (R5). The spiral bench (bench/spiral_tb.sch) takes the differential L and Q at 2.44 GHz, LA to LB with LC open, and the SRF, and bench/spiral_errors.py sets them against the model's own figures at the corner's temperature.
 
 | Figure | tt, fs, sf (27 °C) | ss_hot (125 °C) | ff_cold (-40 °C) |
 |---|---|---|---|
