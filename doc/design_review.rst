@@ -96,7 +96,7 @@ Design review of the first plan
      - Sources built from the operating point alone and scaled by 30 dB,
        settled start with a noiseless twin subtracted, at least 400
        intervals with fixed seeds, own standard error under 0.3 dB,
-       agreement within 1.5 dB, F compared once by hand.
+       agreement within 1.5 dB, F compared once with a hand calculation.
      - not built yet: plan:bench:pn, plan:fault:leeson_noise_doubled
    * - R8
      - 35 start-ups, 165 tuning points, osc, divide, faults and trnoise

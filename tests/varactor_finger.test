@@ -34,12 +34,12 @@ set r_poly [expr {7.0 * $width / (3.0 * $length)}]
 set r_series [expr {$r_channel + $r_poly}]
 set q_hand [expr {1.0 / ($omega * $r_series * $c_qs)}]
 puts "note varactor finger: gds0 [format %.3g $gds0] S, R_ch/12 [format %.0f $r_channel] ohm,\
-    R_poly [format %.1f $r_poly] ohm, C [format %.3g $c_qs] F, Q by hand [format %.2f $q_hand], Q of the RF model [format %.2f $q_rf]"
+    R_poly [format %.1f $r_poly] ohm, C [format %.3g $c_qs] F, hand Q [format %.2f $q_hand], Q of the RF model [format %.2f $q_rf]"
 
 # the quasi-static model holds no channel resistance, the RF model does
 # (NQS and gate resistance); a factor of 2 in R falls outside 0.7 to 1.4
 set ratio [expr {$q_hand / $q_rf}]
-check "varactor finger Q by hand against the RF model" [expr {$ratio > 0.7 && $ratio < 1.4}] \
+check "varactor finger hand Q against the RF model" [expr {$ratio > 0.7 && $ratio < 1.4}] \
     "hand [format %.2f $q_hand], RF model [format %.2f $q_rf], ratio [format %.3f $ratio]"
 check "varactor finger channel dominates" [expr {$r_channel > 10 * $r_poly}] \
     "R_ch/12 $r_channel, R_poly $r_poly"

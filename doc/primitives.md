@@ -173,7 +173,7 @@ The bench (bench/varactor_tb.sch) steps VCTRL from 0 to VDD in 25 steps with the
 
 The Q figures hold the resistance of the metal, vias and contacts that Magic extracts, which brought Q at VCTRL = VDD down from about 9800 on the C-only netlist to 91.6. They still leave out the gate poly, the source and drain diffusion, and above all the channel, because the quasi-static PSP model has no channel resistance. So they remain upper bounds, and the stretch row varactor_q_high misses at every corner. It stands in signoff/pending.
 
-One finger at VCTRL = VDD and tt, estimated by hand (tests/varactor_finger.test):
+Hand estimate of one finger at VCTRL = VDD and tt, worked in tests/varactor_finger.test:
 
 | Part | Estimate |
 |---|---|
