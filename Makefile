@@ -82,7 +82,7 @@ build/checks/%.ring.txt: build/gds/%.gds layout/checks/ring_shield.drc
 	mv $@.part $@
 
 # SCHEMATIC NETLISTS
-build/sizes.spice: sizing/params.tcl sizing/sizes.tcl layout/spiral_geometry.tcl
+build/sizes.spice: sizing/params.tcl sizing/sizes.tcl layout/spiral_geometry.tcl layout/pair.tcl
 	@mkdir -p $(@D)
 	tclsh sizing/params.tcl $@
 

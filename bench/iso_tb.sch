@@ -6,7 +6,7 @@ S {}
 E {}
 T {Isolated well of pair_n_iso: body current at 0.35 V forward bias with the ring on VDD, and the
 threshold shift for 0.3 V of forward bias (constant current 100 nA x W/L = 3.077 uA on side A).
-D1 adds the well junctions that Magic does not extract, at the drawn nBuLay of 14.82 x 17.06 um;
+D1 adds the well junctions that Magic does not extract, at the drawn nBuLay of 9.63 x 9.65 um;
 the kit fits it in reverse only and it holds no vertical bipolar, so the current is a lower bound.} 40 -260 0 0 0.3 0.3 {}
 C {pair_n_iso.sym} 400 0 0 0 {name=xdut}
 C {devices/lab_pin.sym} 320 -40 0 0 {name=l1 lab=outp}
@@ -17,8 +17,8 @@ C {devices/lab_pin.sym} 320 40 0 0 {name=l5 lab=niso}
 C {devices/gnd.sym} 480 40 0 0 {name=l6 lab=0}
 C {sg13g2_pr/isolbox.sym} 700 0 0 0 {name=D1
 model=isolbox
-l=17.06u
-w=14.82u
+l=9.65u
+w=9.63u
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 700 -60 0 0 {name=l7 lab=body}

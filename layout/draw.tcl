@@ -90,6 +90,29 @@ proc draw::mos {kind w l nf topc} {
         pad_m1 [list [lindex $pad_m1 1] [lindex $pad_m1 3]]]
 }
 
+# Geometry of one kit MOS row: one diffusion, every gate its own and
+# uncontacted, and the source/drain contacts only up to Metal1, so that the
+# caller contacts each gate and strip where its net runs.
+proc draw::mos_row {kind w l nf} {
+    set params [list w $w l $l nf $nf guard 0 topc 0 botc 0 \
+        gate_ring 0 conn_gates 0 doports 0 viasrc 0 viadrn 0]
+    set top [cellname list self]
+    set cell [device $kind row_$kind$nf $params]
+    load $cell
+    select top cell
+    set bbox [box values]
+    set pitch [expr {$l + 2 * [dict get $sg13g2::ruleset gate_to_diffcont]}]
+    set x0 [expr {-$nf * $pitch / 2.0}]
+    lassign $bbox bx1 by1 bx2 by2
+    # the strip is a contact type, so probe every type with Metal1
+    set strip [probe allm1 [expr {$x0 - 0.02}] $by1 [expr {$x0 + 0.02}] $by2]
+    load $top
+    select cell row_$kind$nf
+    delete
+    return [dict create cell $cell bbox $bbox pitch $pitch nf $nf \
+        metal1 [list [lindex $strip 1] [lindex $strip 3]]]
+}
+
 # Place a cell with its origin at x y.
 proc draw::place {cell x y} {
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um

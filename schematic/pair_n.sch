@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Cross-coupled pair, common centroid in layout/pair.tcl; sizes from sizing/sizes.tcl} 40 -180 0 0 0.3 0.3 {}
+T {M3, M4: row-end dummies, off, on the shared drain diffusion} 540 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1
 l=\{pair_n_l\}
 w=\{pair_n_w\}
@@ -29,6 +30,30 @@ C {devices/lab_pin.sym} 380 -30 0 0 {name=p5 lab=OUTN}
 C {devices/lab_pin.sym} 420 0 0 1 {name=p6 lab=OUTP}
 C {devices/lab_pin.sym} 380 30 0 0 {name=p7 lab=S}
 C {devices/lab_pin.sym} 380 0 0 0 {name=p8 lab=B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3
+l=\{pair_n_l\}
+w=\{pair_n_dummy_a_w\}
+ng=\{pair_n_dummy_a_ng\}
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4
+l=\{pair_n_l\}
+w=\{pair_n_dummy_b_w\}
+ng=\{pair_n_dummy_b_ng\}
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=p13 lab=OUTP}
+C {devices/lab_pin.sym} 580 0 0 0 {name=p14 lab=S}
+C {devices/lab_pin.sym} 620 30 0 1 {name=p15 lab=S}
+C {devices/lab_pin.sym} 620 0 0 1 {name=p16 lab=B}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=p17 lab=OUTN}
+C {devices/lab_pin.sym} 780 0 0 0 {name=p18 lab=S}
+C {devices/lab_pin.sym} 820 30 0 1 {name=p19 lab=S}
+C {devices/lab_pin.sym} 820 0 0 1 {name=p20 lab=B}
 C {devices/iopin.sym} 40 -120 0 0 {name=p9 lab=OUTP}
 C {devices/iopin.sym} 40 -100 0 0 {name=p10 lab=OUTN}
 C {devices/iopin.sym} 40 -80 0 0 {name=p11 lab=S}

@@ -47,3 +47,26 @@ check "pair_args odd word count" \
 set gds [file join $dir least.gds]
 lassign [magic_run $dir layout/pair.tcl "pair::main [with [with $good -w 0.6] -l 0.13] -gds $gds"] code output
 check "pair_args least width drawn" [expr {$code == 0 && [file size $gds] > 0}] "exit $code"
+
+# ROW PLANS (tclsh): nets of every diffusion region and gate
+source [file join $root layout pair.tcl]
+set upright [pair::plan [pair::roles 1 1] $pair::cross 4]
+check "pair_plan one-finger units share diffusion" \
+    [expr {[dict get $upright regions] eq {S OUTP S OUTN S OUTP S}
+        && [dict get $upright gates] eq {S OUTN OUTP OUTP OUTN S}}] $upright
+set mirrored [pair::plan [pair::roles 1 0] $pair::cross 4]
+check "pair_plan mirrored row swaps the drains" \
+    [expr {[dict get $mirrored regions] eq {S OUTN S OUTP S OUTN S}}] $mirrored
+set two [pair::plan [pair::roles 2 1] $pair::cross 8]
+check "pair_plan two-finger units leave the dummies shorted" \
+    [expr {[dict get $two regions] eq {S S OUTP S OUTN S OUTN S OUTP S S}}] $two
+check "pair_dummies off on each drain for odd units" \
+    [expr {[pair::dummies 4 2 $pair::cross] eq {OUTP 2 OUTN 2}}] [pair::dummies 4 2 $pair::cross]
+check "pair_dummies none for even units" [expr {![dict size [pair::dummies 8 2 $pair::cross]]}] \
+    [pair::dummies 8 2 $pair::cross]
+
+# sides with their own sources cannot meet on one diffusion
+set apart {A {drain X gate Y source SA} B {drain Y gate X source SB} D {tie SA} body B ports {X Y SA}}
+set failed [catch {pair::plan [pair::roles 1 1] $apart 4} message]
+check "pair_plan refuses a split that cannot share" \
+    [expr {$failed && [string first "argument -nf is 4" $message] >= 0}] $message

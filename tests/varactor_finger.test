@@ -25,12 +25,12 @@ if {[catch {
 
 # HAND ESTIMATE
 # Source and drain both on CTRL feed the channel from both ends, so the
-# distributed channel adds R_ch / 12. The gate is contacted at one end, so
-# the poly adds R_sheet W / (3 L). 7 ohm/sq is the salicided poly of the
-# kit's rsil card (rshspec).
+# distributed channel adds R_ch / 12. The gate is contacted at both ends as
+# well, so the poly adds R_sheet W / (12 L). 7 ohm/sq is the salicided poly
+# of the kit's rsil card (rshspec).
 set omega [expr {2 * acos(-1) * 2.44e9}]
 set r_channel [expr {1.0 / (12.0 * $gds0)}]
-set r_poly [expr {7.0 * $width / (3.0 * $length)}]
+set r_poly [expr {7.0 * $width / (12.0 * $length)}]
 set r_series [expr {$r_channel + $r_poly}]
 set q_hand [expr {1.0 / ($omega * $r_series * $c_qs)}]
 puts "note varactor finger: gds0 [format %.3g $gds0] S, R_ch/12 [format %.0f $r_channel] ohm,\
