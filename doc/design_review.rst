@@ -158,8 +158,10 @@ Design review of the changed plan
      - The budget is a sizing check built from extracted figures, and the
        bank's code-0 capacitance and the pair and varactor wiring are cut
        first.
-     - the primitives' R+C figures in doc/primitives.md; not built yet:
-       plan:sizing:size
+     - the primitives' R+C figures in doc/primitives.md: the redraw with
+       shared diffusion took the wiring of pair_n, pair_p and the varactor
+       from 25.0, 38.3 and 28.9 fF to 7.1, 11.2 and 19.6 fF (run on commit
+       9255aac); the budget check is not built yet: plan:sizing:size
    * - R13
      - With C2 replaced by 50 fF the amplitude at ss_hot is 1.509 Vpp
        against 1.508 with C2, so the fault cannot fail the amplitude row.

@@ -1,8 +1,8 @@
 # Primitives datasheet
 
-The primitives are drawn by our own Magic Tcl generators in layout/ and signed off by `signoff run signoff/primitives.toml`. Every figure below comes from one run, `signoff run signoff/primitives.toml` on commit 34fa3d5 (2026-12-23, build/signoff/primitives/spec/values.csv and the bench logs beside it), taken after Magic's R+C extraction of the built GDS at the five corners of the specification. The spiral alone is simulated on our own extraction (see Spiral).
+The primitives are drawn by our own Magic Tcl generators in layout/ and signed off by `signoff run signoff/primitives.toml`. Every figure below comes from one run, `signoff run signoff/primitives.toml` on commit 9255aac (2026-12-23, build/signoff/primitives/spec/values.csv and the bench logs beside it), taken after Magic's R+C extraction of the built GDS at the five corners of the specification. Where a table gives a figure before the redraw of the pairs and the varactor with shared diffusion, that figure comes from the same configuration on commit fe2f756. The spiral alone is simulated on our own extraction (see Spiral).
 
-Magic's R+C extraction holds the resistance of every metal layer, via and contact at the values of the kit's Magic extraction rules (for example 9 Ω a cut for Via1 to Via4, 17 Ω a diffusion contact, 15 Ω a poly contact). Those rules give no sheet resistance for GatPoly or diffusion, so gate poly and source and drain diffusion carry none, and the quasi-static device models hold no channel resistance. The move from C to R+C changed these figures most (C only from the same bench on commit 5665e22):
+Magic's R+C extraction holds the resistance of every metal layer, via and contact at the values of the kit's Magic extraction rules (for example 9 Ω a cut for Via1 to Via4, 17 Ω a diffusion contact, 15 Ω a poly contact). Those rules give no sheet resistance for GatPoly or diffusion, so gate poly and source and drain diffusion carry none, and the quasi-static device models hold no channel resistance. The move from C to R+C changed these figures most (C only on commit 5665e22, R+C on commit fe2f756, both with the earlier pairs and varactor):
 
 | Figure | C only | R+C |
 |---|---|---|
@@ -13,11 +13,13 @@ Magic's R+C extraction holds the resistance of every metal layer, via and contac
 | varactor Q at VCTRL = 0, ss_hot | 63290 | 234 |
 | pair_n_iso body current at 0.35 V, 125 °C | 26.6 nA | 11.0 nA |
 
-The last line is an artefact of the extraction, not of the layout. With resistance extraction Magic gives each dummy (drain and source both on S) a source area of zero, so a quarter of the S diffusion leaves the junction count. The C-only netlist instead lumps the whole S area onto one device and counts more diffusion than is drawn.
+The last line is an artefact of the extraction, not of the layout. With resistance extraction Magic gives each dummy (drain and source both on S) a source area of zero, so a quarter of the S diffusion leaves the junction count. The C-only netlist instead lumps the whole S area onto one device and counts more diffusion than is drawn. The redrawn pair_n has no such dummy, and its R+C netlist holds all 2.88 µm² of its drawn S diffusion.
 
 ## Cross-coupled pairs
 
-pair_n and pair_p are the core pairs of the VCO. Each holds two devices, A (drain OUTP, gate OUTN) and B (drain OUTN, gate OUTP), split into units placed ABBA in each row with the second row mirrored (BAAB), so that both devices share one centroid. Each row ends in a dummy whose gate, drain and source are tied to S. The gates are cross-wired inside the cell on Metal2 risers at the sides, and the source and drain strips reach Metal3 rails on their own side of each row. A body tie ring (p+ for pair_n, n+ in the n-well for pair_p) closes around the cell.
+pair_n and pair_p are the core pairs of the VCO. Each holds two devices, A (drain OUTP, gate OUTN) and B (drain OUTN, gate OUTP), split into units placed ABBA in each row between two dummies, with the second row mirrored (BAAB), so that both devices share one centroid. Each row is one continuous diffusion, in which neighbouring fingers share their source or drain and the dummies sit on the same diffusion, with their gates and outer ends on S. With an even number of fingers per unit (pair_p) every unit ends on S and the dummies are shorted. With an odd number (pair_n) a row must end on a drain, so each dummy is an off device between that drain and S, and the schematic holds these dummies too (M3 and M4, sized by sizing/params.tcl).
+
+The lower row is the upper one turned by 180 degrees, with A and B exchanged, so that OUTP and OUTN see the same neighbours and wiring. The gates are contacted on the edge where their own net runs. In the upper row OUTP joins its drains and the gates of B on a short Metal2 track along the outer edge, and OUTN joins its drain and the gates of A on a Metal1 track along the inner edge. The source columns cross that track to one Metal2 source track between the rows, so S lies between every OUTP and OUTN track. OUTP rises on Metal2 at the left end and OUTN at the right. A body tie ring (p+ for pair_n, n+ in the n-well for pair_p) closes around the cell.
 
 | Port | Function |
 |---|---|
@@ -39,20 +41,40 @@ The generator refuses a finger under 0.6 µm. Below that the kit's own contact a
 
 The pair bench (bench/pair_tb.sch) holds both drains at VDD/2, steps each gate by ±1 mV and prints gm of each side, the drain current and the input-referred offset, (I_A - I_B) / gm. gm and offset are our own stretch rows in signoff/primitives.toml.
 
-| Figure | pair_n | pair_p |
-|---|---|---|
-| area | 146.1 µm² | 249.8 µm² |
-| wiring capacitance | 25.0 fF | 38.3 fF |
-| gm of A = gm of B at tt | 0.747 mS | 0.919 mS |
-| gm at ss_hot | 0.394 mS | 0.493 mS |
-| gm at ff_cold | 1.360 mS | 1.670 mS |
-| gm at fs | 0.914 mS | 0.739 mS |
-| gm at sf | 0.605 mS | 1.110 mS |
-| offset sigma at tt, 30 fixed-seed samples | 6.78 mV | 2.85 mV |
+| Figure | pair_n before | pair_n | pair_p before | pair_p |
+|---|---|---|---|---|
+| area | 146.1 µm² | 34.1 µm² | 249.8 µm² | 56.7 µm² |
+| wiring capacitance | 25.0 fF | 7.1 fF | 38.3 fF | 11.2 fF |
+| extracted coupling OUTP to S, OUTN to S | 5.15, 6.42 fF | 2.01, 2.01 fF | 7.02, 8.32 fF | 2.83, 2.83 fF |
+| extracted coupling OUTP to B, OUTN to B | 2.32, 1.88 fF | 0.80, 0.80 fF | 2.89, 2.74 fF | 1.03, 1.03 fF |
+| extracted coupling OUTP to OUTN | 7.01 fF | 0.56 fF | 11.37 fF | 1.03 fF |
+| gm of A = gm of B at tt | 0.747 mS | 0.754 mS | 0.919 mS | 0.934 mS |
+| gm at ss_hot | 0.394 mS | 0.396 mS | 0.493 mS | 0.498 mS |
+| gm at ff_cold | 1.360 mS | 1.383 mS | 1.670 mS | 1.720 mS |
+| gm at fs | 0.914 mS | 0.924 mS | 0.739 mS | 0.749 mS |
+| gm at sf | 0.605 mS | 0.610 mS | 1.110 mS | 1.132 mS |
+| offset sigma at tt, 30 fixed-seed samples | 6.78 mV | 7.89 mV | 2.85 mV | 3.51 mV |
 
-The drain currents at VDD/2 and tt are 72.4 µA (pair_n) and 100.1 µA (pair_p). The source and drain resistance of the wiring takes about 2% of gm against the C-only netlist. Note that these are bias points of the bench, not of the oscillator, whose common mode settles where the two pairs carry equal current. Start-up margin is judged by the sizing script and the start-up bench, not here.
+The drain currents at VDD/2 and tt are 72.8 µA (pair_n) and 101.3 µA (pair_p). The shorter source and drain paths give back part of the gm that the wiring resistance took (about 1% of gm against the C-only netlist, 2% before).
+
+The offset sigma moved although the devices kept their W and L. It also moves with the order of the devices in the extracted netlist, because that order decides which mismatch draw each device takes. In one-off runs outside the configuration (not kept), the netlist of the earlier pair_n gave 6.8 to 9.0 mV over 30 samples with its devices shuffled and 6.8 to 8.1 mV over 200, against 8.1 mV over 200 samples for the present layout; pair_p read 3.22 mV before and 2.98 mV after over 200 samples. We read the change as sampling spread, not as a layout effect. These are bias points of the bench, not of the oscillator, whose common mode settles where the two pairs carry equal current. Start-up margin is judged by the sizing script and the start-up bench, not here.
 
 The gm of pair_n side A at tt was compared with the square law, 2 I_D / (V_GS - V_TH), using I_D and V_TH from an operating point of the same device (tests/gm_hand.test). The law gives 1.022 mS against the bench's 0.762 mS on the schematic netlist, a ratio of 0.745, which is the overestimate expected in moderate inversion at V_GS - V_TH = 0.14 V. The test accepts 0.55 to 1.1, so a factor of 2 either way fails.
+
+## Tank-node balance
+
+The balance bench (bench/balance_tb.sch) holds OUTP and OUTN of each pair at VDD/2 through voltage sources and drives first OUTP and then OUTN with 1 V AC at 2.44 GHz, every other net at AC ground. The current of the driven source gives the capacitance of that node to all other nets, devices included. For the varactor it holds P and N at VDD/2 and drives CTRL, at five VCTRL points from 0 to VDD, and the currents of the P and N sources give their capacitance to CTRL. bench/imbalance.py takes |C_A - C_B| over their mean at the worst point. Our stretch rows pair_n_balance, pair_p_balance, pair_n_iso_balance and varactor_balance hold it to 3% at every corner.
+
+| Cell | Before: C_A, C_B | Before: imbalance | Now: C_A, C_B | Now: imbalance, worst corner |
+|---|---|---|---|---|
+| pair_n, OUTP and OUTN | 22.65, 23.47 fF | 3.56% | 12.27, 12.28 fF | 0.055% |
+| pair_p, OUTP and OUTN | 34.48, 35.33 fF | 2.42% | 16.44, 16.44 fF | 0.005% |
+| pair_n_iso, OUTP and OUTN | 22.66, 23.49 fF | 3.59% | 12.29, 12.29 fF | 0.019% |
+| varactor, P and N to CTRL | 10.76, 9.77 fF at VCTRL = 0 | 9.63% | 65.67, 65.67 fF at VCTRL = VDD | 0.001% |
+
+The capacitances are those at tt. Before the redraw the rows missed their 3% at every corner but for pair_p, and the worst corner read 3.62% (pair_n), 3.65% (pair_n_iso) and 9.73% (varactor), all at ss_hot.
+
+tests/balance_bench.test runs the bench on pair_n's R+C extraction with its transistors taken out and compares the capacitance of OUTP and of OUTN with the sum of the extracted capacitors from that node to every other net. Both agree within 0.01% (3.37 fF of wiring on each node of the present layout, 14.47 and 15.31 fF before), and the test fails beyond 1%. The bench takes the sign of each current as it comes, and the script refuses a capacitance that is not positive.
 
 ## Isolated NMOS pair
 
@@ -67,15 +89,18 @@ pair_n_iso is pair_n inside an isolated p-well, so that the body of the NMOS pai
 
 Magic's LVS does not see an open ring, so layout/checks/ring_shield.drc runs on every built GDS (`make checks`). It fails where nBuLay outside the n-well does not fill a closed n-well hole, where nBuLay stops short of the ring, and where a side of the ring has no tap contact. Following the SG13G2 Layout Rules, section 6.5 (nmosi.c, nmosi.d), it also fails where NWell over nBuLay is narrower than 0.62 µm anywhere around the hole, where NMOS active that touches nBuLay lies outside a closed hole, and where active over nBuLay comes closer than 0.39 µm to the n-well. Each cell must also hold at least the number of isolated wells that the Makefile passes to the deck (ISOLATED_WELLS, 1 for pair_n_iso and 0 for every other cell). The fault guard_ring_deleted opens the east side of the ring in isoring.tcl and must fail the deck on every `signoff run`.
 
-The well junctions are not extracted by Magic, so the iso bench (bench/iso_tb.sch) adds the kit's isolbox model at the drawn nBuLay size of 14.82 × 17.06 µm. The kit fits isolbox in reverse only and no model holds the vertical bipolar (n+ source, p-well, nBuLay), so the body current is a lower bound, and the R+C netlist drops the dummies' source area as well (see above).
+The well junctions are not extracted by Magic, so the iso bench (bench/iso_tb.sch) adds the kit's isolbox model at the drawn nBuLay size of 9.63 × 9.65 µm. The kit fits isolbox in reverse only and no model holds the vertical bipolar (n+ source, p-well, nBuLay), so the body current is a lower bound. It fell from about 11 nA with the redraw of the pair, which left 2.88 µm² of n+ on S where there were 5.44 µm².
 
-| Figure | Value |
-|---|---|
-| area | 330.0 µm² |
-| wiring capacitance | 30.4 fF |
-| current into BODY at 0.35 V forward bias, ring at 1.32 V, 125 °C | 10.6 to 11.3 nA over the process corners (26.6 nA on the C-only netlist) |
-| current into NISO in the same state | 0.40 nA |
-| threshold drop of side A for 0.3 V forward bias (100 nA × W/L) | 40.2 mV at tt, 44.4 mV at ss_hot, 38.1 mV at ff_cold, 40.8 mV at fs, 38.9 mV at sf |
+| Figure | Before | Now |
+|---|---|---|
+| area | 330.0 µm² | 141.6 µm² |
+| wiring capacitance | 30.4 fF | 10.0 fF |
+| drawn nBuLay | 14.82 × 17.06 µm | 9.63 × 9.65 µm |
+| current into BODY at 0.35 V forward bias, ring at 1.32 V, 125 °C | 10.6 to 11.3 nA | 4.82 to 4.87 nA over the process corners |
+| current into NISO in the same state | 0.40 nA | 0.21 nA |
+| threshold drop of side A for 0.3 V forward bias (100 nA × W/L) | 40.2 mV at tt | 40.1 mV at tt, 44.4 mV at ss_hot, 38.0 mV at ff_cold, 40.7 mV at fs, 38.8 mV at sf |
+
+The body-lever study (doc/body-lever.md) keeps the earlier nBuLay of 14.82 × 17.06 µm in its junction decks, so its junction currents at 125 °C stand for the earlier, larger well.
 
 ## Switched MIM unit
 
@@ -142,7 +167,7 @@ Note that code 0 already holds 130 fF, of which the fifteen off units give about
 
 ## Varactor
 
-varactor is the fine tuning of the tank: LV PMOS inversion varactors with their gates on P and N and their sources and drains on CTRL (VCTRL). The array is drawn by the pair generator's own routine with a different net map (layout/varactor.tcl), so it keeps the common-centroid ABBA rows, the mirrored second row and the dummies of the pairs. The kit's svaricap is not used, because its transients abort at 60 °C and above and Magic cannot extract it.
+varactor is the fine tuning of the tank: LV PMOS inversion varactors with their gates on P and N and their sources and drains on CTRL (VCTRL). The array is drawn by the pair generator's own routine with a different net map (layout/varactor.tcl), so it keeps the common-centroid ABBA rows, the turned second row, the continuous diffusion and the dummies of the pairs. Every gate is contacted at both ends. The contacts of each run of neighbouring gates on one net are joined by a Metal1 bar on each edge, and one Metal2 strap over a gate of the run ties the two bars. In the upper row P runs on a Metal2 track beyond the outer bars and N on a Metal1 track beyond the inner bars, and the turned lower row does the same with P and N exchanged, so CTRL couples to P and N alike. The kit's svaricap is not used, because its transients abort at 60 °C and above and Magic cannot extract it.
 
 The n-well has its own port, NW, which the VCO ties to VDD. With the n-well on CTRL, as first planned, the gate also accumulates at the top of the tank swing, and the tuning slope changes sign inside the control range (second review case 2, bench/review/README.md). The row varactor_monotonic now holds the slope to one sign at every corner.
 
@@ -160,31 +185,48 @@ The bench (bench/varactor_tb.sch) steps VCTRL from 0 to VDD in 25 steps with the
 
 | Figure | tt | ss_hot | ff_cold | fs | sf |
 |---|---|---|---|---|---|
-| C_min | 19.71 fF | 19.80 fF | 19.69 fF | 19.65 fF | 19.77 fF |
-| C_max | 43.20 fF | 40.26 fF | 45.82 fF | 42.43 fF | 43.97 fF |
-| C_max / C_min (row: at least 1.75) | 2.19 | 2.03 | 2.33 | 2.16 | 2.22 |
+| C_min | 13.77 fF | 13.86 fF | 13.75 fF | 13.71 fF | 13.83 fF |
+| C_max | 37.26 fF | 34.32 fF | 39.88 fF | 36.48 fF | 38.02 fF |
+| C_max / C_min (row: at least 1.75) | 2.71 | 2.48 | 2.90 | 2.66 | 2.75 |
 | monotonic (row) | yes | yes | yes | yes | yes |
 | VCTRL at mid C | 1.00 V | 0.91 V | 1.06 V | 1.02 V | 0.98 V |
-| Q at VCTRL = 0 (stretch: at least 100) | 236 | 234 | 236 | 236 | 235 |
-| Q at VCTRL = VDD/2 (stretch: at least 100) | 230 | 231 | 229 | 231 | 229 |
-| Q at VCTRL = VDD (stretch: at least 100) | 91.6 | 99.5 | 85.5 | 93.5 | 89.7 |
-| area | 283.5 µm² | | | | |
-| wiring capacitance | 28.9 fF | | | | |
+| Q at VCTRL = 0 (stretch: at least 100) | 421 | 418 | 421 | 422 | 419 |
+| Q at VCTRL = VDD/2 (stretch: at least 100) | 410 | 410 | 407 | 412 | 407 |
+| Q at VCTRL = VDD (stretch: at least 100) | 157 | 170 | 146 | 160 | 153 |
+| area | 131.1 µm² | | | | |
+| wiring capacitance | 19.6 fF | | | | |
+| extracted coupling P to N | 1.71 fF | | | | |
+| extracted coupling of P and of N to CTRL | 3.95 fF each | | | | |
 
-The Q figures hold the resistance of the metal, vias and contacts that Magic extracts, which brought Q at VCTRL = VDD down from about 9800 on the C-only netlist to 91.6. They still leave out the gate poly, the source and drain diffusion, and above all the channel, because the quasi-static PSP model has no channel resistance. So they remain upper bounds, and the stretch row varactor_q_high misses at every corner. It stands in signoff/pending.
+Against the layout before the redraw, at tt and at ss_hot, the corner of the least ratio:
+
+| Figure | Before, tt | Now, tt | Before, ss_hot | Now, ss_hot |
+|---|---|---|---|---|
+| C_min | 19.71 fF | 13.77 fF | 19.80 fF | 13.86 fF |
+| C_max | 43.20 fF | 37.26 fF | 40.26 fF | 34.32 fF |
+| C_max - C_min | 23.49 fF | 23.49 fF | 20.46 fF | 20.46 fF |
+| C_max / C_min | 2.19 | 2.71 | 2.03 | 2.48 |
+| Q at VCTRL = VDD | 91.6 | 157 | 99.5 | 170 |
+| extracted coupling P to N | 8.19 fF | 1.71 fF | | |
+| extracted coupling P to CTRL, N to CTRL | 3.20, 2.21 fF | 3.95, 3.95 fF | | |
+| area, wiring capacitance | 283.5 µm², 28.9 fF | 131.1 µm², 19.6 fF | | |
+
+The redraw took 5.9 fF of wiring off C_min and left the span in fF unchanged.
+
+The Q figures hold the resistance of the metal, vias and contacts that Magic extracts, which brought Q at VCTRL = VDD down from about 9800 on the C-only netlist to 91.6 on the previous layout. The shorter CTRL and gate paths of the redraw raised it to 157. They still leave out the gate poly, the source and drain diffusion, and above all the channel, because the quasi-static PSP model has no channel resistance. So they remain upper bounds, and the stretch row varactor_q_high, which now passes at every corner, says little about the real loss.
 
 Hand estimate of one finger at VCTRL = VDD and tt, worked in tests/varactor_finger.test:
 
 | Part | Estimate |
 |---|---|
 | channel, fed from both ends, R_ch / 12 with 1 / R_ch = g_ds0 = 46.4 µS (model operating point at V_DS = 0) | 1794 Ω |
-| gate poly, contacted at one end, 7 Ω/sq (salicided poly of the kit's rsil card) × W / (3 L) | 4.7 Ω |
+| gate poly, contacted at both ends, 7 Ω/sq (salicided poly of the kit's rsil card) × W / (12 L) | 1.2 Ω |
 | series resistance | 1.80 kΩ |
 | C of the finger (quasi-static model) | 5.94 fF |
 | Q = 1 / (ω R C) at 2.44 GHz | 6.1 |
 | Q of the same finger in the kit's RF model (rfmode = 1, NQS and gate resistance) | 6.8 |
 
-The channel, not the wiring, sets the varactor's loss. Together with the extracted 91.6 the hand figure gives a Q of about 5.7 at VCTRL = VDD, a differential parallel resistance of about 8.6 kΩ at C_max, which would add about 29% to the loss of the spiral's 2.47 kΩ at 27 °C. The channel term grows with L², so the sizing must count this loss and weigh a shorter L against C_max. About 10.7 fF of C_min is wiring, 8.2 fF of it directly between P and N along the adjacent gate rails, and that wiring sets the ratio. Note that the minimum of 1.75 was derived for this C_min: it asks for 1.5 bank LSB (14.0 fF at ss_hot, whose LSB of 9.34 fF is the largest), so a layout with less wiring must be held to the range in fF.
+The channel, not the wiring, sets the varactor's loss. Together with the extracted 157 the hand figure gives a Q of about 5.9 at VCTRL = VDD, a differential parallel resistance of about 10.3 kΩ at C_max, which would add about 24% to the loss of the spiral's 2.47 kΩ at 27 °C. The channel term grows with L², so the sizing must count this loss and weigh a shorter L against C_max. About 5.4 fF of C_min is wiring, 1.7 fF of it directly between P and N. Note that the minimum of 1.75 was derived for the C_min of the previous layout (19.8 fF at ss_hot): it asks for 1.5 bank LSB (14.0 fF at ss_hot, whose LSB of 9.34 fF is the largest). The range in fF is what counts, and the redraw left it at 20.5 fF at ss_hot.
 
 The C at VCTRL = VDD on the schematic was compared with a hand value from the gate area and the model's oxide (tests/varactor_bench.test). toxo = 1.9704 nm of the sg13g2_lv_pmos_psp card gives 17.5 fF/µm², so 105.2 fF a side and 52.6 fF differential, against 34.5 fF from the bench, a ratio of 0.656. At |V_GS| = 0.6 V the device is near but not at strong inversion, and a one-off check (not kept) found deep inversion at about 0.70 of W L C_ox. The test accepts 0.47 to 0.92, so a missing side or a missing factor of 2 fails.
 
