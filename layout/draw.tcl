@@ -65,25 +65,37 @@ proc draw::device {kind name params} {
     return $cell
 }
 
-# Geometry of one kit MOS cell with its gate pads on top (topc 1) or below.
-proc draw::mos {kind w l nf topc} {
-    set params [list w $w l $l nf $nf guard 0 topc $topc botc [expr {1 - $topc}] \
-        gate_ring 0 conn_gates 0 doports 0]
+# Place a kit MOS for probing and open its cell; returns {top cell bbox pitch x0},
+# x0 being the left edge of the first finger's strip.
+proc draw::open_mos {kind name params l nf} {
     set top [cellname list self]
-    set cell [device $kind probe_$kind$nf$topc $params]
+    set cell [device $kind $name $params]
     load $cell
     select top cell
     set bbox [box values]
     set pitch [expr {$l + 2 * [dict get $sg13g2::ruleset gate_to_diffcont]}]
-    set x0 [expr {-$nf * $pitch / 2.0}]
+    return [dict create top $top cell $cell bbox $bbox pitch $pitch x0 [expr {-$nf * $pitch / 2.0}]]
+}
+
+# Back to the cell being drawn, without the probe instance.
+proc draw::close_mos {probe name} {
+    load [dict get $probe top]
+    select cell $name
+    delete
+}
+
+# Geometry of one kit MOS cell with its gate pads on top (topc 1) or below.
+proc draw::mos {kind w l nf topc} {
+    set params [list w $w l $l nf $nf guard 0 topc $topc botc [expr {1 - $topc}] \
+        gate_ring 0 conn_gates 0 doports 0]
+    set probe [open_mos $kind probe_$kind$nf$topc $params $l $nf]
+    dict with probe {}
     lassign $bbox bx1 by1 bx2 by2
     set strip [probe metal2 [expr {$x0 - 0.02}] $by1 [expr {$x0 + 0.02}] $by2]
     set gate [expr {$x0 + $pitch / 2.0}]
     set pad [probe metal2 [expr {$gate - 0.02}] $by1 [expr {$gate + 0.02}] $by2]
     set pad_m1 [probe metal1 [expr {$gate - 0.02}] [lindex $pad 1] [expr {$gate + 0.02}] [lindex $pad 3]]
-    load $top
-    select cell probe_$kind$nf$topc
-    delete
+    close_mos $probe probe_$kind$nf$topc
     return [dict create cell $cell bbox $bbox pitch $pitch nf $nf \
         strip [list [lindex $strip 1] [lindex $strip 3]] \
         pad [list [lindex $pad 1] [lindex $pad 3]] \
@@ -96,19 +108,12 @@ proc draw::mos {kind w l nf topc} {
 proc draw::mos_row {kind w l nf} {
     set params [list w $w l $l nf $nf guard 0 topc 0 botc 0 \
         gate_ring 0 conn_gates 0 doports 0 viasrc 0 viadrn 0]
-    set top [cellname list self]
-    set cell [device $kind row_$kind$nf $params]
-    load $cell
-    select top cell
-    set bbox [box values]
-    set pitch [expr {$l + 2 * [dict get $sg13g2::ruleset gate_to_diffcont]}]
-    set x0 [expr {-$nf * $pitch / 2.0}]
+    set probe [open_mos $kind row_$kind$nf $params $l $nf]
+    dict with probe {}
     lassign $bbox bx1 by1 bx2 by2
     # the strip is a contact type, so probe every type with Metal1
     set strip [probe allm1 [expr {$x0 - 0.02}] $by1 [expr {$x0 + 0.02}] $by2]
-    load $top
-    select cell row_$kind$nf
-    delete
+    close_mos $probe row_$kind$nf
     return [dict create cell $cell bbox $bbox pitch $pitch nf $nf \
         metal1 [list [lindex $strip 1] [lindex $strip 3]]]
 }
