@@ -6,8 +6,9 @@ source [file join $here args.tcl]
 source [file join $here draw.tcl]
 
 namespace eval pair {
-    # Below 0.6 um a finger's own contacts break Metal1 area (M1.d) and
-    # Metal2 space (M2.b), so the floor sits above the kit's 0.15 um.
+    # Below 0.6 um the earlier one-island-per-unit drawing broke Metal1 area
+    # (M1.d) and Metal2 space (M2.b). The floor is kept for the shared
+    # diffusion rows, which were not swept below it.
     variable spec {
         name {text}
         type {word {nmos pmos}}

@@ -35,7 +35,7 @@ The sizes are stated once, in sizing/sizes.tcl. They follow the 12 nH point of t
 | pair_n | sg13_lv_nmos | 1.0 µm | 0.13 µm | 4 | 2 | 4 µm |
 | pair_p | sg13_lv_pmos | 1.0 µm | 0.13 µm | 8 | 2 | 8 µm |
 
-The generator refuses a finger under 0.6 µm. Below that the kit's own contact and via stack of one finger breaks Metal1 area (M1.d) and Metal2 space (M2.b), which a one-off sweep of the generator through `signoff run --only drc` showed at 0.3, 0.4 and 0.5 µm on 2026-12-23, with 0.6 µm clean for both device types. That sweep is not kept in the repository; tests/pair_args.test draws a 0.6 µm cell on every run, without a DRC of it.
+The generator refuses a finger under 0.6 µm. Below that the kit's own contact and via stack of one finger breaks Metal1 area (M1.d) and Metal2 space (M2.b), which a one-off sweep of the generator through `signoff run --only drc` showed at 0.3, 0.4 and 0.5 µm on 2026-12-23, with 0.6 µm clean for both device types. That sweep ran on the earlier generator, which drew every unit as its own island, and it is not kept in the repository. The floor stays for the rows with shared diffusion, which have not been swept below it. tests/pair_args.test draws a 0.6 µm cell on every run, without a DRC of it.
 
 ## Results
 
