@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Switched MIM unit (layout/swcap.tcl); sizes from sizing/sizes.tcl. BIAS is VMID when off, VSS when on.} 40 -300 0 0 0.3 0.3 {}
+T {Switched MIM unit (layout/swcap.tcl); sizes from sizing/sizes.tcl. BIAS is VMID when off, VSS when on. R1 and R2 are drawn as rhigh bars in series.} 40 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -150 0 0 {name=C1
 model=cap_cmim
 w=\{swcap_cap\}
@@ -25,19 +25,19 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 150 100 0 0 {name=R1
+C {sg13g2_pr/rhigh.sym} 150 100 0 0 {name=R1
 w=0.5e-6
 l=\{swcap_rlen\}
-model=rppd
+model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 450 100 0 0 {name=R2
+C {sg13g2_pr/rhigh.sym} 450 100 0 0 {name=R2
 w=0.5e-6
 l=\{swcap_rlen\}
-model=rppd
+model=rhigh
 body=VSS
 spiceprefix=X
 b=0

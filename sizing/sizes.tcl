@@ -1,12 +1,12 @@
 # Core pair sizes, the 12 nH point of the feasibility sweep (architecture, Block).
-# Bank unit: MIM side in um, switch fingers, rppd stripe length and count;
+# Bank unit: MIM side in um, switch fingers (odd), rhigh bar length and count;
 # bank4: the bias drivers. Varactor: fingers per side (P and N).
 # Spiral: the pick of model/sweep.tcl (doc/inductor.md), in um.
 # A fixed pick until the sizing script writes this file.
 set sizes {
     pair_n {type nmos w 1.0 l 0.13 nf 4 rows 2}
     pair_p {type pmos w 1.0 l 0.13 nf 8 rows 2}
-    swcap  {cap 4.3 w 2.0 l 0.13 nf 5 rl 20 rnx 8}
+    swcap  {cap 4.3 w 2.0 l 0.13 nf 5 rl 8 rnx 4}
     bank4  {w 1.0 l 0.13 nf 1}
     varactor {type pmos w 1.0 l 0.5 nf 12 rows 2}
     spiral {n 6 w 10 s 5 d_out 360}

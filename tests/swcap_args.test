@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 set dir [run_folder swcap_args]
-set unit {-cap 4.3 -w 2 -l 0.13 -nf 5 -rl 20 -rnx 8}
+set unit {-cap 4.3 -w 2 -l 0.13 -nf 7 -rl 8 -rnx 4}
 set bank {-w 1 -l 0.13 -nf 1}
 
 # case: {argument new-value expected-words}
@@ -20,6 +20,7 @@ set unit_cases {
     {-rnx 1 "argument -rnx is 1, below"}
     {-rnx 34 "argument -rnx is 34, above"}
     {-rnx 7 "argument -rnx is 7, not even"}
+    {-nf 6 "argument -nf is 6, not odd"}
     {-cap 4.3pF "argument -cap must be a number"}
     {-nf 5.0 "argument -nf must be a whole number"}
     {-cap - "missing argument -cap"}
@@ -45,6 +46,7 @@ set bank_cases [list \
     [list "[with $bank -nf x] $unit_args" "argument -nf must be a whole number"] \
     [list "[with $bank -w -] $unit_args" "missing argument -w"] \
     [list "$bank [with $unit_args -unit_rnx 7]" "argument -rnx is 7, not even"] \
+    [list "$bank [with $unit_args -unit_nf 4]" "argument -nf is 4, not odd"] \
     [list "$bank [with $unit_args -unit_cap -]" "missing argument -cap"] \
     [list "$bank $unit_args -rows 2" "unknown argument -rows"] \
 ]
