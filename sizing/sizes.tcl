@@ -6,7 +6,7 @@
 set sizes {
     pair_n {type nmos w 1.0 l 0.13 nf 4 rows 2}
     pair_p {type pmos w 1.0 l 0.13 nf 8 rows 2}
-    swcap  {cap 4.3 w 2.0 l 0.13 nf 5 rl 8 rnx 4}
+    swcap  {cap 4.3 w 2.0 l 0.13 nf 7 rl 8 rnx 4}
     bank4  {w 1.0 l 0.13 nf 1}
     varactor {type pmos w 1.0 l 0.5 nf 12 rows 2}
     spiral {n 6 w 10 s 5 d_out 360}
