@@ -158,30 +158,36 @@ proc bank::build {options unit_options} {
     # VSS tie runs on into the ring of the first unit below the channel
     draw::rect metal1 [expr {$x_s2 + 0.7}] [expr {$y_vss - 0.15}] 0.3 [expr {$y_vss + 0.15}]
 
-    # PLATE BUSES: TopMetal1 along each row, TopMetal2 joining the rows
-    set x_p [expr {$x_end + 2.5}]
-    set x_n [expr {$x_end + 8.0}]
+    # PLATE BUSES: TopMetal1 along each row, fed from the middle of the array
+    # by TopMetal2 trunks that join the rows, so that no unit hangs on more
+    # than half a row of bus
+    set x_mid [expr {$slots * $pitch / 2.0}]
+    set x_p [expr {$x_mid - 2.75}]
+    set x_n [expr {$x_mid + 2.75}]
     set strips {}
+    set xs {}
     foreach {pin row px py} $plates {
         dict set strips $pin$row $py
+        lappend xs $px
     }
+    set x_first [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+    set x_last [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
     foreach {pin x_v} [list P $x_p N $x_n] {
         set y0 [dict get $strips ${pin}0]
         set y1 [dict get $strips ${pin}1]
         foreach y [list $y0 $y1] {
-            draw::rect metal6 -0.5 [expr {$y - 1.0}] [expr {$x_v + 1.5}] [expr {$y + 1.0}]
+            draw::rect metal6 $x_first [expr {$y - 1.0}] $x_last [expr {$y + 1.0}]
             # a TopVia2 cut needs 0.5 um of border on both metals (cifout squares-grid)
             draw::via via6 $x_v $y 2.0
         }
-        draw::rect metal7 [expr {$x_v - 1.5}] [expr {$y0 - 1.5}] [expr {$x_v + 1.5}] [expr {$y1 + 1.5}]
+        draw::rect metal7 [expr {$x_v - 1.5}] [expr {min($y0, $y1) - 1.5}] [expr {$x_v + 1.5}] [expr {max($y0, $y1) + 1.5}]
     }
 
-    # PORTS
+    # PORTS on the trunks, in the channel
+    set y_port [expr {($ch_bot + $ch_top) / 2.0}]
     set index 1
-    foreach {port layer x y} [list \
-        P metal7 $x_p [expr {([dict get $strips P0] + [dict get $strips P1]) / 2.0}] \
-        N metal7 $x_n [expr {([dict get $strips N0] + [dict get $strips N1]) / 2.0}]] {
-        draw::pin $port $layer $x $y $index
+    foreach {port x} [list P $x_p N $x_n] {
+        draw::pin $port metal7 $x $y_port $index
         incr index
     }
     for {set bit 0} {$bit < 4} {incr bit} {
