@@ -1,43 +1,16 @@
 #!/usr/bin/env python3
-import re
 import sys
 
 import numpy as np
 
-from postlib import input_path, read_text
+from postlib import input_path, read_codes
 
 CODES = 16
 FILE_NAME = "bank_codes.txt"
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-NON_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.IGNORECASE)
 
 
 class CodesError(Exception):
     pass
-
-
-# READING
-def read_codes(path):
-    text = read_text(path, "codes file", CodesError)
-    values = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if len(words) != 1:
-            raise CodesError(f"{path}: garbled line {number}, expected one capacitance, found {len(words)} words")
-        word = words[0]
-        if NON_FINITE.fullmatch(word):
-            raise CodesError(f"{path}: non-finite capacitance {word} at code {number - 1}")
-        if not NUMBER.fullmatch(word):
-            raise CodesError(f"{path}: garbled line {number}: {word!r} is not a number")
-        value = float(word)
-        if not np.isfinite(value):
-            raise CodesError(f"{path}: non-finite capacitance {word} at code {number - 1}")
-        values.append(value)
-    if len(values) < CODES:
-        raise CodesError(f"{path}: truncated, {len(values)} capacitances for {CODES} codes")
-    if len(values) > CODES:
-        raise CodesError(f"{path}: garbled, {len(values)} capacitances for {CODES} codes")
-    return np.array(values)
 
 
 # STEPS
@@ -61,7 +34,7 @@ def steps(capacitance):
 def main(arguments):
     path = input_path(arguments, FILE_NAME, "bank_steps.py [CODES_FILE]", "codes file")
     try:
-        error_pct, monotonic, worst = steps(read_codes(path))
+        error_pct, monotonic, worst = steps(np.array(read_codes(path, CODES, "capacitance", "codes file", CodesError)))
     except CodesError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

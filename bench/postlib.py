@@ -1,7 +1,12 @@
 # Helpers shared by the bench post-processing scripts.
 
+import math
 import os
+import re
 import sys
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+NON_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.IGNORECASE)
 
 
 def input_path(arguments, file_name, usage, what):
@@ -28,3 +33,27 @@ def read_text(path, what, error):
     if not text.endswith("\n"):
         raise error(f"{path}: truncated, last line has no end")
     return text
+
+
+def read_codes(path, count, quantity, what, error):
+    """One value of quantity a line for each of count codes, in code order; raises error on anything else."""
+    text = read_text(path, what, error)
+    values = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if len(words) != 1:
+            raise error(f"{path}: garbled line {number}, expected one {quantity}, found {len(words)} words")
+        word = words[0]
+        if NON_FINITE.fullmatch(word):
+            raise error(f"{path}: non-finite {quantity} {word} at code {number - 1}")
+        if not NUMBER.fullmatch(word):
+            raise error(f"{path}: garbled line {number}: {word!r} is not a number")
+        value = float(word)
+        if not math.isfinite(value):
+            raise error(f"{path}: non-finite {quantity} {word} at code {number - 1}")
+        values.append(value)
+    if len(values) < count:
+        raise error(f"{path}: truncated, {len(values)} {quantity}s for {count} codes")
+    if len(values) > count:
+        raise error(f"{path}: garbled, {len(values)} {quantity}s for {count} codes")
+    return values
