@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {4-bit bank at 2.44 GHz over all 16 codes. The capacitance comes from the differential impedance between P and N under an
-AC current of 1 A, with P and N biased at VDD/2 through 1 H inductors (15 GOhm at 2.44 GHz). Each code has its own AC run
-(plots ac1 to ac16), and the 16 values are written in code order, in fF, to bank_codes.txt in the run folder for bench/bank_steps.py.} 40 -260 0 0 0.3 0.3 {}
+T {4-bit bank at 2.44 GHz over all 16 codes. The capacitance and the parallel conductance come from the differential admittance
+between P and N under an AC current of 1 A, with P and N biased at VDD/2 through 1 H inductors (15 GOhm at 2.44 GHz). Each code has
+its own AC run (plots ac1 to ac16). The 16 capacitances are written in code order, in fF, to bank_codes.txt in the run folder for
+bench/bank_steps.py, and the 16 conductances, in uS, to bank_conductance.txt for bench/bank_loss.py.} 40 -260 0 0 0.3 0.3 {}
 C {devices/vsource.sym} 100 0 0 0 {name=Vmid value=\{vdd/2\}}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l1 lab=vmid}
 C {devices/gnd.sym} 100 30 0 0 {name=l2 lab=0}
@@ -64,11 +65,15 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   ac lin 1 2.44e9 2.44e9
   let y = 1/(v(p) - v(n))
   let c = imag(y)/omega*1e15
+  let g = real(y)*1e6
   echo c$code = $&c
+  echo g$code = $&g
   if index = 0
     echo $&c > bank_codes.txt
+    echo $&g > bank_conductance.txt
   else
     echo $&c >> bank_codes.txt
+    echo $&g >> bank_conductance.txt
   end
 end
 .endc
