@@ -162,8 +162,8 @@ proc bank::build {options unit_options} {
     # by TopMetal2 trunks that join the rows, so that no unit hangs on more
     # than half a row of bus
     set x_mid [expr {$slots * $pitch / 2.0}]
-    set x_p [expr {$x_mid - 2.75}]
-    set x_n [expr {$x_mid + 2.75}]
+    set x_p [expr {$x_mid - 4.5}]
+    set x_n [expr {$x_mid + 4.5}]
     set strips {}
     set xs {}
     foreach {pin row px py} $plates {
@@ -177,10 +177,13 @@ proc bank::build {options unit_options} {
         set y1 [dict get $strips ${pin}1]
         foreach y [list $y0 $y1] {
             draw::rect metal6 $x_first [expr {$y - 1.0}] $x_last [expr {$y + 1.0}]
-            # a TopVia2 cut needs 0.5 um of border on both metals (cifout squares-grid)
-            draw::via via6 $x_v $y 2.0
+            # 2 x 2 TopVia2 cuts: each cut needs 0.5 um of border on both
+            # metals (cifout squares-grid), and one cut is 1.1 Ohm in series
+            # with half the bank
+            draw::rect metal6 [expr {$x_v - 2.5}] [expr {$y - 2.5}] [expr {$x_v + 2.5}] [expr {$y + 2.5}]
+            draw::via via6 $x_v $y 4.0
         }
-        draw::rect metal7 [expr {$x_v - 1.5}] [expr {min($y0, $y1) - 1.5}] [expr {$x_v + 1.5}] [expr {max($y0, $y1) + 1.5}]
+        draw::rect metal7 [expr {$x_v - 2.5}] [expr {min($y0, $y1) - 2.5}] [expr {$x_v + 2.5}] [expr {max($y0, $y1) + 2.5}]
     }
 
     # PORTS on the trunks, in the channel
