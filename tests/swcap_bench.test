@@ -132,6 +132,49 @@ proc bench_run {name bench netlist} {
     return [list $dir [ngspice_run $dir [bench_deck $dir $bench tt [list $models $netlist]]]]
 }
 
+# DC resistance in Ohm of one rhigh 0.5 um wide and length um long, on the kit model.
+proc bias_resistance {length} {
+    set dir [run_folder swcap_bench_rhigh]
+    set out [open [file join $dir rhigh.spice] w]
+    puts $out "rhigh at DC
+.lib cornerRES.lib res_typ
+XR a 0 0 rhigh w=0.5u l=${length}u b=0 m=1
+I1 0 a dc 1u
+.control
+op
+let r_dc = v(a) / 1e-6
+print r_dc
+.endc
+.end"
+    close $out
+    set r [printed [ngspice_run $dir rhigh.spice] r_dc]
+    if {!($r > 0)} {
+        error "rhigh of $length um reads $r Ohm"
+    }
+    return $r
+}
+
+# Hand off-state parallel resistance from the bench's C_off, the bias
+# resistance r and the plate capacitance c1 in fF.
+proc off_resistance {run r c1} {
+    set coff [printed $run coff_ff]
+    if {!(2 * $coff < $c1)} {
+        error "C_off of $coff fF is not under half a plate of $c1 fF"
+    }
+    set x [expr {2 * $coff * $c1 / ($c1 - 2 * $coff)}]
+    return [expr {2 * $r * (($c1 + $x) / $c1) ** 2}]
+}
+
+# The bench's off-state parallel resistance, Q_off / (omega C_off).
+proc bench_off_resistance {run} {
+    set coff [printed $run coff_ff]
+    set q [printed $run q_off]
+    if {!($coff > 0 && $q > 0)} {
+        error "C_off $coff fF, Q_off $q"
+    }
+    return [expr {$q / (2 * acos(-1) * 2.44e9 * $coff * 1e-15)}]
+}
+
 set netlist [file join $root build netlist swcap.spice]
 set bench [file join $root build bench swcap_tb.spice]
 if {![file readable $netlist] || ![file readable $bench]} {
@@ -163,7 +206,8 @@ if {![file readable $netlist] || ![file readable $bench]} {
         set tolerance 0.10
 
         if {[catch {
-            set con [printed [lindex [bench_run swcap_bench swcap_tb $netlist] 1] con_ff]
+            set run [lindex [bench_run swcap_bench swcap_tb $netlist] 1]
+            set con [printed $run con_ff]
             set ratio [expr {$con / $hand}]
         } message]} {
             check "swcap_bench con against the MIM area" 0 $message
@@ -172,6 +216,39 @@ if {![file readable $netlist] || ![file readable $bench]} {
                 "bench $con fF, hand $hand fF"
             puts "note swcap_bench: C_on [format %.3f $con] fF, hand [format %.3f $hand] fF from plates of\
                 [join [lmap size $sizes {join $size " x "}] { and }] um, ratio [format %.4f $ratio]"
+        }
+
+        # OFF-STATE PARALLEL RESISTANCE AGAINST THE BIAS RESISTOR
+        # Driven differentially, BIAS is a virtual ground, and each of nd and
+        # ns sees C1 from its plate, its bias resistor R and X to ground (its
+        # junctions and 2 C_ds). For 1/R << omega X the unit's differential
+        # parallel resistance is 2 R ((C1 + X) / C1)^2, and C_off is
+        # C1 X / (C1 + X) / 2, which gives X. R is the kit model's DC value of
+        # the rhigh length that the sizes give; C1 is the area value above.
+        if {[catch {
+            source [file join $root sizing sizes.tcl]
+            set unit [dict get $sizes swcap]
+            set r_dc [bias_resistance [expr {[dict get $unit rl] * [dict get $unit rnx]}]]
+            set rp_hand [off_resistance $run $r_dc $c1]
+            set rp_bench [bench_off_resistance $run]
+            set rp_ratio [expr {$rp_bench / $rp_hand}]
+        } message_rp]} {
+            check "swcap_bench off-state R_p against the bias resistor" 0 $message_rp
+        } else {
+            check "swcap_bench off-state R_p against the bias resistor" [expr {abs($rp_ratio - 1) <= 0.15}] \
+                "bench [format %.4g $rp_bench] Ohm, hand [format %.4g $rp_hand] Ohm"
+            puts "note swcap_bench: off-state R_p [format %.1f [expr {$rp_bench / 1e3}]] kOhm, hand\
+                [format %.1f [expr {$rp_hand / 1e3}]] kOhm from R [format %.1f [expr {$r_dc / 1e3}]] kOhm, ratio [format %.4f $rp_ratio]"
+            set short [file join $root tests cases swcap_short_bias.spice]
+            if {[catch {
+                set run_short [lindex [bench_run swcap_bench_short_bias swcap_tb $short] 1]
+                set rp_short [expr {[bench_off_resistance $run_short] / [off_resistance $run_short $r_dc $c1]}]
+            } message]} {
+                check "swcap_bench off-state band fails half the bias resistance" 0 $message
+            } else {
+                check "swcap_bench off-state band fails half the bias resistance" [expr {abs($rp_short - 1) > 0.15}] \
+                    "ratio [format %.4f $rp_short] against the hand value of the full length"
+            }
         }
 
         set case [file join $root tests cases swcap_one_plate.spice]
