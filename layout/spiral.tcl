@@ -20,7 +20,7 @@ namespace eval spiral {
     variable metal {TopMetal2 metal7 TopMetal1 metal6}
     # a cut needs 0.5 um of both metals round it (Magic's squares-grid border)
     variable via_border 0.5
-    variable tap 2.0
+    variable contact_inset 0.3 ;# ptapc inside the ring's edges
 }
 
 proc spiral::main {args} {
@@ -40,7 +40,7 @@ proc spiral::main {args} {
 proc spiral::build {options} {
     variable metal
     variable via_border
-    variable tap
+    variable contact_inset
     dict with options {}
     units microns
     set geo [spiral::geometry $n $w $s $d_out]
@@ -61,15 +61,16 @@ proc spiral::build {options} {
     # IND REGION
     polygon inductor {*}[dict get $geo ind]
 
-    # SUBSTRATE TIE in a corner outside the octagon
-    lassign [dict get $geo bbox] bx1 by1 bx2 by2
-    set tx1 [expr {$bx1 + 1.0}]
-    set ty1 [expr {$by1 + 1.0}]
-    set tx2 [expr {$tx1 + $tap}]
-    set ty2 [expr {$ty1 + $tap}]
-    draw::rect ptap $tx1 $ty1 $tx2 $ty2
-    draw::rect ptapc [expr {$tx1 + 0.3}] [expr {$ty1 + 0.3}] [expr {$tx2 - 0.3}] [expr {$ty2 - 0.3}]
-    draw::rect metal1 $tx1 $ty1 $tx2 $ty2
+    # SUBSTRATE RING round IND
+    # cut on the axis opposite the leads, or the ring is a shorted turn
+    set ring [dict get $geo sub_ring]
+    foreach layer {ptap ptapc metal1} inset [list 0.0 $contact_inset 0.0] {
+        foreach piece [dict values [dict get $ring pieces]] {
+            lassign $piece x1 y1 x2 y2
+            draw::rect $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+                [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+        }
+    }
 
     # PORTS where the leads cross the IND edge
     set marks {}
@@ -80,7 +81,7 @@ proc spiral::build {options} {
         lappend marks "pin $port $box"
         incr index
     }
-    draw::pin SUB metal1 [expr {($tx1 + $tx2) / 2.0}] [expr {($ty1 + $ty2) / 2.0}] $index
+    draw::pin SUB metal1 {*}[dict get $ring label] $index
     lappend marks "text inductor3 0 0"
 
     draw::write_gds $name $gds

@@ -8,6 +8,9 @@ namespace eval spiral {
     variable via_size 900      ;# TV2.a
     variable via_space 1060    ;# TV2.b
     variable via_enclosure 500 ;# TV2.c and TV2.d
+    variable ring_gap 1000     ;# substrate ring outside IND
+    variable ring_width 2000
+    variable ring_cut 2000
 }
 
 # GRID ARITHMETIC
@@ -246,6 +249,33 @@ proc spiral::check_reach {ring index reach what d_in w s n} {
     }
 }
 
+# SUBSTRATE RING
+# Square PTAP ring round the IND octagon of half width h_ind, in nm. It is
+# cut on the axis at the top, away from LA and LB, because a closed ring
+# round the coil is a shorted turn. Returns pieces (boxes by side), label
+# (a point on the left side), cut (the open box) and the ring's inner and
+# outer half widths.
+proc spiral::sub_ring {h_ind stub} {
+    variable ring_gap
+    variable ring_width
+    variable ring_cut
+    set inner [expr {$h_ind + $ring_gap}]
+    set outer [expr {$inner + $ring_width}]
+    if {$outer >= $h_ind + $stub} {
+        error "spiral: the substrate ring reaches [um $outer] um from the centre, past the ends of the leads at [um [expr {$h_ind + $stub}]] um"
+    }
+    set half_cut [expr {$ring_cut / 2}]
+    set pieces [dict create \
+        bottom [list [expr {-$outer}] [expr {-$outer}] $outer [expr {-$inner}]] \
+        left [list [expr {-$outer}] [expr {-$outer}] [expr {-$inner}] $outer] \
+        right [list $inner [expr {-$outer}] $outer $outer] \
+        top_left [list [expr {-$outer}] $inner [expr {-$half_cut}] $outer] \
+        top_right [list $half_cut $inner $outer $outer]]
+    return [dict create inner $inner outer $outer pieces $pieces \
+        label [list [expr {-($inner + $outer) / 2}] 0] \
+        cut [list [expr {-$half_cut}] $inner $half_cut $outer]]
+}
+
 # Inner diameter and rings of N turns, all in nm. Ring 0 is the innermost
 # and carries LA and LB, the outermost carries LC.
 proc spiral::rings {n wn sn dn} {
@@ -267,10 +297,14 @@ proc spiral::rings {n wn sn dn} {
 # Returns a dict: polygons {layer points-in-um}, vias, pins, ind, path (the
 # centreline from LA to LB as segments {layer x1 y1 x2 y2 width}), half (the
 # number of path segments from LA to the centre tap), landings (vias of
-# each landing in path order), lc_lead, and the sizes the kit's LVS deck
-# measures (w, s, d, nr_r).
+# each landing in path order), lc_lead, sub_ring (the PTAP ring as boxes,
+# with its SUB label point and the box of its cut) and the sizes the kit's
+# LVS deck measures (w, s, d, nr_r).
 proc spiral::geometry {n w s d_out {margin 10.0} {stub 5.0}} {
     variable tm1_space
+    variable ring_gap
+    variable ring_width
+    variable ring_cut
     lassign [check_arguments $n $w $s $d_out] wn sn dn
     set mn [on_grid margin $margin 5 "the IND margin must be a multiple of 5 nm"]
     set tn [on_grid stub $stub 5 "the lead stub must be a multiple of 5 nm"]
@@ -388,6 +422,8 @@ proc spiral::geometry {n w s d_out {margin 10.0} {stub 5.0}} {
     lappend polygons [list TopMetal2 $lc_poly]
     lappend pins LC TopMetal2 [mirror [list $lc_lo [expr {$h_ind - 1000}] $lc_hi [expr {$h_ind + 1000}]] 1 $join_side]
 
+    set sub [sub_ring $h_ind $tn]
+
     foreach shape $polygons {
         check_polygon {*}$shape
     }
@@ -422,6 +458,10 @@ proc spiral::geometry {n w s d_out {margin 10.0} {stub 5.0}} {
         lc_lead [list TopMetal2 0.0 $lc_y1 0.0 $lc_y2 [um $wn]] \
         join_side $join_side \
         bbox [list [um [expr {-$h_ind}]] [um [expr {-$h_ind}]] [um $h_ind] [um $h_ind]] \
+        sub_ring [dict create gap [um $ring_gap] width [um $ring_width] cut [um $ring_cut] \
+            pieces [dict map {side box} [dict get $sub pieces] {lmap v $box {um $v}}] \
+            label [lmap v [dict get $sub label] {um $v}] cut_box [lmap v [dict get $sub cut] {um $v}] \
+            inner [um [dict get $sub inner]] outer [um [dict get $sub outer]]] \
         area_mm2 [expr {(2.0 * $h_ind / 1e6) ** 2}] \
         lvs [dict create w [um $wn] s [um $sn] d [um $d_in] nr_r $n]]
 }

@@ -200,6 +200,36 @@ foreach {name geometry} [list pick $pick other $other] {
     }
 }
 
+# SUBSTRATE RING
+# Neither diffusion nor Metal1 crosses the cut above the coil, and the
+# ring's Metal1 runs up to it from both sides.
+if {![dict exists $drawn pick]} {
+    check "spiral_ring cut above the coil" 0 "no GDS of the pick was drawn"
+} else {
+    lassign [dict get [spiral::geometry {*}$pick] sub_ring cut_box] x1 y1 x2 y2
+    set y1 [expr {$y1 - 0.5}]
+    set y2 [expr {$y2 + 0.5}]
+    set commands [list "gds read [dict get $drawn pick]" "load spiral"]
+    foreach {probe bx1 bx2 types} [list cut [expr {$x1 + 0.01}] [expr {$x2 - 0.01}] allactive,allm1 \
+            left [expr {$x1 - 0.2}] [expr {$x1 - 0.1}] allm1 right [expr {$x2 + 0.1}] [expr {$x2 + 0.2}] allm1] {
+        lappend commands "box ${bx1}um ${y1}um ${bx2}um ${y2}um" "select clear" "select area $types" \
+            "puts \"probe $probe: \[lindex \[what -list\] 0\]\"" "select clear"
+    }
+    lappend commands "quit -noprompt"
+    lassign [magic_run $dir layout/extract.tcl [join $commands \n]] code output
+    set found [dict create]
+    foreach {- probe types} [regexp -all -inline -line {^probe (\w+): (.*)$} $output] {
+        dict set found $probe [string trim $types]
+    }
+    if {[dict size $found] != 3} {
+        check "spiral_ring cut above the coil" 0 "exit $code: [string range $output end-300 end]"
+    } else {
+        check "spiral_ring cut above the coil" \
+            [expr {[dict get $found cut] eq "" && [dict get $found left] ne "" && [dict get $found right] ne ""}] \
+            "in the cut '[dict get $found cut]', Metal1 left '[dict get $found left]', right '[dict get $found right]'"
+    }
+}
+
 # OWN EXTRACTION
 set schematic [file join $dir spiral_ports.spice]
 write_text $schematic ".subckt spiral LA LB LC SUB\n.ends spiral\n"
