@@ -338,8 +338,22 @@ proc extract::locate {gds cell geometry} {
             error "the pin $pin of $name spans [box_label $have], not the [box_label $want] of $drawn"
         }
     }
-    if {[llength [dict get $spiral sub]] != 1} {
-        error "$name has [llength [dict get $spiral sub]] SUB labels on its substrate tap, not one"
+    set labels [dict get $spiral sub]
+    if {[llength $labels] != 1} {
+        error "$name has [llength $labels] SUB labels, not one on its substrate ring"
+    }
+    lassign [lindex $labels 0] x y
+    set ring [dict get $geometry sub_ring]
+    set on 0
+    foreach box [dict values [dict get $ring pieces]] {
+        lassign [lmap v $box {nm $v}] x1 y1 x2 y2
+        if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} {
+            set on 1
+        }
+    }
+    if {!$on} {
+        error "the SUB label of $name at [point_label $x $y] is off its substrate ring, which lies\
+            [dict get $ring inner] to [dict get $ring outer] um out from the centre for $drawn"
     }
 
     lassign [dict get $spiral transform] a b c d
@@ -353,6 +367,10 @@ proc extract::locate {gds cell geometry} {
 proc extract::box_label {box} {
     lassign [lmap v $box {format %.3f [expr {$v / 1000.0}]}] x1 y1 x2 y2
     return "($x1, $y1) to ($x2, $y2) um"
+}
+
+proc extract::point_label {x y} {
+    return "([format %.3f [expr {$x / 1000.0}]], [format %.3f [expr {$y / 1000.0}]]) um"
 }
 
 proc extract::geometry_label {geometry} {
@@ -378,7 +396,8 @@ proc extract::node_at {type x y} {
     return $name
 }
 
-# {name type x y} of each lead just outside the IND edge and of the tap.
+# {name type x y} of each lead just outside the IND edge, of the SUB label
+# (B) and of the middle of each side of the substrate ring.
 proc extract::probes {spiral geometry} {
     variable magic_layer
     variable probe_depth
@@ -393,6 +412,10 @@ proc extract::probes {spiral geometry} {
     }
     lassign [lindex [dict get $spiral sub] 0] x y
     lappend probes [list B metal1 {*}[transform_point $t $x $y]]
+    dict for {side box} [dict get $geometry sub_ring pieces] {
+        lassign [lmap v $box {nm $v}] x1 y1 x2 y2
+        lappend probes [list "ring $side" metal1 {*}[transform_point $t [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]]
+    }
     return $probes
 }
 
@@ -624,6 +647,20 @@ proc extract::ports {path cell} {
     }]
 }
 
+# Every side of the substrate ring on the node of the SUB label, and that
+# node Magic's substrate.
+proc extract::check_ring {name nets substrate aliases} {
+    set sub [dict get $nets B]
+    dict for {probe node} $nets {
+        if {[string match "ring *" $probe] && $node ne $sub} {
+            error "the [string map {_ " "} [string range $probe 5 end]] side of the substrate ring of $name is on $node, apart from its SUB label on $sub"
+        }
+    }
+    if {$sub ne $substrate && !([dict exists $aliases $sub] && $substrate in [dict get $aliases $sub])} {
+        error "the SUB label of $name is on $sub, not on Magic's substrate $substrate, so its ring ties no substrate"
+    }
+}
+
 # BUILD
 proc extract::build {options} {
     variable obstructions
@@ -667,6 +704,7 @@ proc extract::build {options} {
     lassign [magic_netlist $flat [file join $work kept.spice]] kept_substrate aliases
     lassign [read_netlist [file join $work kept.spice]] kept_elements kept_capacitors
     set kept [resolve $kept $aliases [netlist_nodes $kept_elements]]
+    check_ring [dict get $spiral name] $kept $kept_substrate $aliases
     set lead [dict get $kept LA]
     foreach pin {LB LC} {
         if {[dict get $kept $pin] ne $lead} {
@@ -690,6 +728,8 @@ proc extract::build {options} {
     }
     set outside [loads $capacitors $leads]
 
+    set sub [dict get $nets B]
+
     # SPIRAL CAPACITANCE
     # The winding's capacitance to each other node, less what the leads
     # outside IND have on their own.
@@ -709,7 +749,7 @@ proc extract::build {options} {
 
     # NETS AND PORTS
     set named [netlist_nodes $elements]
-    lappend named {*}$leads [dict get $nets B] $substrate
+    lappend named {*}$leads $sub $substrate
     set ports {}
     foreach port $wanted {
         set match [lsearch -exact -inline $named $port]
@@ -730,8 +770,8 @@ proc extract::build {options} {
     lappend lines "* spiral [geometry_label $geometry] ([dict get $spiral name]), centre [lmap v [transform_point [dict get $spiral transform] 0 0] {format %.3f [expr {$v / 1000.0}]}] um"
     lappend lines "* winding [format %.4g [expr {[dict get $winding $kept_substrate] * 1e15}]] fF to $kept_substrate with the spiral kept, own [format %.4g [expr {[dict get $own $substrate] * 1e15}]] fF, split [format %.4f $split] [format %.4f [expr {1.0 - 2.0 * $split}]] [format %.4f $split] over LA LC LB"
     lappend lines ".subckt $cell [join $ports]"
-    lappend lines "Xinductor $la $lc $lb [dict get $nets B] inductor3 w=[format %g [dict get $lvs w]]u s=[format %g [dict get $lvs s]]u d=[format %g [dict get $lvs d]]u nr_r=[dict get $lvs nr_r]"
-    set dc [list $la $lc $lb [dict get $nets B]]
+    lappend lines "Xinductor $la $lc $lb $sub inductor3 w=[format %g [dict get $lvs w]]u s=[format %g [dict get $lvs s]]u d=[format %g [dict get $lvs d]]u nr_r=[dict get $lvs nr_r]"
+    set dc [list $la $lc $lb $sub]
     foreach element $elements {
         lassign $element letter words
         if {$letter ne "C"} {
@@ -742,7 +782,7 @@ proc extract::build {options} {
 
     # SPIRAL SHARES
     # The oxide shares to the substrate end on nodes of their own, each with
-    # the model's substrate network under it to the substrate. signoff sums
+    # the model's substrate network under it to the ring (SUB). signoff sums
     # every capacitor between two different nodes and shorts ideal resistors
     # when it compares with the schematic, so the shares still count as
     # Magic's capacitance and the new nodes read as the substrate.
@@ -762,7 +802,7 @@ proc extract::build {options} {
         }
         incr index
     }
-    lappend lines {*}[inductor::substrate_spice $model $under $substrate]
+    lappend lines {*}[inductor::substrate_spice $model $under $sub]
 
     # DC PATHS
     # as the route through Magic: floating metal to ground through 1e15 Ohm,
@@ -789,11 +829,11 @@ proc extract::build {options} {
     puts $out [join $lines \n]
     close $out
     file rename -force $spice.part $spice
-    puts "extract: $cell: inductor3 on $la $lc $lb [dict get $nets B], w [dict get $lvs w] s [dict get $lvs s] d [dict get $lvs d] nr_r [dict get $lvs nr_r]"
+    puts "extract: $cell: inductor3 on $la $lc $lb $sub, w [dict get $lvs w] s [dict get $lvs s] d [dict get $lvs d] nr_r [dict get $lvs nr_r]"
     set network [inductor::substrate $model]
     puts "extract: substrate network under LA LC LB\
         [join [lmap pin {LA LC LB} {format "%.4g Ohm %.4g fF" [dict get $network $pin r] [expr {[dict get $network $pin c] * 1e15}]}] {, }]\
-        to $substrate"
+        to the ring on $sub"
     dict for {node farads} $own {
         puts "extract: spiral to $node [format %.4f [expr {$farads * 1e15}]] fF, split [format %.4f [expr {$farads * $split * 1e15}]] [format %.4f [expr {$farads * (1.0 - 2.0 * $split) * 1e15}]] [format %.4f [expr {$farads * $split * 1e15}]] fF over LA LC LB"
     }

@@ -34,10 +34,11 @@ proc sizes {geometry} {
 }
 
 # DRAWING
-# The generator and its IND post-step, as the Makefile runs them.
-proc draw {name geometry} {
+# The generator and its IND post-step, as the Makefile runs them, after the
+# given commands.
+proc draw {name geometry {before ""}} {
     set gds [file join $::dir $name.gds]
-    lassign [magic_run $::dir layout/spiral.tcl "spiral::main -name spiral [sizes $geometry] -gds $gds.magic"] code output
+    lassign [magic_run $::dir layout/spiral.tcl "$before\nspiral::main -name spiral [sizes $geometry] -gds $gds.magic"] code output
     if {$code} {
         error "layout/spiral.tcl failed: [string range $output end-300 end]"
     }
@@ -393,6 +394,64 @@ if {![dict exists $drawn pick]} {
     }
     refused "an empty Magic netlist fails" [extract_run spiral $gds $schematic $spice $pick $empty] \
         "Magic's netlist .* is garbled" $spice
+
+    # the pick drawn again with its SUB label or ring changed
+    set faults {
+        "a ring without its SUB label fails" {
+            rename draw::pin draw::pin_drawn
+            proc draw::pin {name layer x y index} {
+                if {$name ne "SUB"} {
+                    draw::pin_drawn $name $layer $x $y $index
+                }
+            }
+        } "spiral has 0 SUB labels, not one on its substrate ring"
+        "a doubled SUB label fails" {
+            rename draw::pin draw::pin_drawn
+            proc draw::pin {name layer x y index} {
+                draw::pin_drawn $name $layer $x $y $index
+                if {$name eq "SUB"} {
+                    box [expr {-$x}]um ${y}um [expr {-$x}]um ${y}um
+                    label SUB c $layer
+                }
+            }
+        } "spiral has 2 SUB labels"
+        "a SUB label on a corner tap off the ring fails" {
+            rename draw::pin draw::pin_drawn
+            proc draw::pin {name layer x y index} {
+                if {$name eq "SUB"} {
+                    draw::rect ptap -189 -189 -187 -187
+                    draw::rect metal1 -189 -189 -187 -187
+                    set x -188
+                    set y -188
+                }
+                draw::pin_drawn $name $layer $x $y $index
+            }
+        } "the SUB label of spiral at \\(-188.000, -188.000\\) um is off its substrate ring"
+        "a ring without its right side fails" {
+            rename draw::rect draw::rect_drawn
+            proc draw::rect {layer x1 y1 x2 y2} {
+                if {$x1 < 190} {
+                    draw::rect_drawn $layer $x1 $y1 $x2 $y2
+                }
+            }
+        } "no metal1 at the ring right probe"
+        "a ring of Metal1 without PTAP fails" {
+            rename draw::rect draw::rect_drawn
+            proc draw::rect {layer x1 y1 x2 y2} {
+                if {$layer ni {ptap ptapc}} {
+                    draw::rect_drawn $layer $x1 $y1 $x2 $y2
+                }
+            }
+        } "the SUB label of spiral is on \\S+, not on Magic's substrate"
+    }
+    set index 0
+    foreach {name before pattern} $faults {
+        if {[catch {draw fault[incr index] $pick $before} faulty]} {
+            check "spiral_extract $name" 0 $faulty
+            continue
+        }
+        refused $name [extract_run spiral $faulty $schematic $spice $pick] $pattern $spice
+    }
 
     # SUBCELL
     # The spiral turned by 90 degrees inside another cell, read with gds
