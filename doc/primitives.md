@@ -1,6 +1,6 @@
 # Primitives datasheet
 
-The primitives are drawn by our own Magic Tcl generators in layout/ and signed off by `signoff run signoff/primitives.toml`. Every figure below comes from one run, `signoff run signoff/primitives.toml` on commit 9255aac (2026-12-23, build/signoff/primitives/spec/values.csv and the bench logs beside it), taken after Magic's R+C extraction of the built GDS at the five corners of the specification. Where a table gives a figure before the redraw of the pairs and the varactor with shared diffusion, that figure comes from the same configuration on commit fe2f756. The spiral alone is simulated on our own extraction (see Spiral).
+The primitives are drawn by our own Magic Tcl generators in layout/ and signed off by `signoff run signoff/primitives.toml`. Every figure below comes from one run, `signoff run signoff/primitives.toml` on commit 2bea575 (2026-12-23, build/signoff/primitives/spec/values.csv and the bench logs beside it), taken after Magic's R+C extraction of the built GDS at the five corners of the specification. Where a table gives a figure before the redraw of the pairs and the varactor with shared diffusion, that figure comes from the same configuration on commit fe2f756. The figures of swcap, bank4 and the spiral before their repair name their own runs. The spiral alone is simulated on our own extraction (see Spiral).
 
 Magic's R+C extraction holds the resistance of every metal layer, via and contact at the values of the kit's Magic extraction rules (for example 9 Ω a cut for Via1 to Via4, 17 Ω a diffusion contact, 15 Ω a poly contact). Those rules give no sheet resistance for GatPoly or diffusion, so gate poly and source and drain diffusion carry none, and the quasi-static device models hold no channel resistance. The move from C to R+C changed these figures most (C only on commit 5665e22, R+C on commit fe2f756, both with the earlier pairs and varactor):
 
@@ -104,7 +104,9 @@ The body-lever study (doc/body-lever.md) keeps the earlier nBuLay of 14.82 × 17
 
 ## Switched MIM unit
 
-swcap is the unit of the coarse-tuning bank, as in the high-swing class-C VCO (section II.B). Two cap_cmim run from P and N to the drain (nd) and source (ns) of one LV NMOS switch, and two rppd resistors tie nd and ns to BIAS. The resistors are eight straight bars each, joined on Metal2, because the kit's snake option leaves its second head short of pSD and SalBlock (pSD.n, Rppd.a). A post-step (layout/post/extblock.py) adds the EXTBlock that Magic does not write over every rppd.
+swcap is the unit of the coarse-tuning bank, as in the high-swing class-C VCO (section II.B). Two cap_cmim run from P and N to the drain (nd) and source (ns) of one LV NMOS switch, and two rhigh resistors tie nd and ns to BIAS.
+
+The unit is point-symmetric about the centre of its switch. The generator draws the upper half (R1, C1, the nd rail and the drain straps) and the same drawing turned by 180 degrees, which holds R2, C2, the ns rail and the source straps. With an odd number of fingers the turn maps every drain strip onto a source strip, so nd and ns see the same wiring (in the R+C extraction, 0.172 fF from BIAS to each, where the earlier unit had 0.13 fF to nd and 0.74 fF to ns). The gates are contacted at both ends on the kit's Metal1 gate ring with no vias on the gate contacts, so that the drain and source straps leave over the ring on Metal2. G is picked up from both sides of the ring by a Metal2 column each, and BIAS runs on a Metal3 ring inside the substrate ring, fed by the outer head of each resistor. Each resistor is four straight rhigh bars joined on Metal2. A post-step (layout/post/extblock.py) adds the EXTBlock that Magic does not write over every poly resistor and, over every rhigh, the nSD that must equal its pSD (SG13G2 Layout Rules, section 6.4, Rhi.b). The post-step fails if a pSD polygon around a rhigh also holds diffusion or another resistor.
 
 BIAS is the fix of second review case 3. The bank holds nd and ns at VMID (about VDD/2) while the unit is off and at VSS while it is on, so that the off switch stays off at full tank swing. With nd and ns resting at VSS the off switch conducts at every trough (bench/review/README.md).
 
@@ -112,58 +114,112 @@ BIAS is the fix of second review case 3. The bank holds nd and ns at VMID (about
 |---|---|
 | P, N | top plates, to the tank nodes (TopMetal1) |
 | G | switch gate, high adds capacitance |
-| BIAS | bias of nd and ns through the rppd |
+| BIAS | bias of nd and ns through the rhigh |
 | VSS | substrate ring and switch body |
 
 | Part | Size |
 |---|---|
 | C1, C2 | cap_cmim 4.3 × 4.3 µm |
-| M1 | sg13_lv_nmos, 5 fingers of 2 µm, L 0.13 µm |
-| R1, R2 | rppd w 0.5 µm, 8 bars of 20 µm in series, about 83 kΩ |
+| M1 | sg13_lv_nmos, 7 fingers of 2 µm, L 0.13 µm |
+| R1, R2 | rhigh w 0.5 µm, 4 bars of 8 µm in series, 104.9 kΩ at tt |
 
-The sizes stand in sizing/sizes.tcl. The unit suits the 12 nH tank of the feasibility sweep, whose whole differential capacitance is about 0.33 to 0.39 pF over 2.34 to 2.53 GHz. The bias resistance was chosen by an AC sweep of the off unit on the kit models (2026-12-23, not kept): its differential parallel resistance grew from 33 kΩ at 20 µm of rppd to 334 kΩ at 160 µm on the schematic. The extracted unit reads lower: Q_off of 16.3 at a C_off of 6.54 fF is a parallel resistance of about 163 kΩ, so fifteen off units add about 17% to the loss of a tank of 1.84 kΩ (12 nH at Q 10). The sizing must count that loss in g_v of Eq. 6.
+The sizes stand in sizing/sizes.tcl. The unit suits the 12 nH tank of the feasibility sweep, whose whole differential capacitance is about 0.33 to 0.39 pF over 2.34 to 2.53 GHz.
 
-The switch path carries most of the unit's series resistance, so it is drawn with via arrays: 3 × 5 cuts of Via4 and Via3 from each bottom plate down a Metal4 riser 1.12 µm wide, nd and ns rails two Via2 cuts high, and the switch standing directly on the nd rail so that drain and source strips run side by side over the shortest length. The extracted resistance from each plate to its rail fell from about 20 Ω to 2 Ω, and Q_on at ss_hot rose from 28.1 to 38.2 (R+C, same bench) for 0.004 fF more C_off at any corner and no change in area. What remains is about 10 Ω a strip, two thirds of it inside the kit's device cell (contacts and Via1), so the stretch row swcap_q_on (at least 40) still misses at ss_hot and stands in signoff/pending.
+### Off-state loss
 
-Figures are differential at 2.44 GHz.
+Driven differentially, BIAS is a virtual ground and each of nd and ns sees C1 from its plate, its bias resistor R and a capacitance X to ground: the junctions, twice C_ds and the wiring, about 10 fF on the schematic and 25 fF in the R+C extraction. The unit's differential parallel resistance is then 2R((C1 + X)/C1)², about 7R in the extraction. A bias string whose own capacitance to ground is large stops acting as a resistor at 2.44 GHz: the rppd string of the earlier unit (eight bars of 20 µm, 82.4 kΩ) held about 15.5 fF, 12.9 fF of it in the kit model's bars and 2.7 fF on the Metal2 joints, so its ωRC was about 20, and it behaved as an RC line. Once a line is much longer than that, its input conductance is set by the ratio of sheet resistance to capacitance per length, and more length does not help. rhigh has 5.2 times the sheet resistance of rppd, and the kit models give both the same capacitance per area and per edge, so its limit lies about 2.3 times higher. A ladder sweep on the kit models (bars of 0.5 µm, 2 to 12 bars, 24 to 60 µm in all, run on 2026-12-23, not kept) put the off-state parallel resistance within 5% of its best from about 32 µm of rhigh in four or more bars. Fewer bars model the line with fewer sections and read too high, so the string is four bars of 8 µm.
+
+| Bias string (one of two) | before | after |
+|---|---|---|
+| resistor | rppd, 8 bars of 20 µm | rhigh, 4 bars of 8 µm |
+| DC resistance at tt (kit model) | 82.4 kΩ | 104.9 kΩ |
+| capacitance of the bars (kit model, post-layout) | 12.9 fF | 1.9 fF |
+| capacitance of the joints and jumpers (R+C extraction) | 2.7 fF | 1.3 fF |
+| ωRC at 2.44 GHz | 20 | 5.1 |
+| unit's off-state parallel resistance at tt | 163 kΩ (Q_off 16.3 at 6.54 fF) | 447 kΩ (Q_off 45.4 at 6.61 fF) |
+
+The bar capacitances come from an AC run of one bar of each kind with postsim = 1, as Magic writes them, and both ends driven together; the joint capacitances are the extracted capacitance of the string's inner nodes (both on 2026-12-23, not kept). The off-state parallel resistance is Q_off/(ωC_off) from the swcap bench on the runs named below. tests/swcap_bench.test compares it once with the hand value 2R((C1 + X)/C1)² on the schematic at tt, with X from the bench's C_off and C1 from the MIM area: 376.0 kΩ against 386.5 kΩ (ratio 0.973); the test accepts 15%, and a unit with bias resistors half as long falls outside it.
+
+### Switch
+
+The redrawn unit held less capacitance on nd and ns, which left C_on/C_off room for a wider switch. The generator of commit 0877842 was run through `signoff run --only drc,lvs,pex,spec` with 5, 7 and 9 fingers of 2 µm (2026-12-23, on the working tree, not kept):
+
+| Fingers | C_on/C_off at ff_cold (row: at least 2) | Q_on at ss_hot (stretch: at least 40) | Q_off at ss_hot |
+|---|---|---|---|
+| 5 | 2.44 | 38.3 | 30.7 |
+| 7 | 2.10 | 52.8 | 44.1 |
+| 9 | 1.90 | 66.9 | 59.3 |
+
+Seven fingers meet swcap_q_on for the first time and keep C_on/C_off 5% above its row.
+
+### Results
+
+Figures are differential at 2.44 GHz. Before: the run on commit 9255aac (the unit of eight rppd bars and five fingers); after: the run on commit 2bea575.
 
 | Figure | tt | ss_hot | ff_cold | fs | sf |
 |---|---|---|---|---|---|
-| C_on | 14.81 fF | 16.19 fF | 13.42 fF | 14.81 fF | 14.81 fF |
-| C_off | 6.54 fF | 6.79 fF | 6.28 fF | 6.53 fF | 6.55 fF |
-| C_on / C_off (row: at least 2) | 2.26 | 2.38 | 2.14 | 2.27 | 2.26 |
-| Q_on (stretch: at least 40) | 59.9 | 38.2 | 80.3 | 60.3 | 58.8 |
-| Q_off | 16.3 | 16.7 | 16.1 | 16.3 | 16.4 |
-| C_off at 0.7 V per side over small-signal C_off (row: at most 1.1) | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
-| lowest nd or ns at 0.7 V per side, off (stretch: at least 0) | 0.195 V | 0.120 V | 0.273 V | 0.195 V | 0.195 V |
-| area | 736.9 µm² | | | | |
-| wiring capacitance | 58.5 fF | | | | |
+| C_on, before | 14.81 fF | 16.19 fF | 13.42 fF | 14.81 fF | 14.81 fF |
+| C_on, after | 14.64 fF | 16.03 fF | 13.25 fF | 14.64 fF | 14.64 fF |
+| C_off, before | 6.54 fF | 6.79 fF | 6.28 fF | 6.53 fF | 6.55 fF |
+| C_off, after | 6.61 fF | 6.92 fF | 6.30 fF | 6.60 fF | 6.62 fF |
+| C_on / C_off (row: at least 2), before | 2.26 | 2.38 | 2.14 | 2.27 | 2.26 |
+| C_on / C_off, after | 2.21 | 2.32 | 2.10 | 2.22 | 2.21 |
+| Q_on (stretch: at least 40), before | 59.9 | 38.2 | 80.3 | 60.3 | 58.8 |
+| Q_on, after | 82.9 | 52.8 | 111.0 | 83.4 | 81.3 |
+| Q_off, before | 16.3 | 16.7 | 16.1 | 16.3 | 16.4 |
+| Q_off, after | 45.4 | 44.1 | 43.8 | 45.2 | 45.5 |
+| C_off at 0.7 V per side over small-signal C_off (row: at most 1.1), after | 1.000 | 1.001 | 1.000 | 1.000 | 1.000 |
+| lowest nd or ns at 0.7 V per side, off (stretch: at least 0), before | 0.195 V | 0.120 V | 0.273 V | 0.195 V | 0.195 V |
+| lowest nd or ns, after | 0.209 V | 0.136 V | 0.285 V | 0.209 V | 0.210 V |
 
-C_on at tt was compared with a hand value from the MIM area (tests/swcap_bench.test): 1.5 fF/µm² × 4.3² µm² = 27.7 fF a plate, 13.87 fF for the two in series, against 14.21 fF from the bench on the schematic (ratio 1.025). The test accepts 10%, and a netlist with one plate left out falls outside it. The extracted C_off is 40% above the schematic's (4.66 fF at tt), from the wiring of nd and ns.
+| Figure | before | after |
+|---|---|---|
+| area | 736.9 µm² | 571.2 µm² |
+| wiring capacitance | 58.5 fF | 33.3 fF |
+
+C_on at tt was compared with a hand value from the MIM area (tests/swcap_bench.test): 1.5 fF/µm² × 4.3² µm² = 27.7 fF a plate, 13.87 fF for the two in series, against 14.21 fF from the bench on the schematic (ratio 1.025). The test accepts 10%, and a netlist with one plate left out falls outside it.
 
 ## 4-bit bank
 
-bank4 repeats the swcap unit 1, 2, 4 and 8 times (B0 to B3, B3 the MSB) in two rows of eight slots around a channel of gate and bias buses. The row below the channel is turned by 180 degrees, and the slots read 3 2 3 1 0 3 2 3 above 3 2 3 E 1 3 2 3, so that every bit but the LSB has its centroid on the middle of the array (E is an empty slot). Each bit has one bias driver, an inverter between VMID and VSS with its input on Bk, whose output feeds the BIAS of that bit's units. The top plates are joined by TopMetal1 along each row and by TopMetal2 between the rows.
+bank4 repeats the swcap unit 1, 2, 4 and 8 times (B0 to B3, B3 the MSB) in two rows of eight slots around a channel of gate and bias buses. The row below the channel is turned by 180 degrees, and the slots read 3 2 3 1 0 3 2 3 above 3 2 3 E 1 3 2 3, so that every bit but the LSB has its centroid on the middle of the array (E is an empty slot). Each bit has one bias driver, an inverter between VMID and VSS with its input on Bk, whose output feeds the BIAS of that bit's units. The top plates are joined by a TopMetal1 strip along each row. Two TopMetal2 trunks in the middle of the array, one for P and one for N, join the rows and meet each strip through 2 × 2 TopVia2 cuts, so no unit hangs on more than half a row of strip. P and N are labelled on the trunks in the channel.
 
 | Port | Function |
 |---|---|
-| P, N | tank nodes (TopMetal2) |
+| P, N | tank nodes (TopMetal2, middle of the array) |
 | B0..B3 | bank code, high adds capacitance |
 | VMID | off-state bias of the units, about VDD/2 |
 | VSS | ground |
 
-The bank bench (bench/bank_tb.sch) takes the differential capacitance at 2.44 GHz at all 16 codes, and bench/bank_steps.py finds the largest error of any code against the straight line from code 0 to code 15, in % of the LSB. 
+The resistance from a port to the farthest top plate in the R+C extraction fell from 3.06 Ω (P and N entered at the right end of the strips, one TopVia2 cut each) to 1.07 Ω, and the mean over the fifteen plates from 2.18 Ω to 0.71 Ω (DC solve of the extracted resistor network of P and of N, on the builds of commits 9e8a22b and 2bea575). By hand, the farthest P plate lies 91.4 µm along a 2 µm TopMetal1 strip from its trunk, 45.7 squares at 18 mΩ, 0.82 Ω, and four TopVia2 cuts at 1.1 Ω in parallel add 0.28 Ω, 1.10 Ω in all. At code 15 the series resistance of the buses costs loss as (ωC)²R, so the earlier buses added about 30 µS at ss_hot.
+
+The bank bench (bench/bank_tb.sch) takes the differential capacitance and parallel conductance at 2.44 GHz at all 16 codes. bench/bank_steps.py finds the largest error of any code against the straight line from code 0 to code 15, in % of the LSB, and bench/bank_loss.py gives the bank's share of the tank loss: the conductance of the worst code over the spiral's g_L at 2.44 GHz and 125 °C (447.0 µS, build/study/inductor/figures.txt), with the lowest code taken on a tie. Before: the runs on commit 9255aac (capacitance) and on commit 73b0b79 (branch bank_loss: the layout of commit 9e8a22b with the new bank bench, loss); after: the run on commit 2bea575.
 
 | Figure | tt | ss_hot | ff_cold | fs | sf |
 |---|---|---|---|---|---|
-| C at code 0 | 129.6 fF | 133.3 fF | 125.6 fF | 129.5 fF | 129.7 fF |
-| C at code 15 | 255.2 fF | 275.8 fF | 234.4 fF | 255.2 fF | 255.2 fF |
-| monotonic (row) | yes | yes | yes | yes | yes |
-| largest step error (stretch: at most 25%) | 0.032% | 0.098% | 0.049% | 0.044% | 0.040% |
-| area | 14649 µm² | | | | |
-| wiring capacitance | 1190 fF | | | | |
+| C at code 0, before | 129.6 fF | 133.3 fF | 125.6 fF | 129.5 fF | 129.7 fF |
+| C at code 0, after | 122.9 fF | 127.5 fF | 118.3 fF | 122.8 fF | 123.1 fF |
+| C at code 15, before | 255.2 fF | 275.8 fF | 234.4 fF | 255.2 fF | 255.2 fF |
+| C at code 15, after | 245.3 fF | 266.1 fF | 224.5 fF | 245.3 fF | 245.3 fF |
+| monotonic (row), after | yes | yes | yes | yes | yes |
+| largest step error (stretch: at most 25%), before | 0.032% | 0.098% | 0.049% | 0.044% | 0.040% |
+| largest step error, after | 0.48% | 0.43% | 0.55% | 0.48% | 0.49% |
+| G at code 0, before | 100.1 µS | 101.6 µS | | | |
+| G at code 0, after | 34.9 µS | 37.6 µS | 34.4 µS | 35.0 µS | 34.9 µS |
+| G at code 15, before | 86.0 µS | 132.2 µS | | | |
+| G at code 15, after | 47.9 µS | 78.8 µS | 33.4 µS | 47.6 µS | 48.7 µS |
+| share of the tank loss at the worst code (stretch: at most 8%), before | 22.4% (code 0) | 29.6% (code 15) | 21.7% (code 0) | 22.4% (code 0) | 22.4% (code 0) |
+| share of the tank loss, after | 10.7% (code 15) | 17.6% (code 15) | 7.7% (code 0) | 10.6% (code 15) | 10.9% (code 15) |
+| least parallel resistance, before | 9.99 kΩ | 7.57 kΩ | 10.29 kΩ | 9.97 kΩ | 10.00 kΩ |
+| least parallel resistance, after | 20.9 kΩ | 12.7 kΩ | 29.0 kΩ | 21.0 kΩ | 20.6 kΩ |
 
-Note that code 0 already holds 130 fF, of which the fifteen off units give about 99 fF and the plate buses most of the rest. That is a third of the whole tank capacitance of a 12 nH tank, which leaves less room for the spiral and the core. The sizing script takes the bank's figures from here.
+| Figure | before | after |
+|---|---|---|
+| area | 14649 µm² | 11082 µm² |
+| wiring capacitance | 1190 fF | 750 fF |
+
+The repair took the off state from the worst code to the best: code 0 now costs 8.4% of the tank loss at ss_hot, of which the fifteen off units give about 36 µS (2.4 µS each). The on switches now set the worst code. At ss_hot the fifteen give about 70 µS (G_on = ωC_on/Q_on, 4.65 µS each), and the rest is the series resistance of the buses. Our stretch row bank_loss_share misses its 8% aim at every corner but ff_cold and stands in signoff/pending. A wider switch would take C_on/C_off under its row (see Switch), so the sizing must count the bank's loss at code 15 in g_v of Eq. 6, where it is largest at ss_hot.
+
+Note that code 0 still holds 123 fF at tt, of which the fifteen off units give 99 fF and the buses and trunks most of the rest (32 fF before). That is a third of the whole tank capacitance of a 12 nH tank, which leaves less room for the spiral and the core. The sizing script takes the bank's figures from here.
 
 ## Varactor
 
@@ -232,29 +288,40 @@ The C at VCTRL = VDD on the schematic was compared with a hand value from the ga
 
 ![C-V of the varactor](varactor-cv.png)
 
-The small-signal slope sits between about 0.8 V and 1.1 V of VCTRL at every corner, where the source has risen far enough above the gate's common mode to invert. We do not AC-couple the gates through MIM with an rppd bias, as the class-C VCO paper does, for three reasons. The tank swings the gate about ±0.6 V around that common mode, so in oscillation the capacitance moves over most of the range: the large-signal study of one device with its n-well on VDD moves from 15.2 fF at VCTRL = 0 through 15.9 fF at 0.4 V to 48.0 fF at VDD (varactor_tt.spice in bench/review). The varactor only has to span 1.5 bank LSB, which it does with margin. And AC coupling would put two MIMs in series, which must be several times the varactor's 20 to 45 fF to keep the range, and two rppd bias paths on every gate, whose loss the bank shows to be the larger cost (about 160 kΩ of parallel resistance per biased pair). The tune bench measures the large-signal curve, and if the PLL needs a gain centred in VCTRL, AC coupling with a gate bias near VSS is the change to make.
+The small-signal slope sits between about 0.8 V and 1.1 V of VCTRL at every corner, where the source has risen far enough above the gate's common mode to invert. We do not AC-couple the gates through MIM with an rppd bias, as the class-C VCO paper does, for three reasons. The tank swings the gate about ±0.6 V around that common mode, so in oscillation the capacitance moves over most of the range: the large-signal study of one device with its n-well on VDD moves from 15.2 fF at VCTRL = 0 through 15.9 fF at 0.4 V to 48.0 fF at VDD (varactor_tt.spice in bench/review). The varactor only has to span 1.5 bank LSB, which it does with margin. And AC coupling would put two MIMs in series, which must be several times the varactor's 20 to 45 fF to keep the range, and two bias paths on every gate, whose loss the bank shows to be the larger cost (447 kΩ of parallel resistance per biased pair with the rhigh strings of the present unit, 163 kΩ with rppd). The tune bench measures the large-signal curve, and if the PLL needs a gain centred in VCTRL, AC coupling with a gate bias near VSS is the change to make.
 
 ## Spiral
 
-spiral is the tank inductor, the pick of the inductor study (doc/inductor.md): a symmetric octagonal spiral of 6 turns, W 10 µm, S 5 µm and d_out 360 µm on TopMetal2, with TopMetal1 cross-unders through TopVia2 and a centre tap. layout/spiral.tcl draws it polygon by polygon from the same geometry procedure that the model uses (layout/spiral_geometry.tcl), with every vertex on the 5 nm grid, every diagonal at 45 degrees and the corners at each cross-over chamfered by s(√2 - 1). Magic has no layer for the IND pins and texts, so layout/post/indmarks.py adds the 27/2 pin boxes, their LA, LB and LC texts and the 63/0 "inductor3" text from a marks file that the generator writes. The substrate tie SUB is a PTAP in a corner outside the IND octagon.
+spiral is the tank inductor, the pick of the inductor study (doc/inductor.md): a symmetric octagonal spiral of 6 turns, W 10 µm, S 5 µm and d_out 360 µm on TopMetal2, with TopMetal1 cross-unders through TopVia2 and a centre tap. layout/spiral.tcl draws it polygon by polygon from the same geometry procedure that the model uses (layout/spiral_geometry.tcl), with every vertex on the 5 nm grid, every diagonal at 45 degrees and the corners at each cross-over chamfered by s(√2 - 1). Magic has no layer for the IND pins and texts, so layout/post/indmarks.py adds the 27/2 pin boxes, their LA, LB and LC texts and the 63/0 "inductor3" text from a marks file that the generator writes. SUB is a PTAP ring, 2 µm wide with Metal1 over it, 1 µm outside the IND region, which returns the substrate current of the model's substrate network (below). The ring is cut for 2 µm, diffusion and Metal1 both, on the symmetry axis away from LA and LB, because a closed ring is a shorted turn: by the model's own Greenhouse routines (1.78 nH for the ring, 1.52 nH of mutual inductance to the coil, about 84.5 Ω of Metal1 at 0.110 Ω/sq, run on 2026-12-23, not kept), a closed ring would lower Q at 2.44 GHz from 9.71 to about 7.9. Neither Magic's extraction nor the kit's inductor3 holds the ring's inductance, so the rows below cannot show it; tests/spiral.test checks that no diffusion or Metal1 crosses the cut. The earlier spiral had one 2 × 2 µm tap in a corner of the cell.
 
 | Port | Function |
 |---|---|
 | LA, LB | the two ends, on TopMetal1 where they cross the IND edge, to OUTP and OUTN |
 | LC | centre tap on TopMetal2, labelled for benches and not driven |
-| SUB | substrate tie under the spiral |
+| SUB | substrate ring round the IND region (Metal1) |
 
 The kit's KLayout LVS deck compares the spiral as an inductor3, and its w, s, d and nr_r agree with the geometry within 1% (tests/spiral.test draws the pick and one more spiral, N 4, W 8, S 3, d_out 220, and reads what the deck extracts). The generator refuses an odd number of turns: with odd N the centre tap leaves on the far side, and the kit's deck then measures d as 0.
 
-Simulation runs on our own netlist (layout/extract.tcl). It is a Magic C extraction of the cell with the winding taken out, the inductor3 instance on LA, LC, LB and SUB with the drawn sizes, and Magic's own oxide capacitance of the winding (452.8 fF) split over LA, LC and LB as 0.171, 0.659 and 0.171. Each share reaches SUB through the model's substrate network, and the model's subcircuit holds only the winding and the capacitance between turns, so that no capacitance is counted twice (R5). The spiral bench (bench/spiral_tb.sch) takes the differential L and Q at 2.44 GHz, LA to LB with LC open, and the SRF, and bench/spiral_errors.py sets them against the model's own figures at the corner's temperature.
+Simulation runs on our own netlist (layout/extract.tcl). It is a Magic C extraction of the cell with the winding taken out, the inductor3 instance on LA, LC, LB and SUB with the drawn sizes, and Magic's own oxide capacitance of the winding (452.9 fF) split over LA, LC and LB as 0.171, 0.659 and 0.171. Each share reaches the SUB ring through the model's substrate network, and the model's subcircuit holds only the winding and the capacitance between turns, so that no capacitance is counted twice (R5). layout/extract.tcl refuses a SUB label that is missing, doubled or not on the ring. The spiral bench (bench/spiral_tb.sch) takes the differential L and Q at 2.44 GHz, LA to LB with LC open, and the SRF, and bench/spiral_errors.py sets them against the model's own figures at the corner's temperature.
+
+Before: the run on commit 9e8a22b (corner tap); after: the run on commit 2bea575 (ring).
 
 | Figure | tt, fs, sf (27 °C) | ss_hot (125 °C) | ff_cold (-40 °C) |
 |---|---|---|---|
-| L at 2.44 GHz (L_eff of the whole network) | 16.61 nH | 16.57 nH | 16.71 nH |
-| Q at 2.44 GHz | 9.69 | 8.81 | 9.66 |
-| SRF (locked row: at least 5.3 GHz) | 5.602 GHz | 5.614 GHz | 5.581 GHz |
-| L against the model (row: within 5%) | +0.27% | +0.27% | +0.28% |
-| Q against the model (row: within 5%) | -0.20% | -0.25% | -0.12% |
-| area | 0.146 mm², the 380 µm IND octagon with its leads | | |
+| L at 2.44 GHz (L_eff of the whole network), after | 16.61 nH | 16.58 nH | 16.71 nH |
+| Q at 2.44 GHz, after | 9.69 | 8.80 | 9.66 |
+| SRF (locked row: at least 5.3 GHz), before | 5.602 GHz | 5.614 GHz | 5.581 GHz |
+| SRF, after | 5.600 GHz | 5.612 GHz | 5.579 GHz |
+| L against the model (row: within 5%), before | +0.27% | +0.27% | +0.28% |
+| L against the model, after | +0.29% | +0.28% | +0.29% |
+| Q against the model (row: within 5%), before | -0.20% | -0.25% | -0.12% |
+| Q against the model, after | -0.21% | -0.26% | -0.14% |
+| SRF against the model (stretch, no limit), before | +0.07% | +0.19% | +0.02% |
+| SRF against the model, after | +0.04% | +0.16% | -0.01% |
 
-The remaining +0.27% in L is the 3.9 fF of the leads outside the IND region, which the model does not hold.
+| Figure | before | after |
+|---|---|---|
+| area | 0.146 mm² | 0.150 mm², the 380 µm IND octagon with its leads and the ring |
+| oxide capacitance of the winding, spiral kept (Magic) | 456.7 fF | 457.0 fF |
+
+The remaining +0.29% in L is the 3.9 fF of the leads outside the IND region, which the model does not hold; the ring adds about 0.07 fF to each lead.
