@@ -33,7 +33,7 @@ The kit is IHP SG13G2 0.3.0 under $PDK_ROOT (/opt/pdk). The build exports PDK=ih
 
 | Folder | Contents |
 |---|---|
-| layout/ | Magic Tcl generators, one cell a file; checks/ holds our own KLayout rule decks, post/ the KLayout step that adds EXTBlock over rppd |
+| layout/ | Magic Tcl generators, one cell a file; checks/ holds our own KLayout rule decks, post/ the KLayout steps that add what Magic does not write (EXTBlock over poly resistors, nSD over rhigh, the IND marks) |
 | schematic/ | xschem schematics, symbols and xschemrc |
 | bench/ | xschem testbenches and their post-processing; body_lever/ and review/ hold studies run outside CI's sign-off |
 | model/ | the inductor model and the [N, W] sweep |
