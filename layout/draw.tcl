@@ -21,6 +21,17 @@ proc draw::via {layer x y {s 0.2}} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# Bounding box of a box list {x1 y1 x2 y2} and one more box; an empty list
+# gives the box.
+proc draw::union {extent box} {
+    if {![llength $extent]} {
+        return $box
+    }
+    lassign $extent ex1 ey1 ex2 ey2
+    lassign $box bx1 by1 bx2 by2
+    return [list [expr {min($ex1, $bx1)}] [expr {min($ey1, $by1)}] [expr {max($ex2, $bx2)}] [expr {max($ey2, $by2)}]]
+}
+
 # Closed ring between an outer box and the same box shrunk by width.
 proc draw::ring {layer x1 y1 x2 y2 width} {
     rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]

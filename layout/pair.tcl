@@ -474,13 +474,7 @@ proc pair::rect {layer x1 y1 x2 y2} {
     set cy1 [expr {$dy + $sign * $y1}]
     set cy2 [expr {$dy + $sign * $y2}]
     set box [list [expr {min($cx1, $cx2)}] [expr {min($cy1, $cy2)}] [expr {max($cx1, $cx2)}] [expr {max($cy1, $cy2)}]]
-    if {![llength $extent]} {
-        set extent $box
-    } else {
-        lassign $extent ex1 ey1 ex2 ey2
-        lassign $box bx1 by1 bx2 by2
-        set extent [list [expr {min($ex1, $bx1)}] [expr {min($ey1, $by1)}] [expr {max($ex2, $bx2)}] [expr {max($ey2, $by2)}]]
-    }
+    set extent [draw::union $extent $box]
     if {!$dry && $layer ne "none"} {
         draw::rect $layer {*}$box
     }

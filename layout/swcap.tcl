@@ -61,13 +61,7 @@ proc swcap::rect {layer x1 y1 x2 y2} {
     variable extent
     set box [list [expr {min($turn * $x1, $turn * $x2)}] [expr {min($turn * $y1, $turn * $y2)}] \
         [expr {max($turn * $x1, $turn * $x2)}] [expr {max($turn * $y1, $turn * $y2)}]]
-    if {![llength $extent]} {
-        set extent $box
-    } else {
-        lassign $extent ex1 ey1 ex2 ey2
-        lassign $box bx1 by1 bx2 by2
-        set extent [list [expr {min($ex1, $bx1)}] [expr {min($ey1, $by1)}] [expr {max($ex2, $bx2)}] [expr {max($ey2, $by2)}]]
-    }
+    set extent [draw::union $extent $box]
     if {$layer ne "none"} {
         draw::rect $layer {*}$box
     }
