@@ -16,6 +16,19 @@ dict for {cell size} $sizes {
             $cell [dict get $lvs w] $cell [dict get $lvs s] $cell [dict get $lvs d] $cell [dict get $lvs nr_r]]
         continue
     }
+    if {$cell eq "corebias"} {
+        # mirror fingers of w x l; resistors as the bars in series that layout/corebias.tcl draws
+        foreach {device count} [list src $src ref $ref bias $bias] {
+            puts $out [format ".param %s_%s_w=%gu %s_%s_ng=%d" $cell $device [expr {$w * $count}] $cell $device $count]
+        }
+        puts $out [format ".param %s_l=%gu %s_rb_len=%gu" $cell $l $cell [expr {$rb_l * $rb_nx}]]
+        puts $out [format ".param %s_n_w=%gu %s_n_l=%gu %s_n_ng=1 %s_p_w=%gu %s_p_l=%gu %s_p_ng=1" \
+            $cell $n_w $cell $n_l $cell $cell $p_w $cell $p_l $cell]
+        foreach r {r1 r2 r3 r4} {
+            puts $out [format ".param %s_%s_len=%gu" $cell $r [expr {$rh_l * [set $r]}]]
+        }
+        continue
+    }
     puts $out [format ".param %s_w=%gu %s_l=%gu %s_ng=%d" \
         $cell [expr {$w * $nf}] $cell $l $cell $nf]
     if {[string match pair_* $cell]} {

@@ -2,6 +2,9 @@
 # Bank unit: MIM side in um, switch fingers (odd), rhigh bar length and count;
 # bank4: the bias drivers. Varactor: fingers per side (P and N).
 # Spiral: the pick of model/sweep.tcl (doc/inductor.md), in um.
+# corebias: finger W and L of the mirror, fingers of M9, M10 and M11, rppd bar
+# length and count of R_B, the diodes MN1/MN2 and MP1, and the rhigh bar
+# length with the bar counts of R1 to R4.
 # A fixed pick until the sizing script writes this file.
 set sizes {
     pair_n {type nmos w 1.0 l 0.13 nf 4 rows 2}
@@ -10,4 +13,6 @@ set sizes {
     bank4  {w 1.0 l 0.13 nf 1}
     varactor {type pmos w 1.0 l 0.5 nf 12 rows 2}
     spiral {n 6 w 10 s 5 d_out 360}
+    corebias {w 1.0 l 0.5 src 80 ref 4 bias 1 rb_l 20 rb_nx 3
+        n_w 2.0 n_l 0.5 p_w 4.0 p_l 0.5 rh_l 12.5 r1 3 r2 8 r3 6 r4 4}
 }
