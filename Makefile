@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set undo_type me
 
 PAIRS := pair_n pair_p
 CELLS := $(PAIRS) pair_n_iso swcap bank4 varactor spiral
-BENCHES := pair_tb balance_tb iso_tb swcap_tb bank_tb varactor_tb spiral_tb
+BENCHES := pair_tb balance_tb iso_tb swcap_tb bank_tb varactor_tb spiral_tb corebias_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := $(CELLS:%=build/gds/%.gds)

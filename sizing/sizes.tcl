@@ -14,5 +14,5 @@ set sizes {
     varactor {type pmos w 1.0 l 0.5 nf 12 rows 2}
     spiral {n 6 w 10 s 5 d_out 360}
     corebias {w 1.0 l 0.5 src 80 ref 4 bias 1 rb_l 20 rb_nx 3
-        n_w 2.0 n_l 0.5 p_w 4.0 p_l 0.5 rh_l 12.5 r1 3 r2 8 r3 6 r4 4}
+        n_w 2.0 n_l 0.5 p_w 4.0 p_l 0.5 rh_l 12.5 r1 2 r2 8 r3 8 r4 4}
 }
