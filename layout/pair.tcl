@@ -72,6 +72,21 @@ proc pair::roles {fingers upright} {
     return $roles
 }
 
+# Roles of row r, left to right in the cell: the net map's own pattern (role
+# and fingers, repeated in every row) between two dummies, or else ABBA units.
+proc pair::row_roles {options nets r} {
+    if {![dict exists $nets pattern]} {
+        set fingers [expr {[dict get $options nf] / (2 * [dict get $options rows])}]
+        return [roles $fingers [expr {$r % 2 == 0}]]
+    }
+    set roles D
+    foreach {role count} [dict get $nets pattern] {
+        lappend roles {*}[lrepeat $count $role]
+    }
+    lappend roles D
+    return $roles
+}
+
 # Nets of the diffusion regions (one more than the gates) and of the gates of
 # one continuous row. Each unit gate takes either orientation; a dummy's gate
 # and outer region are on the tie net, and a dummy whose inner region must
@@ -116,6 +131,9 @@ proc pair::plan {roles nets nf} {
         set reach $next
     }
     if {![dict exists $reach $tie]} {
+        if {[dict exists $nets pattern]} {
+            error "the row pattern [dict get $nets pattern] gives units that cannot share one diffusion in the row [join $roles {}]"
+        }
         error "argument -nf is $nf, which gives units that cannot share one diffusion in the row [join $roles {}]"
     }
 
@@ -130,9 +148,8 @@ proc pair::plan {roles nets nf} {
 proc pair::dummies {nf rows nets} {
     set tie [dict get $nets D tie]
     set count [dict create]
-    set fingers [expr {$nf / (2 * $rows)}]
     for {set r 0} {$r < $rows} {incr r} {
-        set roles [roles $fingers [expr {$r % 2 == 0}]]
+        set roles [row_roles [dict create nf $nf rows $rows] $nets $r]
         set regions [dict get [plan $roles $nets $nf] regions]
         foreach k [lsearch -all $roles D] {
             foreach region [lrange $regions $k [expr {$k + 1}]] {
@@ -152,6 +169,13 @@ proc pair::dummies {nf rows nets} {
 # the other (inner) on a Metal1 track at its inner edge; the tie net's columns
 # cross that track to a Metal2 source track shared with the partner row.
 proc pair::build {options nets} {
+    pair::draw $options $nets
+    draw::write_gds [dict get $options name] [dict get $options gds]
+}
+
+# The cell in memory, for this generator and for the cells that hold it as a
+# subcell; returns the port positions and the outer box of the tie ring.
+proc pair::draw {options nets} {
     variable wire
     variable source_w
     variable space1
@@ -162,7 +186,6 @@ proc pair::build {options nets} {
     variable extent
     dict with options {}
     set kind [expr {$type eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set fingers [expr {$nf / (2 * $rows)}]
     units microns
 
     # ROW PLANS: the turned rows are planned in their own left-to-right order
@@ -174,8 +197,10 @@ proc pair::build {options nets} {
     }
     set plans {}
     set right_net ""
+    set fingers 0
     for {set r 0} {$r < $rows} {incr r} {
-        set roles [roles $fingers [expr {$r % 2 == 0}]]
+        set roles [row_roles $options $nets $r]
+        incr fingers [llength [lsearch -all -not $roles D]]
         if {$r % 2} {
             set roles [lreverse $roles]
         }
@@ -191,6 +216,9 @@ proc pair::build {options nets} {
         }
         lappend plans $plan
     }
+    if {[dict exists $nets pattern] && $fingers != $nf} {
+        error "argument -nf is $nf, but the row pattern [dict get $nets pattern] gives $fingers fingers in $rows rows"
+    }
 
     load $name
     # The source/drain contacts stop at Metal1 and go up to Metal2 only at the
@@ -199,7 +227,7 @@ proc pair::build {options nets} {
     # over the gate fits between the columns.
     set pitch [expr {$l + 2 * [dict get $sg13g2::ruleset gate_to_diffcont]}]
     set both [expr {$pitch / 2.0 - $wire >= $space2 - 1e-6}]
-    set device [draw::mos_row $kind $w $l [expr {4 * $fingers + 2}]]
+    set device [draw::mos_row $kind $w $l [llength [dict get [lindex $plans 0] gates]]]
     set gate_count [dict get $device nf]
     set half [expr {$w / 2.0}]
     lassign [dict get $device metal1] - m1_end
@@ -332,7 +360,7 @@ proc pair::build {options nets} {
     }
     draw::pin [dict get $nets body] metal1 [expr {$x1 + 0.15}] [expr {($y1 + $y2) / 2.0}] $index
 
-    draw::write_gds $name $gds
+    return [dict create ports $mids ring [list $x1 $y1 $x2 $y2]]
 }
 
 # Wiring of one row in its own frame: outer edge up, inner edge down.
