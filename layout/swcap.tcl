@@ -85,12 +85,15 @@ proc swcap::point {x y} {
     return [list [expr {$turn * $x}] [expr {$turn * $y}]]
 }
 
-# One straight rhigh; return cell, bbox and the centres of its two heads.
-# The kit's snake option breaks the second head (pSD.n), so snakes are built
-# from straight bars joined on Metal2.
-proc swcap::resistor {name rl} {
+# One straight poly resistor of the kind (rhigh or rppd); return cell, bbox
+# and the centres of its two heads. The kit's snake option breaks the second
+# head (pSD.n), so snakes are built from straight bars joined on Metal2.
+proc swcap::resistor {kind name rl} {
+    if {$kind ni {rhigh rppd}} {
+        error "resistor kind $kind is neither rhigh nor rppd"
+    }
     set top [cellname list self]
-    set cell [draw::device rhigh $name [list w 0.5 l $rl bar 0 guard 0]]
+    set cell [draw::device $kind $name [list w 0.5 l $rl bar 0 guard 0]]
     load $cell
     select top cell
     set bbox [box values]
@@ -104,7 +107,8 @@ proc swcap::resistor {name rl} {
 }
 
 # rnx bars in series, the low heads at y, the first bar's centre at x.
-# Return the centres of the first and last heads.
+# Return the centres of the first and last heads, and of the jumpers in
+# order (joins). With an odd count the last head is a high one.
 proc swcap::snake {bar x y rnx} {
     variable bar_pitch
     lassign [dict get $bar low] lx ly
@@ -118,6 +122,7 @@ proc swcap::snake {bar x y rnx} {
     }
 
     # jumpers alternate top and bottom; every head is padded for M2.d
+    set joins {}
     for {set k 0} {$k < $rnx} {incr k} {
         lassign [lindex $heads $k] xl yl xh yh
         foreach {xp yp} [list $xl $yl $xh $yh] {
@@ -127,12 +132,16 @@ proc swcap::snake {bar x y rnx} {
             set next [lindex $heads [expr {$k + 1}]]
             if {$k % 2 == 0} {
                 rect metal2 [expr {$xh - 0.2}] [expr {$yh - 0.2}] [expr {[lindex $next 2] + 0.2}] [expr {$yh + 0.2}]
+                lappend joins [list [expr {($xh + [lindex $next 2]) / 2.0}] $yh]
             } else {
                 rect metal2 [expr {$xl - 0.2}] [expr {$yl - 0.2}] [expr {[lindex $next 0] + 0.2}] [expr {$yl + 0.2}]
+                lappend joins [list [expr {($xl + [lindex $next 0]) / 2.0}] $yl]
             }
         }
     }
-    return [dict create first [lrange [lindex $heads 0] 0 1] last [lrange [lindex $heads end] 0 1]]
+    set end [expr {$rnx % 2 ? {2 3} : {0 1}}]
+    return [dict create first [lrange [lindex $heads 0] 0 1] \
+        last [lrange [lindex $heads end] {*}$end] joins $joins]
 }
 
 proc swcap::cap {name side} {
@@ -196,7 +205,7 @@ proc swcap::draw {options} {
     set stack_y [expr {$stack_h / 2.0 + 0.05}]
 
     # DEVICE CELLS
-    set bar [resistor probe_rhigh $rl]
+    set bar [resistor rhigh probe_rhigh $rl]
     set mim [cap probe_cmim $cap]
     set sw [switch $w $l $nf]
     lassign [dict get $bar bbox] rx1 ry1 rx2 ry2
