@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set undo_type memory'
 
 PAIRS := pair_n pair_p
-CELLS := $(PAIRS) pair_n_iso swcap bank4 varactor spiral
+CELLS := $(PAIRS) pair_n_iso swcap bank4 varactor spiral corebias
 BENCHES := pair_tb balance_tb iso_tb swcap_tb bank_tb varactor_tb spiral_tb corebias_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -60,6 +60,11 @@ build/gds/spiral.gds: layout/spiral.tcl layout/spiral_geometry.tcl layout/args.t
 # the unit is drawn again in the same session: a GDS read loses the rppd
 build/gds/bank4.gds: layout/bank.tcl layout/swcap.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl layout/post/extblock.py
 	$(call generate,bank.tcl,bank4,bank::main -name bank4 $$(tclsh $(CURDIR)/sizing/args.tcl bank4) $$(tclsh $(CURDIR)/sizing/args.tcl swcap | sed 's/^-/-unit_/; s/ -/ -unit_/g'),$@.magic)
+	$(PYTHON_EXE) layout/post/extblock.py $@.magic $@
+	rm $@.magic
+
+build/gds/corebias.gds: layout/corebias.tcl layout/pair.tcl layout/swcap.tcl layout/args.tcl layout/draw.tcl sizing/sizes.tcl layout/post/extblock.py
+	$(call generate,corebias.tcl,corebias,corebias::main -name corebias $$(tclsh $(CURDIR)/sizing/args.tcl corebias),$@.magic)
 	$(PYTHON_EXE) layout/post/extblock.py $@.magic $@
 	rm $@.magic
 
