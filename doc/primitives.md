@@ -1,6 +1,6 @@
 # Primitives datasheet
 
-The primitives are drawn by our own Magic Tcl generators in layout/ and signed off by `signoff run signoff/primitives.toml`. Every figure below comes from one run, `signoff run signoff/primitives.toml` on commit 2bea575 (2026-12-23, build/signoff/primitives/spec/values.csv and the bench logs beside it), taken after Magic's R+C extraction of the built GDS at the five corners of the specification. Where a table gives a figure before the redraw of the pairs and the varactor with shared diffusion, that figure comes from the same configuration on commit fe2f756. The figures of swcap, bank4 and the spiral before their repair name their own runs. The spiral alone is simulated on our own extraction (see Spiral).
+The primitives are drawn by our own Magic Tcl generators in layout/ and signed off by `signoff run signoff/primitives.toml`. Every figure below comes from one run, `signoff run signoff/primitives.toml` on commit 2bea575 (2026-12-23, build/signoff/primitives/spec/values.csv and the bench logs beside it), taken after Magic's R+C extraction of the built GDS at the five corners of the specification. Where a table gives a figure before the redraw of the pairs and the varactor with shared diffusion, that figure comes from the same configuration on commit fe2f756. The figures of swcap, bank4 and the spiral before their repair name their own runs, and corebias, added later, names its own. The spiral alone is simulated on our own extraction (see Spiral).
 
 Magic's R+C extraction holds the resistance of every metal layer, via and contact at the values of the kit's Magic extraction rules (for example 9 Ω a cut for Via1 to Via4, 17 Ω a diffusion contact, 15 Ω a poly contact). Those rules give no sheet resistance for GatPoly or diffusion, so gate poly and source and drain diffusion carry none, and the quasi-static device models hold no channel resistance. The move from C to R+C changed these figures most (C only on commit 5665e22, R+C on commit fe2f756, both with the earlier pairs and varactor):
 
@@ -220,6 +220,48 @@ The bank bench (bench/bank_tb.sch) takes the differential capacitance and parall
 The repair took the off state from the worst code to the best: code 0 now costs 8.4% of the tank loss at ss_hot, of which the fifteen off units give about 36 µS (2.4 µS each). The on switches now set the worst code. At ss_hot the fifteen give about 70 µS (G_on = ωC_on/Q_on, 4.65 µS each), and the rest is the series resistance of the buses. Our stretch row bank_loss_share misses its 8% aim at every corner but ff_cold and stands in signoff/pending. A wider switch would take C_on/C_off under its row (see Switch), so the sizing must count the bank's loss at code 15 in g_v of Eq. 6, where it is largest at ss_hot.
 
 Note that code 0 still holds 123 fF at tt, of which the fifteen off units give 99 fF and the buses and trunks most of the rest (32 fF before). That is a third of the whole tank capacitance of a 12 nH tank, which leaves less room for the spiral and the core. The sizing script takes the bank's figures from here.
+
+## Core bias
+
+corebias feeds the core and biases the wells of its pairs from power-up (design review R10, R11 and R16). The head source M9 mirrors the diode-connected M10, whose current R_B (rppd) sets to about (VDD - V_SG)/R_B, and drives VT, the sources of pair_p. M9 and M10 are drawn by pair.tcl with a net map of their own: two rows of 20 fingers of M9, 2 of M10 and 20 of M9, the lower row turned by 180 degrees, so that M10 sits at the centroid of M9, with a dummy on VDD at each row end. R_B and the rhigh strings are straight bars joined on Metal2 by swcap's resistor code, and the post-step adds their EXTBlock and the nSD of every rhigh.
+
+The hold nodes start from a forward bias that falls with temperature. M11, one more finger of the mirror, feeds the NMOS diode MN1 in weak inversion, whose V_GS falls by about 0.56 mV/K (0.38 V at -40 °C to 0.29 V at 125 °C on the schematic at tt), and R1 and R2 (rhigh) take 0.8 of it to VB2. MN2 mirrors MN1 into the PMOS diode MP1, whose n-well is on VT, and R3 and R4 take 2/3 of its V_SG below VT to VB1. In the VCO the detectors pull VB2 and VB1 back as the swing grows, and corebias holds the nodes only through R1 || R2 (about 65 kΩ) and R3 || R4 (about 109 kΩ).
+
+| Port | Function |
+|---|---|
+| VDD, VSS | supply |
+| VT | head source output, to the sources of pair_p |
+| VB2 | forward bias of the NMOS pair's isolated p-well, above VSS |
+| VB1 | forward bias of the PMOS pair's n-well, below VT |
+
+| Part | Size |
+|---|---|
+| M9 | sg13_lv_pmos, 80 fingers of 1 µm, L 0.5 µm |
+| M10 | sg13_lv_pmos, 4 fingers of 1 µm, L 0.5 µm (M9:M10 = 20:1) |
+| M11 | sg13_lv_pmos, 1 finger of 1 µm, L 0.5 µm |
+| R_B | rppd w 0.5 µm, 3 bars of 20 µm |
+| MN1, MN2 | sg13_lv_nmos, 2 µm, L 0.5 µm |
+| MP1 | sg13_lv_pmos, 4 µm, L 0.5 µm, n-well on VT |
+| R1, R2, R3, R4 | rhigh w 0.5 µm, 2, 8, 8 and 4 bars of 12.5 µm |
+
+The corebias bench (bench/corebias_tb.sch) holds VT with an ideal source. It prints the output current against VT from 0.6 V to VDD, and at VT = 0.9 V, about where VT sits in oscillation at ss_hot, the output current, the supply current, the current of the reference branches together (supply less output), the output resistance from VT = 0.85 and 0.95 V, and VB2 and VT - VB1. Our rows hold the supply to the core's 600 µA and the forward bias at 125 °C to the 0.35 V of body_fwd_n and body_fwd_p, and stretch rows print the output current and resistance and aim the cold bias at 0.25 to 0.35 V. The rows at -40 and 125 °C run each corner's process and VDD at that temperature, so the ss_hot column at -40 °C is the slow-and-cold crossing. Figures from the run on commit 00407d4 (R+C extraction):
+
+| Figure | tt | ss_hot | ff_cold | fs | sf |
+|---|---|---|---|---|---|
+| output current at VT = 0.9 V | 356 µA | 240 µA | 494 µA | 343 µA | 370 µA |
+| supply current, reference branches included (row: at most 600 µA) | 386 µA | 262 µA | 535 µA | 372 µA | 401 µA |
+| output resistance at VT = 0.9 V | 6.8 kΩ | 1.9 kΩ | 9.4 kΩ | 7.2 kΩ | 6.5 kΩ |
+| VB2 - VSS at -40 °C (stretch: 0.25 to 0.35 V) | 0.306 V | 0.330 V | 0.283 V | 0.285 V | 0.327 V |
+| VT - VB1 at -40 °C (stretch: 0.25 to 0.35 V) | 0.320 V | 0.331 V | 0.306 V | 0.334 V | 0.306 V |
+| VB2 - VSS at 125 °C (row: at most 0.35 V) | 0.232 V | 0.250 V | 0.215 V | 0.212 V | 0.254 V |
+| VT - VB1 at 125 °C (row: at most 0.35 V) | 0.270 V | 0.278 V | 0.258 V | 0.284 V | 0.255 V |
+
+At ss_hot M9 has only 0.18 V across it at VT = 0.9 V and runs near triode, hence the low output resistance there; the sizing counts the head source's current at the core's own VT. The supply at ff_cold leaves 65 µA to the 600 µA row at VT = 0.9 V, where the head source gives 494 µA and the reference branches 41 µA.
+
+| Figure | |
+|---|---|
+| area | 1631.7 µm² (46.8 × 34.8 µm) |
+| wiring capacitance | 120.5 fF |
 
 ## Varactor
 
