@@ -225,7 +225,7 @@ Note that code 0 still holds 123 fF at tt, of which the fifteen off units give 9
 
 corebias feeds the core and biases the wells of its pairs from power-up (design review R10, R11 and R16). The head source M9 mirrors the diode-connected M10, whose current R_B (rppd) sets to about (VDD - V_SG)/R_B, and drives VT, the sources of pair_p. M9 and M10 are drawn by pair.tcl with a net map of their own: two rows of 20 fingers of M9, 2 of M10 and 20 of M9, the lower row turned by 180 degrees, so that M10 sits at the centroid of M9, with a dummy on VDD at each row end. R_B and the rhigh strings are straight bars joined on Metal2 by swcap's resistor code, and the post-step adds their EXTBlock and the nSD of every rhigh.
 
-The hold nodes start from a forward bias that falls with temperature. M11, one more finger of the mirror, feeds the NMOS diode MN1 in weak inversion, whose V_GS falls by about 0.56 mV/K (0.38 V at -40 °C to 0.29 V at 125 °C on the schematic at tt), and R1 and R2 (rhigh) take 0.8 of it to VB2. MN2 mirrors MN1 into the PMOS diode MP1, whose n-well is on VT, and R3 and R4 take 2/3 of its V_SG below VT to VB1. In the VCO the detectors pull VB2 and VB1 back as the swing grows, and corebias holds the nodes only through R1 || R2 (about 65 kΩ) and R3 || R4 (about 109 kΩ).
+The hold nodes start from a forward bias that falls with temperature. M11, one more finger of the mirror, feeds the NMOS diode MN1 in weak inversion, whose V_GS falls by about 0.56 mV/K (VB2 of 0.302 V at -40 °C and 0.227 V at 125 °C over 0.8, in a one-off run of the bench on the schematic at tt, 2026-12-23, not kept), and R1 and R2 (rhigh) take 0.8 of it to VB2. MN2 mirrors MN1 into the PMOS diode MP1, whose n-well is on VT, and R3 and R4 take 2/3 of its V_SG below VT to VB1. In the VCO the detectors pull VB2 and VB1 back as the swing grows, and corebias holds the nodes only through R1 || R2 (about 65 kΩ) and R3 || R4 (about 109 kΩ).
 
 | Port | Function |
 |---|---|
