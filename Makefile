@@ -13,7 +13,8 @@ BENCHES := pair_tb balance_tb iso_tb swcap_tb bank_tb varactor_tb spiral_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+# corebias has no layout here yet, but the sizing simulates its netlist
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/corebias.spice
 DECKS := $(BENCHES:%=build/bench/%.spice)
 RING_REPORTS := $(CELLS:%=build/checks/%.ring.txt)
 # isolated p-wells a cell must hold, 0 for a cell not listed
@@ -82,17 +83,13 @@ build/checks/%.ring.txt: build/gds/%.gds layout/checks/ring_shield.drc
 	mv $@.part $@
 
 # SCHEMATIC NETLISTS
-build/sizes.spice: sizing/params.tcl sizing/sizes.tcl layout/spiral_geometry.tcl layout/pair.tcl
-	@mkdir -p $(@D)
-	tclsh sizing/params.tcl $@
-
-build/netlist/%.spice: schematic/%.sch build/sizes.spice schematic/xschemrc
+build/netlist/%.spice: schematic/%.sch sizing/sizes.spice schematic/xschemrc
 	@mkdir -p $(@D) build/xschem/$*
 	@mkdir -p $${HOME:-/tmp}/.xschem
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/xschem/$* $< > build/xschem/$*/xschem.log 2>&1
 	@test -s build/xschem/$*/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -q 'IS MISSING' build/xschem/$*/$*.spice || { grep 'IS MISSING' build/xschem/$*/$*.spice; exit 1; }
-	cat build/sizes.spice build/xschem/$*/$*.spice > $@
+	cat sizing/sizes.spice build/xschem/$*/$*.spice > $@
 
 # TESTBENCHES
 build/bench/%.spice: bench/%.sch schematic/xschemrc $(wildcard schematic/*.sym)
@@ -113,6 +110,17 @@ build/study/body_lever/tables.md: $(wildcard bench/body_lever/*.tcl bench/body_l
 	@mkdir -p build/study
 	$(MAKE) -f bench/body_lever/Makefile study > build/study/body_lever.log 2>&1 || \
 		{ tail -20 build/study/body_lever.log; exit 1; }
+
+# SIZING
+# Run by hand, not by all: size.tcl writes the committed sizing/sizes.tcl and
+# sizes.spice, and collect.tcl the committed primitive figures it reads,
+# from the last `signoff run signoff/primitives.toml`.
+.PHONY: sizes primitive-figures
+sizes: build/extract/spiral.spice build/netlist/corebias.spice
+	tclsh sizing/size.tcl
+
+primitive-figures:
+	tclsh sizing/collect.tcl
 
 # CHECKS
 unit: all

@@ -5,7 +5,7 @@ set dir [run_folder gm_hand]
 set lib ".lib cornerMOSlv.lib mos_tt"
 
 # bench on the schematic
-set includes [list [file join $root build sizes.spice] \
+set includes [list [file join $root sizing sizes.spice] \
     [file join $root build netlist pair_n.spice] [file join $root build netlist pair_p.spice]]
 set output [ngspice_run $dir [bench_deck $dir pair_tb tt $includes]]
 set gm [printed $output gm_n_a]

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 set pair_p [file join $root build netlist pair_p.spice]
-set sizes [file join $root build sizes.spice]
+set sizes [file join $root sizing sizes.spice]
 
 foreach side {a b} other {b a} sign {1 -1} {
     set dir [run_folder pair_bench_$side]
