@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here sizes.tcl]
+source [file join $here size.tcl]
 
 namespace eval collect {
     variable corners {tt ss_hot ff_cold fs sf}
@@ -12,48 +13,15 @@ namespace eval collect {
     variable cold_temp -40
 }
 
-proc collect::text {path} {
-    if {![file readable $path]} {
-        error "missing $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    if {[string trim $text] eq ""} {
-        error "empty $path"
-    }
-    return $text
-}
-
-# A number printed as "name = value" in a simulator log, once.
-proc collect::printed {text name path} {
-    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text]
-    if {[llength $found] == 0} {
-        error "$path: no value printed for $name"
-    }
-    if {[llength $found] > 2} {
-        error "$path: $name printed more than once"
-    }
-    set value [lindex $found 1]
-    if {![finite $value]} {
-        error "$path: $name is '$value', not a number"
-    }
-    return $value
-}
-
-proc collect::finite {value} {
-    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
-}
-
 # Varactor C at the 25 VCTRL points of the curve the bench writes.
 proc collect::curve {path} {
     set rows {}
-    foreach line [split [string trim [text $path]] \n] {
+    foreach line [split [string trim [size::read $path "C-V curve"]] \n] {
         if {[llength $line] != 2} {
             error "$path: garbled line '$line'"
         }
         foreach value $line {
-            if {![finite $value]} {
+            if {![size::finite $value]} {
                 error "$path: '$value' is not a number"
             }
         }
@@ -65,20 +33,21 @@ proc collect::curve {path} {
     return [lmap row $rows {lindex $row 1}]
 }
 
-# Figures of the bank and varactor benches from their run folders.
-proc collect::bench_figures {corner bank varactor} {
+# Figures of the bank and varactor benches from their run folders and the
+# name of the simulator's log there.
+proc collect::bench_figures {corner bank varactor log} {
     set out {}
-    set path [file join $bank run.log]
-    set log [text $path]
+    set path [file join $bank $log]
+    set text [size::read $path "bank log"]
     for {set code 0} {$code < 16} {incr code} {
         set tag [format %02d $code]
-        lappend out $corner.bank_c${tag}_ff [printed $log c$tag $path] \
-            $corner.bank_g${tag}_us [printed $log g$tag $path]
+        lappend out $corner.bank_c${tag}_ff [size::printed $text c$tag $path] \
+            $corner.bank_g${tag}_us [size::printed $text g$tag $path]
     }
-    set path [file join $varactor run.log]
-    set log [text $path]
+    set path [file join $varactor $log]
+    set text [size::read $path "varactor log"]
     foreach name {c_min_ff c_max_ff q_low q_mid q_high} {
-        lappend out $corner.varactor_$name [printed $log $name $path]
+        lappend out $corner.varactor_$name [size::printed $text $name $path]
     }
     set index 0
     foreach value [curve [file join $varactor varactor_cv.txt]] {
@@ -86,24 +55,6 @@ proc collect::bench_figures {corner bank varactor} {
         incr index
     }
     return $out
-}
-
-proc collect::ngspice {dir deck} {
-    set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set ::env(PDK) ihp-sg13g2
-    set init [open [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
-    set text [read $init]
-    close $init
-    set init [open [file join $dir .spiceinit] w]
-    puts $init "$text\nset num_threads=1"
-    close $init
-    set here [pwd]
-    cd $dir
-    set code [catch {exec ngspice -b $deck > run.log 2>@1} message]
-    cd $here
-    if {$code} {
-        error "ngspice failed in $dir: $message"
-    }
 }
 
 # The ss_hot decks of the bank and varactor benches, moved to -40 C and run
@@ -118,15 +69,13 @@ proc collect::run_cold {work} {
         file delete -force $dir
         file mkdir $dir
         file copy [file join $from cells.spice] $dir
-        set deck [text [file join $from run.sp]]
+        set deck [size::read [file join $from run.sp] "bench deck"]
         set count [regsub -all -line {^\.temp\s+\S+\s*$} $deck ".temp $cold_temp" deck]
         if {$count != 1} {
             error "$from/run.sp: expected one .temp line, found $count"
         }
-        set out [open [file join $dir run.sp] w]
-        puts -nonewline $out $deck
-        close $out
-        ngspice $dir run.sp
+        size::write [file join $dir run.sp] $deck
+        size::ngspice $dir run.sp
     }
 }
 
@@ -136,12 +85,12 @@ proc collect::run_cold {work} {
 proc collect::wiring {path} {
     set across 0.0
     set ground 0.0
-    foreach line [split [text $path] \n] {
+    foreach line [split [size::read $path "extracted netlist"] \n] {
         if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} continue
         set a [regsub {__.*} $a {}]
         set b [regsub {__.*} $b {}]
         set value [string map {f e-15 a e-18 p e-12} $value]
-        if {![finite $value]} {
+        if {![size::finite $value]} {
             error "$path: capacitor value '$value' is not a number"
         }
         set tank [expr {($a in {OUTP OUTN}) + ($b in {OUTP OUTN})}]
@@ -160,7 +109,7 @@ proc collect::wiring {path} {
 # The run must have judged the files now built: every input that
 # report.json names must still have the hash it recorded.
 proc collect::same_run {report} {
-    set text [text $report]
+    set text [size::read $report "sign-off report"]
     set inputs [regexp -all -inline {"(build/[^"]+)":\s*"([0-9a-f]{64})"} $text]
     if {[llength $inputs] == 0} {
         error "$report names no inputs"
@@ -187,11 +136,11 @@ proc collect::main {out} {
     same_run [file join [file dirname $spec] report.json]
     set figures {}
     foreach corner $corners {
-        lappend figures {*}[bench_figures $corner [file join $spec bank $corner] [file join $spec varactor $corner]]
+        lappend figures {*}[bench_figures $corner [file join $spec bank $corner] [file join $spec varactor $corner] run.log]
     }
     set work [file join $::root build sizing primitives ss_cold]
     run_cold $work
-    lappend figures {*}[bench_figures ss_cold [file join $work bank] [file join $work varactor]]
+    lappend figures {*}[bench_figures ss_cold [file join $work bank] [file join $work varactor] ngspice.log]
     foreach cell {pair_n_iso pair_p} {
         lappend figures $cell.wiring_diff_ff [wiring [file join $netlists $cell.spice]]
     }
