@@ -112,7 +112,7 @@ build/study/body_lever/tables.md: $(wildcard bench/body_lever/*.tcl bench/body_l
 		{ tail -20 build/study/body_lever.log; exit 1; }
 
 # SIZING
-# Run by hand, not by all: size.tcl writes the committed sizing/sizes.tcl and
+# Run on request, not by all: size.tcl writes the committed sizing/sizes.tcl and
 # sizes.spice, and collect.tcl the committed primitive figures it reads,
 # from the last `signoff run signoff/primitives.toml`.
 .PHONY: sizes primitive-figures

@@ -62,7 +62,7 @@ set table [expr {([dict get $op nmos gm] + [dict get $op pmos gm]) / 2.0}]
 set ratio [expr {$table / $hand}]
 check "size_hand start-up Gm at ss_cold" [expr {$ratio >= 0.6 && $ratio <= 1.1}] \
     "table [format %.1f [expr {$table * 1e6}]] uS, hand [format %.1f [expr {$hand * 1e6}]] uS"
-puts "note size_hand Gm: [format %.1f [expr {$table * 1e6}]] uS from the table, [format %.1f [expr {$hand * 1e6}]] uS by hand at I_D [format %.2f [expr {$current * 1e6}]] uA, ratio [format %.3f $ratio]"
+puts "note size_hand Gm: [format %.1f [expr {$table * 1e6}]] uS from the table, [format %.1f [expr {$hand * 1e6}]] uS hand value at I_D [format %.2f [expr {$current * 1e6}]] uA, ratio [format %.3f $ratio]"
 
 # HEAD SOURCE AT FF_COLD
 # The check takes the supply at VT = 0. M10 carries V(VG) / R_B, M9 copies it
@@ -79,7 +79,7 @@ check "size_hand head source current at ff_cold" [expr {$ratio >= 1.0 && $ratio 
     "sweep [format %.1f [expr {$sim * 1e6}]] uA, hand [format %.1f [expr {$hand * 1e6}]] uA"
 check "size_hand supply at VT = 0 agrees with the sweep" [expr {abs([dict get $nodes supply] / $sim - 1.0) < 1e-3}] \
     "op [dict get $nodes supply], sweep $sim"
-puts "note size_hand current: [format %.1f [expr {$sim * 1e6}]] uA from the sweep, [format %.1f [expr {$hand * 1e6}]] uA by hand from I_ref [format %.2f [expr {$i_ref * 1e6}]] uA (V_SG [format %.3f [expr {1.32 - [dict get $nodes vg]}]] V, R_B [format %.0f [dict get $corebias ff_cold rb]] ohm), ratio [format %.3f $ratio]"
+puts "note size_hand current: [format %.1f [expr {$sim * 1e6}]] uA from the sweep, [format %.1f [expr {$hand * 1e6}]] uA hand value from I_ref [format %.2f [expr {$i_ref * 1e6}]] uA (V_SG [format %.3f [expr {1.32 - [dict get $nodes vg]}]] V, R_B [format %.0f [dict get $corebias ff_cold rb]] ohm), ratio [format %.3f $ratio]"
 
 # POWER-UP BIAS AT -40 C
 # VB2 divides V(NB) by R1 and R2, and VT - VB1 divides VT - V(PB) by R3 and

@@ -122,8 +122,8 @@ The gap is a factor of 1.8 in G_m at the width the tank allows. At ss_cold the c
 | 8/16 µm | 0.5 V on both | 1.130 | 1.296 |
 
 - Detector bias in the cold. 0.5 V on both pairs at -40 °C buys 1.39 × in G_m. The power-up bias must still stay at or under 0.35 V at ss_hot (0.30 V on the PMOS side, with the ripple). The diodes of corebias give 0.298 and 0.299 V cold and 0.226 and 0.247 V hot, a ratio of 0.76 and 0.83, and 0.5 V cold would need 0.7 and 0.6. So the bias must fall faster with temperature than a divided weak-inversion diode does, with the diodes at a lower current density or a PTAT term. The junction current at 0.5 V is under 0.5 nA at 27 °C and less in the cold (doc/body-lever.md).
-- Varactor L. At a fixed span its channel loss goes as L². By hand from the bench's figures per finger, L of 0.3 µm with 16 fingers a side keeps a span of about 16 fF (13.9 fF needed) at about 0.36 of the loss (the × 0.36 column), and adds about 5 fF of overlap to C_min. This takes a redraw and a new sign-off of the varactor.
-- Bank unit. The top of the band holds 13.3 fF of spare at ff_cold with 12/8 µm (330.0 against 316.7 fF), and whatever the core adds counts at both ends. By hand from the run's figures, with the buses fixed at about 24 fF, a unit 15% smaller lets the core add about 16 fF before the top of the band at ff_cold and the fixed capacitance at ss_cold bind together. The switch's C_on/C_off, at 2.10 against its row of 2, is what ties code 0 to the range.
+- Varactor L. At a fixed span its channel loss goes as L². Estimated from the bench's figures per finger, L of 0.3 µm with 16 fingers a side keeps a span of about 16 fF (13.9 fF needed) at about 0.36 of the loss (the × 0.36 column), and adds about 5 fF of overlap to C_min. This takes a redraw and a new sign-off of the varactor.
+- Bank unit. The top of the band holds 13.3 fF of spare at ff_cold with 12/8 µm (330.0 against 316.7 fF), and whatever the core adds counts at both ends. Estimated from the run's figures, with the buses fixed at about 24 fF, a unit 15% smaller lets the core add about 16 fF before the top of the band at ff_cold and the fixed capacitance at ss_cold bind together. The switch's C_on/C_off, at 2.10 against its row of 2, is what ties code 0 to the range.
 - Spiral pick. One d_out step smaller restores the SRF rule at -40 °C on the netlist. A different L does not change the ratio of pair capacitance to tank capacitance (architecture, Block).
 
 Together they would bring 8/16 µm to about 1.3 at ss_cold, and 8/16 µm holds 6 fF more than 12/8 µm, which the budget takes once the bank unit has given back its 16 fF and the varactor has taken its 5 fF. At ss_hot the same core reads 1.24 with the varactor's loss × 0.36 and the power-up bias, which is why the hot bias must not fall further. None of these has been moved here. The only sizes that size.tcl moves itself are R_B (20.0 to 20.1 µm bars), the hold capacitors (20.5 µm square) and the detectors (2 µm a device), and it writes none of them while no pair size passes.
@@ -133,7 +133,7 @@ Together they would bring 8/16 µm to about 1.3 at ss_cold, and 8/16 µm holds 6
 | Test | Covers |
 |---|---|
 | tests/size.test | every check at and just past its bound, from tests/cases/size_checks.tcl: Eq. 6 at 1.2501 and 1.2499 of G_p, the head source current 1 µA under and over 600 µA at ff_cold, the fixed capacitance 1 fF under and over the budget and the top of the band 1 fF short, the varactor span, amplitude, forward bias, hold nodes and SRF; the choice of the smallest candidate in both orders, and of the worst code and VCTRL at the first and the last place; a gm/Id table that is missing, empty, garbled, short, off its grid or holds a NaN (tests/cases/size_gmid/), refused with its reason |
-| tests/size_hand.test | Eq. 5 at ss_cold for the pairs in sizing/sizes.tcl against the EKV interpolation (0.768 of it, accepted from 0.6 to 1.1); the head source current at ff_cold against the mirror ratio from V(VG)/R_B (571.1 µA by hand, 600.2 µA swept, accepted from 1.0 to 1.15); VB2 and VT - VB1 at ss_cold against the dividers from V(NB) and V(PB) (0.2977 and 0.2994 V, within 1%) |
+| tests/size_hand.test | Eq. 5 at ss_cold for the pairs in sizing/sizes.tcl against the EKV interpolation (0.768 of it, accepted from 0.6 to 1.1); the head source current at ff_cold against the mirror ratio from V(VG)/R_B (571.1 µA from the ratio, 600.2 µA swept, accepted from 1.0 to 1.15); VB2 and VT - VB1 at ss_cold against the dividers from V(NB) and V(PB) (0.2977 and 0.2994 V, within 1%) |
 | tests/size_outputs.test | sizing/sizes.spice against what sizing/params.tcl writes from sizing/sizes.tcl; size.tcl run on the committed inputs must reproduce both files. The second stands in tests/misses while no pair size passes, and it names the checks that fail. |
 
 The hand figures are the notes of `tclsh tests/size_hand.test` on commit 78d8256, on 2026-12-23.
