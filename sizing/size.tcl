@@ -46,7 +46,7 @@ namespace eval size {
 proc size::limits {path} {
     set text [read $path "limits"]
     set out {}
-    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+    foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
         set start [lindex $block 1]
         set next [string first "\[\[" $text $start]
         set body [string range $text $start [expr {$next < 0 ? "end" : $next - 1}]]
