@@ -13,8 +13,7 @@ BENCHES := pair_tb balance_tb iso_tb swcap_tb bank_tb varactor_tb spiral_tb core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := $(CELLS:%=build/gds/%.gds)
-# corebias has no layout here yet, but the sizing simulates its netlist
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/corebias.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/bench/%.spice)
 RING_REPORTS := $(CELLS:%=build/checks/%.ring.txt)
 # isolated p-wells a cell must hold, 0 for a cell not listed
