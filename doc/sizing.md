@@ -4,6 +4,8 @@ sizing/size.tcl sizes the core from the chosen spiral, the kit's devices and the
 
 Every figure below comes from `tclsh sizing/size.tcl` on commit 78d8256 (2026-12-23, 37 s on one core), unless its run is named beside it.
 
+Commit 78d8256 sized against the first corebias, whose dividers took about 0.73 of the NMOS diode and 0.6 of the PMOS diode. The corebias that landed takes 0.8 and 2/3, which lifts the power-up bias at ss_cold from 0.298 and 0.299 V to 0.327 and 0.333 V. The same script on commit c96a1eb (2026-12-23) then finds 24/16 µm the narrowest core that starts (Eq. 6 1.559 at ss_hot and 1.309 at ss_cold, both at the case of most loss), and it still fails amplitude at ss_cold (0.401 against 0.6 Vpp), body_fwd_p at ss_hot (0.405 against 0.35 V) and budget_high (244.8 against 205.5 fF at ss_hot). 12/8 µm stays the widest that fits the tank and reads 1.001 and 0.746 on Eq. 6. The conclusion below stands. The tables keep the figures of 78d8256.
+
 ## What it reads
 
 | Input | From | Used for |
