@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from postlib import NON_FINITE, NUMBER, input_path, read_codes, read_text
+from postlib import input_path, printed, read_codes, read_text
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODES = 16
@@ -23,25 +23,12 @@ class LossError(Exception):
 # READING
 def read_g_l(path):
     text = read_text(path, "figures file", LossError)
-    found = []
     for number, line in enumerate(text.splitlines(), start=1):
-        match = FIGURE_LINE.fullmatch(line)
-        if not match:
+        if not FIGURE_LINE.fullmatch(line):
             raise LossError(f"{path}: garbled line {number}, expected 'name = value': {line!r}")
-        if match[1] == G_L_KEY:
-            found.append(match[2])
-    if not found:
-        raise LossError(f"{path}: missing {G_L_KEY}")
-    if len(found) > 1:
-        raise LossError(f"{path}: garbled, {G_L_KEY} is given {len(found)} times")
-    word = found[0]
-    if NON_FINITE.fullmatch(word):
-        raise LossError(f"{path}: non-finite {G_L_KEY} = {word}")
-    if not NUMBER.fullmatch(word):
-        raise LossError(f"{path}: garbled {G_L_KEY} = {word!r}")
-    value = float(word)
+    value = printed(text, G_L_KEY, path, LossError)
     if not value > 0:
-        raise LossError(f"{path}: {G_L_KEY} = {word} is not positive")
+        raise LossError(f"{path}: {G_L_KEY} = {value:g} is not positive")
     return value
 
 

@@ -57,3 +57,18 @@ def read_codes(path, count, quantity, what, error):
     if len(values) > count:
         raise error(f"{path}: garbled, {len(values)} {quantity}s for {count} codes")
     return values
+
+
+def printed(text, name, source, error):
+    """The one number printed as "name = value" in text; raises error on a missing, doubled or bad one."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if not found:
+        raise error(f"{source}: missing {name}")
+    if len(found) > 1:
+        raise error(f"{source}: garbled, {name} is printed {len(found)} times")
+    word = found[0]
+    if NON_FINITE.fullmatch(word):
+        raise error(f"{source}: non-finite {name} = {word}")
+    if not NUMBER.fullmatch(word):
+        raise error(f"{source}: garbled {name} = {word!r}")
+    return float(word)

@@ -5,7 +5,7 @@ import re
 import subprocess
 import sys
 
-from postlib import input_path
+from postlib import NUMBER, input_path, printed
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOG_NAME = "run.log"
@@ -13,8 +13,6 @@ SUBCIRCUIT = os.path.join("build", "study", "inductor", "inductor3.spice")
 FREQUENCY = 2.44e9  # the deck's
 BENCH_FIGURES = ("l_nh", "q", "srf_ghz")
 MODEL_FIGURES = {"l_nh": "l_eff_nh", "q": "q_l", "srf_ghz": "srf_ghz"}
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-NON_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.IGNORECASE)
 
 
 class InputError(Exception):
@@ -22,20 +20,6 @@ class InputError(Exception):
 
 
 # READING
-def printed(text, name, source):
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-    if not found:
-        raise InputError(f"{source}: missing {name}")
-    if len(found) > 1:
-        raise InputError(f"{source}: garbled, {name} is printed {len(found)} times")
-    word = found[0]
-    if NON_FINITE.fullmatch(word):
-        raise InputError(f"{source}: non-finite {name} = {word}")
-    if not NUMBER.fullmatch(word):
-        raise InputError(f"{source}: garbled {name} = {word!r}")
-    return float(word)
-
-
 def read_log(path):
     if not os.path.isfile(path):
         raise InputError(f"missing bench log {path}")
@@ -43,7 +27,7 @@ def read_log(path):
         text = handle.read()
     if not text.strip():
         raise InputError(f"empty bench log {path}")
-    return {name: printed(text, name, path) for name in BENCH_FIGURES}
+    return {name: printed(text, name, path, InputError) for name in BENCH_FIGURES}
 
 
 # THE MODEL'S OWN FIGURES
@@ -83,7 +67,7 @@ def model(sizes, temperature):
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     if done.returncode:
         raise InputError(f"model/inductor.tcl failed: {done.stderr.strip()}")
-    return {name: printed(done.stdout, key, "model/inductor.tcl") for name, key in MODEL_FIGURES.items()}
+    return {name: printed(done.stdout, key, "model/inductor.tcl", InputError) for name, key in MODEL_FIGURES.items()}
 
 
 def main(arguments):
