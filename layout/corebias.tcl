@@ -1,5 +1,5 @@
 # Core bias: head source M9 mirrored from M10 and R_B, and the diodes and rhigh strings that set VB2 and VB1.
-# magic -dnull -noconsole -rcfile $RC layout/corebias.tcl <<< "corebias::main -name corebias -w 1 -l 0.5 -src 80 -ref 4 -bias 1 -rb_l 20 -rb_nx 3 -n_w 2 -n_l 0.5 -p_w 4 -p_l 0.5 -rh_l 12.5 -r1 3 -r2 8 -r3 6 -r4 4 -gds build/gds/corebias.gds"
+# magic -dnull -noconsole -rcfile $RC layout/corebias.tcl <<< "corebias::main -name corebias -w 1 -l 0.5 -src 80 -ref 4 -bias 1 -rb_l 20 -rb_nx 3 -n_w 2 -n_l 0.5 -p_w 4 -p_l 0.5 -rh_l 12.5 -r1 2 -r2 8 -r3 8 -r4 4 -gds build/gds/corebias.gds"
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here pair.tcl]
