@@ -15,6 +15,24 @@ Magic's R+C extraction holds the resistance of every metal layer, via and contac
 
 The last line is an artefact of the extraction, not of the layout. With resistance extraction Magic gives each dummy (drain and source both on S) a source area of zero, so a quarter of the S diffusion leaves the junction count. The C-only netlist instead lumps the whole S area onto one device and counts more diffusion than is drawn. The redrawn pair_n has no such dummy, and its R+C netlist holds all 2.88 µm² of its drawn S diffusion.
 
+## Present sizes
+
+The pairs and the varactor were drawn again at the sizes of doc/sizing.md: pairs 12/24 µm (were 4/8 µm) and the varactor at L 0.3 µm with 20 fingers a side (was L 0.5 µm, 12). `signoff run signoff/primitives.toml` on commit d55c9d6 (2026-12-23) passes. The sections below keep the figures and pictures of the earlier sizes, each with its run. The rows that the new sizes moved read, over the five corners:
+
+| Row | Earlier sizes | d55c9d6 |
+|---|---|---|
+| pair_n gm of one side | 4/8 µm, in Results | 1.18 to 4.10 mS |
+| pair_p gm of one side | 4/8 µm, in Results | 1.49 to 5.08 mS |
+| pair_n, pair_p offset, sigma of 30 samples at tt | in Results | 3.41, 1.70 mV |
+| pair_n, pair_p, pair_n_iso balance, worst | in Tank-node balance | 0.099, 0.128, 0.171% |
+| varactor_ratio | 2.48 to 2.90 | 2.19 to 2.53 |
+| varactor_q_high | 146 to 170 | 183 to 214 |
+| varactor_q_low, q_mid | 407 to 421 | 452 to 485 |
+| varactor area | 131.1 µm² | 121.7 µm² |
+| pair_n, pair_p, pair_n_iso area | 34.1, 56.7, 141.6 µm² | 58.0, 110.5, 190.2 µm² |
+
+The varactor's Q rows still hold no channel resistance. sizing/size.tcl counts that loss from the kit's RF model of one finger: Q 7.8 at the worst VCTRL at ss_cold, against 3.4 at L 0.5 µm (doc/sizing.md).
+
 ## Cross-coupled pairs
 
 pair_n and pair_p are the core pairs of the VCO. Each holds two devices, A (drain OUTP, gate OUTN) and B (drain OUTN, gate OUTP), split into units placed ABBA in each row between two dummies, with the second row mirrored (BAAB), so that both devices share one centroid. Each row is one continuous diffusion, in which neighbouring fingers share their source or drain and the dummies sit on the same diffusion, with their gates and outer ends on S. With an even number of fingers per unit (pair_p) every unit ends on S and the dummies are shorted. With an odd number (pair_n) a row must end on a drain, so each dummy is an off device between that drain and S, and the schematic holds these dummies too (M3 and M4, sized by sizing/params.tcl).

@@ -1,10 +1,17 @@
 # Sizing
 
-sizing/size.tcl sizes the core from the chosen spiral, the kit's devices and the primitives as extracted. It checks start-up (Eq. 6), amplitude, forward bias, current, the detector hold nodes and the tank capacitance at the VCO's corners. When a size passes every check it writes sizing/sizes.tcl for the generators and sizing/sizes.spice for the schematics, both marked as generated. No pair size passes today, so the script stops and writes nothing. sizing/sizes.tcl is still the fixed pick of the feasibility sweep (pairs 4/8 µm), and the run below shows that this pick fails Eq. 6 and the low band edge at ff_cold. The rest of this note says what the checks read and why they fail, and which levers would close them.
+sizing/size.tcl sizes the core from the chosen spiral, the kit's devices and the primitives as extracted. It checks start-up (Eq. 6), amplitude, forward bias, current, the detector hold nodes and the tank capacitance at the VCO's corners. When a size passes every check it writes sizing/sizes.tcl for the generators and sizing/sizes.spice for the schematics, both marked as generated. No pair size passes, so the script stops and writes nothing. The rest of this note says what the checks read, why they fail, which levers were moved and why the others were not.
 
-Every figure below comes from `tclsh sizing/size.tcl` on commit 78d8256 (2026-12-23, 37 s on one core), unless its run is named beside it.
+Two sizes were moved by hand in sizing/sizes.tcl, and the primitives were drawn and signed off again at them (`signoff run signoff/primitives.toml` on commit d55c9d6, SIGNOFF PASS):
 
-Commit 78d8256 sized against the first corebias, whose dividers took about 0.73 of the NMOS diode and 0.6 of the PMOS diode. The corebias that landed takes 0.8 and 2/3, which lifts the power-up bias at ss_cold from 0.298 and 0.299 V to 0.327 and 0.333 V. The same script on commit c96a1eb (2026-12-23) then finds 24/16 µm the narrowest core that starts (Eq. 6 1.559 at ss_hot and 1.309 at ss_cold, both at the case of most loss), and it still fails amplitude at ss_cold (0.401 against 0.6 Vpp), body_fwd_p at ss_hot (0.405 against 0.35 V) and budget_high (244.8 against 205.5 fF at ss_hot). 12/8 µm stays the widest that fits the tank and reads 1.001 and 0.746 on Eq. 6. The conclusion below stands. The tables keep the figures of 78d8256.
+| Size | Before | Now | Why |
+|---|---|---|---|
+| varactor | L 0.5 µm, 12 fingers a side | L 0.3 µm, 20 fingers a side | the channel loss, see Levers |
+| pairs | 4/8 µm, the feasibility sweep's pick | 12/24 µm | the narrowest core that passes Eq. 6 at both start-up corners; it overfills the tank by 27 fF |
+
+The pairs are a fixed pick and not the script's output: a core that starts at every corner with a low band edge that misses at 1.1 L is the better block to take into the VCO benches than one that fits the tank and does not start. sizing/sizes.tcl says so.
+
+Every figure below comes from `tclsh sizing/size.tcl` on commit 6dfd197 (2026-12-23, 23 s on one core, sizing/primitives.txt from the sign-off on d55c9d6), unless its run is named beside it.
 
 ## What it reads
 
@@ -45,10 +52,10 @@ Eqs. 7 to 10 at the start-up corners with L at 0.9 of the model:
 | g_L (Eq. 8), model | 540.4 µS | 464.9 µS |
 | g_L, extracted spiral with the model | 532.5 µS | 459.3 µS |
 | bank at its worst code (15) | 78.8 µS | 65.1 µS |
-| varactor at its worst VCTRL | 30.76 fF at 0.990 V, Q 3.60 | 30.78 fF at 1.035 V, Q 3.40 |
-| g_v of the varactor (Eq. 7) | 130.9 µS | 138.9 µS |
+| varactor at its worst VCTRL | 25.34 fF at 0.945 V, Q 8.00 | 27.63 fF at 1.035 V, Q 7.78 |
+| g_v of the varactor (Eq. 7) | 48.6 µS | 54.5 µS |
 
-The varactor's worst point lies where its channel is half inverted, not at VCTRL = VDD. There the RF model reads Q = 3.4 to 3.6, and the varactor adds a quarter of the spiral's loss.
+The varactor's worst point lies where its channel is half inverted, not at VCTRL = VDD. At L 0.5 µm the RF model read Q = 3.4 to 3.6 there, and g_v was 130.9 and 138.9 µS, a quarter of the spiral's loss (run on commit 78d8256). At L 0.3 µm it is about a ninth.
 
 ## Pair candidates
 
@@ -56,38 +63,39 @@ Pairs are drawn in 1 µm fingers of L 0.13 µm. pair_n keeps an odd number of fi
 
 | Pairs (µm) | Eq. 6, ss_hot | Eq. 6, ss_cold | Fails |
 |---|---|---|---|
-| 4/8 (the fixed pick) | 0.654 | 0.441 | Eq. 6, budget_low |
-| 8/8 | 0.852 | 0.598 | Eq. 6 |
-| 12/8 | 0.979 | 0.706 | Eq. 6 |
-| 8/16 | 1.111 | 0.814 | Eq. 6, budget_high |
-| 12/16 | 1.265 | 0.961 | Eq. 6, budget_high |
-| 12/24 | 1.440 | 1.133 | Eq. 6, budget_high |
-| 24/16 | 1.534 | 1.248 | Eq. 6 at the case of most loss, budget_high |
-| 12/32 | 1.564 | 1.264 | budget_high |
-| 20/24 | 1.647 | 1.374 | budget_high |
+| 4/8 (the earlier pick) | 0.751 | 0.534 | Eq. 6, budget_low |
+| 8/8 | 0.975 | 0.722 | Eq. 6, budget_low |
+| 12/8 | 1.118 | 0.850 | Eq. 6 |
+| 8/16 | 1.266 | 0.979 | Eq. 6, budget_high |
+| 12/16 | 1.438 | 1.153 | Eq. 6, budget_high |
+| 12/24 (the pick) | 1.631 | 1.356 | budget_high |
+| 20/16 | 1.656 | 1.395 | budget_high |
+| 8/32 | 1.578 | 1.285 | budget_high |
 
 The ratios are |G_m|/G_p at the case of most loss. No candidate does both: those that start overfill the tank, and those that fit do not start. The full list is printed by the script. The table leaves out amplitude, forward bias and the SRF, which the script evaluates only for a candidate that passes Eq. 6 and the budget, and for the two below.
 
 ## Checks of the two nearest
 
-12/32 µm is the narrowest core that starts, and 12/8 µm the widest that fits the tank. Both fail.
+12/24 µm is the narrowest core that starts, and 12/8 µm the widest that fits the tank. Both fail.
 
-| Check | Corner | 12/32 µm | 12/8 µm | Bound |
+| Check | Corner | 12/24 µm | 12/8 µm | Bound |
 |---|---|---|---|---|
-| Eq. 6, most loss | ss_hot | 1.564 (1273.8 over 814.6 µS) | 0.979 (773.1 over 789.9 µS) | ≥ 1.25 |
-| Eq. 6, code 15 at the lowest frequency | ss_hot | 1.610 | 1.008 | ≥ 1.25 |
-| Eq. 6, most loss | ss_cold | 1.264 (887.3 over 701.7 µS) | 0.706 (484.1 over 685.4 µS) | ≥ 1.25 |
-| Eq. 6, code 15 at the lowest frequency | ss_cold | 1.293 | 0.722 | ≥ 1.25 |
-| core current at power-up | ss_hot, ss_cold | 207.0, 83.1 µA | 136.1, 47.7 µA | |
-| amplitude | ss_hot | 0.697 Vpp | 0.533 Vpp | ≥ 0.6 Vpp |
-| amplitude | ss_cold | 0.403 Vpp | 0.269 Vpp | ≥ 0.6 Vpp |
-| body_fwd_n | ss_hot | 0.348 V | 0.356 V | ≤ 0.35 V |
-| body_fwd_p, with 50 mV of VT ripple | ss_hot | 0.352 V | 0.463 V | ≤ 0.35 V |
-| fixed capacitance | ss_hot | 247.6 fF (pairs 86.5) | 203.1 fF (pairs 42.1) | ≤ 205.5 fF |
-| fixed capacitance | ss_cold | 247.2 fF | 202.6 fF | ≤ 203.7 fF |
-| fixed capacitance | ff_cold | 245.0 fF | 197.6 fF | ≤ 203.7 fF |
-| top of the band | ff_cold | 377.4 fF | 330.0 fF | ≥ 316.7 fF |
+| Eq. 6, most loss | ss_hot | 1.631 (1187.5 over 728.0 µS) | 1.118 (791.6 over 708.2 µS) | ≥ 1.25 |
+| Eq. 6, code 15 at the lowest frequency | ss_hot | 1.661 | 1.139 | ≥ 1.25 |
+| Eq. 6, most loss | ss_cold | 1.356 (834.3 over 615.3 µS) | 0.850 (512.0 over 602.2 µS) | ≥ 1.25 |
+| Eq. 6, code 15 at the lowest frequency | ss_cold | 1.376 | 0.863 | ≥ 1.25 |
+| core current at power-up | ss_hot, ss_cold | 199.2, 81.2 µA | 140.8, 51.7 µA | |
+| amplitude | ss_hot | 0.735 Vpp | 0.584 Vpp | ≥ 0.6 Vpp |
+| amplitude | ss_cold | 0.418 Vpp | 0.300 Vpp | ≥ 0.6 Vpp |
+| body_fwd_n | ss_hot | 0.333 V | 0.343 V | ≤ 0.35 V |
+| body_fwd_p, with 50 mV of VT ripple | ss_hot | 0.357 V | 0.450 V | ≤ 0.35 V |
+| fixed capacitance | ss_hot | 231.0 fF (pairs 69.6) | 201.8 fF (pairs 40.5) | ≤ 205.5 fF |
+| fixed capacitance | ss_cold | 230.8 fF | 201.4 fF | ≤ 203.7 fF |
+| fixed capacitance | ff_cold | 227.5 fF | 196.4 fF | ≤ 203.7 fF |
+| top of the band | ff_cold | 356.0 fF | 324.9 fF | ≥ 316.7 fF |
 | SRF at 1.1 L, extracted | -40 °C | 5.31297 GHz | 5.31297 GHz | ≥ 5.313 GHz |
+
+The amplitude and forward-bias figures of 12/24 µm are estimates from the DC current (below), which lies under the mean current in oscillation. The osc bench measures both on the VCO.
 
 The checks that do not depend on the pairs:
 
@@ -95,12 +103,12 @@ The checks that do not depend on the pairs:
 |---|---|---|---|
 | supply current of the head source with its reference branch, R_B of 3 × 20.1 µm | ff_cold | 597.7 µA (33.7 µA in the reference branch) | ≤ 600 µA |
 | the same | ff_hot | 599.5 µA (34.0 µA) | ≤ 600 µA |
-| VB2 settles, 5 τ through R1 ∥ R2, C2 of 20.5 µm square | ss_cold | 448.2 ns (τ 89.6 ns) | ≤ 500 ns |
-| VB1 settles, 5 τ through R3 ∥ R4, C1 of 20.5 µm square | ss_cold | 492.8 ns (τ 98.6 ns) | ≤ 500 ns |
-| VB2 averages, τ | ff_cold | 44.1 ns | ≥ 21.4 ns |
-| VB1 averages, τ | ff_cold | 48.5 ns | ≥ 21.4 ns |
-| varactor span | ss_hot | 20.46 fF | ≥ 1.5 LSB, 13.86 fF |
-| varactor span | ss_cold | 20.47 fF | ≥ 13.91 fF |
+| VB2 settles, 5 τ through R1 ∥ R2, C2 of 19.5 µm square | ss_cold | 297.7 ns (τ 59.5 ns) | ≤ 500 ns |
+| VB1 settles, 5 τ through R3 ∥ R4, C1 of 19.5 µm square | ss_cold | 495.6 ns (τ 99.1 ns) | ≤ 500 ns |
+| VB2 averages, τ | ff_cold | 29.3 ns | ≥ 21.4 ns |
+| VB1 averages, τ | ff_cold | 48.8 ns | ≥ 21.4 ns |
+| varactor span | ss_hot | 17.17 fF | ≥ 1.5 LSB, 13.86 fF |
+| varactor span | ss_cold | 16.75 fF | ≥ 13.91 fF |
 
 The fixed capacitance is the bank at code 0, the varactor at its least, both pairs (devices at the power-up operating point, with wiring at the per-finger figure of the extracted pair_n_iso and pair_p, 0.49 and 0.38 fF), the detectors (2 µm a device in 1 µm fingers, 7.7 to 8.0 fF with wiring), and allowances for the parts not built yet. Those allowances are 8 fF for two shielded tank routes of 100 µm of TopMetal1 over a grounded plane (about 160 aF/µm a node) and 4 fF for the div2 clock input behind its coupling MIM. The bound is the external capacitance that tunes the extracted spiral to 2.53 GHz with L at 1.1 of the model. The top of the band adds code 15 and the varactor at its most, against 2.34 GHz at 0.9 L. The pairs' differential capacitance is (C_gg + C_dd + C_gd + C_dg)/2 of one device, with the overlaps and the drain junction, so the gate-drain overlap counts four times. The budget and varactor rows of the other corners are in the script's output. They lie between these.
 
@@ -112,33 +120,37 @@ The fixed capacitance is the bank at code 0, the varactor at its least, both pai
 - Hold nodes: the time constant through the bias network alone bounds the settling from above, because the detectors only speed it up when they conduct. Each node must settle to 1% within a quarter of the start-up row, and must average over at least 50 periods at 2.34 GHz. size.tcl takes the largest square hold capacitor on a 0.5 µm grid that settles in time, with the kit's MIM density at the corner (1.5 fF/µm², wcs 1.1 ×, bcs 0.9 ×, plus 40 aF/µm of edge). C1 and C2 of 10 pF, as in the architecture's runs, would take 6.4 and 7.1 µs (5 τ) at ss_cold.
 - SRF: the rule of the inductor study, SRF ≥ 2.1 × 2.53 GHz at 1.1 L, on the extracted spiral at -40, 27 and 125 °C. The study held it at 27 and 125 °C on the model, and doc/inductor.md notes that the margin is thinnest cold. On the netlist at -40 °C it misses by 33 kHz.
 
-## What to move
+## Levers
 
-The gap is a factor of 1.8 in G_m at the width the tank allows. At ss_cold the core that fits (12/8 µm) reaches 0.706 of G_p against the 1.25 asked. The core that starts (12/32 µm) holds 86.5 fF of pairs at ss_hot where the tank leaves about 44 fF. The levers, with what a one-off run gives, are as follows. That run sourced sizing/size.tcl in tclsh on commit 78d8256 on 2026-12-23, called `size::operating_point` with both forward biases fixed, and scaled the varactor's loss. It was not kept.
+At ss_cold the core that fits (12/8 µm) reaches 0.850 of G_p against the 1.25 asked, a factor of 1.47 in G_m. The core that starts (12/24 µm) holds 29.1 fF more of pairs than 12/8 µm where the tank leaves 2.2 fF at ss_cold. Four levers stand open.
 
-| Pairs | Forward bias at ss_cold | Eq. 6 at ss_cold | Eq. 6 with the varactor's loss × 0.36 |
+| Lever | Moved | Gain | Why it stops there |
 |---|---|---|---|
-| 12/8 µm | power-up, 0.298/0.299 V | 0.706 | 0.812 |
-| 12/8 µm | 0.4 V on both | 0.837 | 0.961 |
-| 12/8 µm | 0.5 V on both | 0.984 | 1.128 |
-| 8/16 µm | 0.5 V on both | 1.130 | 1.296 |
+| varactor L | yes, 0.5 to 0.3 µm, 20 fingers a side | g_v 138.9 to 54.5 µS at ss_cold; Eq. 6 of 12/8 µm 0.746 to 0.850 (runs on c96a1eb and 6dfd197) | the span must stay over 1.5 LSB: 16 fingers at 0.3 µm gave 13.40 fF against 13.91 fF at ss_cold |
+| detector bias in the cold | no | 0.5 V on both pairs bought 1.39 × in G_m of 12/8 µm (one-off run on 78d8256, not kept) | our rows corebias_fwd_n_cold and corebias_fwd_p_cold hold the power-up bias to 0.25 to 0.35 V at -40 °C, the architecture's "about 0.3 V"; they read at most 0.330 and 0.334 V over the five corners (sign-off on d55c9d6) |
+| bank unit | no | at most about 9 fF of code-0 capacitance | the top of the band at ff_cold holds 8.1 fF of spare with 12/8 µm, and a smaller unit takes from the range 1.1 times what it gives back at code 0 (C_on/C_off 2.10); 12/24 µm needs 27 fF |
+| spiral pick | no | restores the SRF rule at -40 °C | a new pick reruns the inductor study with the rule at -40 °C as well; it does not change the ratio of pair capacitance to tank capacitance (architecture, Block) |
 
-- Detector bias in the cold. 0.5 V on both pairs at -40 °C buys 1.39 × in G_m. The power-up bias must still stay at or under 0.35 V at ss_hot (0.30 V on the PMOS side, with the ripple). The diodes of corebias give 0.298 and 0.299 V cold and 0.226 and 0.247 V hot, a ratio of 0.76 and 0.83, and 0.5 V cold would need 0.7 and 0.6. So the bias must fall faster with temperature than a divided weak-inversion diode does, with the diodes at a lower current density or a PTAT term. The junction current at 0.5 V is under 0.5 nA at 27 °C and less in the cold (doc/body-lever.md).
-- Varactor L. At a fixed span its channel loss goes as L². Estimated from the bench's figures per finger, L of 0.3 µm with 16 fingers a side keeps a span of about 16 fF (13.9 fF needed) at about 0.36 of the loss (the × 0.36 column), and adds about 5 fF of overlap to C_min. This takes a redraw and a new sign-off of the varactor.
-- Bank unit. The top of the band holds 13.3 fF of spare at ff_cold with 12/8 µm (330.0 against 316.7 fF), and whatever the core adds counts at both ends. Estimated from the run's figures, with the buses fixed at about 24 fF, a unit 15% smaller lets the core add about 16 fF before the top of the band at ff_cold and the fixed capacitance at ss_cold bind together. The switch's C_on/C_off, at 2.10 against its row of 2, is what ties code 0 to the range.
-- Spiral pick. One d_out step smaller restores the SRF rule at -40 °C on the netlist. A different L does not change the ratio of pair capacitance to tank capacitance (architecture, Block).
+The levers left cannot close the budget: the bank gives a third of the 27 fF, and the cold bias is held by our own rows. What is left is the pairs' capacitance per unit of G_m: the wiring per finger of the extracted pairs (0.49 fF for pair_n_iso and 0.38 fF for pair_p, about 15 fF of the 70 fF at 12/24 µm) and the detectors (7.4 fF). Those are the layout issue's to take.
 
-Together they would bring 8/16 µm to about 1.3 at ss_cold, and 8/16 µm holds 6 fF more than 12/8 µm, which the budget takes once the bank unit has given back its 16 fF and the varactor has taken its 5 fF. At ss_hot the same core reads 1.24 with the varactor's loss × 0.36 and the power-up bias, which is why the hot bias must not fall further. None of these has been moved here. The only sizes that size.tcl moves itself are R_B (20.0 to 20.1 µm bars), the hold capacitors (20.5 µm square) and the detectors (2 µm a device), and it writes none of them while no pair size passes.
+Attempts recorded, each a run of `tclsh sizing/size.tcl`:
+
+| Run | Change | Narrowest that starts | Its fixed capacitance at ss_cold |
+|---|---|---|---|
+| 78d8256 | first corebias | 12/32 µm | 247.2 fF |
+| c96a1eb | landed corebias, power-up bias 0.327/0.333 V at ss_cold | 24/16 µm | 244.8 fF at ss_hot |
+| a scratch branch, not kept | varactor L 0.3 µm, 16 fingers | 12/24 µm | 230.6 fF, and the varactor span misses |
+| 6dfd197 | varactor L 0.3 µm, 20 fingers | 12/24 µm | 230.8 fF |
 
 ## Tests
 
 | Test | Covers |
 |---|---|
 | tests/size.test | every check at and just past its bound, from tests/cases/size_checks.tcl: Eq. 6 at 1.2501 and 1.2499 of G_p, the head source current 1 µA under and over 600 µA at ff_cold, the fixed capacitance 1 fF under and over the budget and the top of the band 1 fF short, the varactor span, amplitude, forward bias, hold nodes and SRF; the choice of the smallest candidate in both orders, and of the worst code and VCTRL at the first and the last place; a gm/Id table that is missing, empty, garbled, short, off its grid or holds a NaN (tests/cases/size_gmid/), refused with its reason |
-| tests/size_hand.test | Eq. 5 at ss_cold for the pairs in sizing/sizes.tcl against the EKV interpolation (0.768 of it, accepted from 0.6 to 1.1); the head source current at ff_cold against the mirror ratio from V(VG)/R_B (571.1 µA from the ratio, 600.2 µA swept, accepted from 1.0 to 1.15); VB2 and VT - VB1 at ss_cold against the dividers from V(NB) and V(PB) (0.2977 and 0.2994 V, within 1%) |
+| tests/size_hand.test | Eq. 5 at ss_cold for the pairs in sizing/sizes.tcl against the EKV interpolation (834.9 against 1121.4 µS at 12/24 µm, 0.745 of it, accepted from 0.6 to 1.1); the head source current at ff_cold against the mirror ratio from V(VG)/R_B (571.1 µA from the ratio, 600.2 µA swept, accepted from 1.0 to 1.15); VB2 and VT - VB1 at ss_cold against the dividers from V(NB) and V(PB) (0.2977 and 0.2994 V, within 1%) |
 | tests/size_outputs.test | sizing/sizes.spice against what sizing/params.tcl writes from sizing/sizes.tcl; size.tcl run on the committed inputs must reproduce both files. The second stands in tests/misses while no pair size passes, and it names the checks that fail. |
 
-The hand figures are the notes of `tclsh tests/size_hand.test` on commit 78d8256, on 2026-12-23.
+The hand figures are the notes of `tclsh tests/size_hand.test` on commit 6dfd197, on 2026-12-23, but for the current and bias figures, which the pairs do not move.
 
 ## Running it
 
