@@ -9,11 +9,13 @@ XSCHEM := xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set undo_type me
 
 PAIRS := pair_n pair_p
 CELLS := $(PAIRS) pair_n_iso swcap bank4 varactor spiral corebias
-BENCHES := pair_tb balance_tb iso_tb swcap_tb bank_tb varactor_tb spiral_tb corebias_tb
+# schematic only until their layouts exist
+SCHEMATICS := det_n det_p vco
+BENCHES := pair_tb balance_tb iso_tb swcap_tb bank_tb varactor_tb spiral_tb corebias_tb osc_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/bench/%.spice)
 RING_REPORTS := $(CELLS:%=build/checks/%.ring.txt)
 # isolated p-wells a cell must hold, 0 for a cell not listed
@@ -26,7 +28,7 @@ all: layouts netlists benches checks studies extractions
 
 layouts: $(GDS)
 checks: $(RING_REPORTS)
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/sim/vco.spice
 benches: $(DECKS)
 
 # $(call generate,GENERATOR,CELL,COMMAND,OUT): run a Magic generator in its own folder
@@ -94,6 +96,15 @@ build/netlist/%.spice: schematic/%.sch sizing/sizes.spice schematic/xschemrc
 	@test -s build/xschem/$*/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -q 'IS MISSING' build/xschem/$*/$*.spice || { grep 'IS MISSING' build/xschem/$*/$*.spice; exit 1; }
 	cat sizing/sizes.spice build/xschem/$*/$*.spice > $@
+
+# the VCO schematic for simulation, with the spiral as it is signed off: the
+# model holds only the winding, and its oxide network comes with our extraction
+build/sim/vco.spice: build/netlist/vco.spice build/extract/spiral.spice
+	@mkdir -p $(@D)
+	awk '/^\.subckt spiral /{skip=1} !skip{print} skip && /^\.ends/{skip=0}' build/netlist/vco.spice > $@.part
+	@! grep -q '^\.subckt spiral ' $@.part
+	cat build/extract/spiral.spice >> $@.part
+	mv $@.part $@
 
 # TESTBENCHES
 build/bench/%.spice: bench/%.sch schematic/xschemrc $(wildcard schematic/*.sym)

@@ -17,6 +17,10 @@ proc params::lines {sizes} {
                 $cell [dict get $lvs w] $cell [dict get $lvs s] $cell [dict get $lvs d] $cell [dict get $lvs nr_r]]
             continue
         }
+        if {$cell eq "hold"} {
+            lappend lines [format ".param hold_c1=%gu hold_c2=%gu" $c1 $c2]
+            continue
+        }
         if {$cell eq "corebias"} {
             # mirror fingers of w x l; resistors as the bars in series that layout/corebias.tcl draws
             foreach {device count} [list src $src ref $ref bias $bias] {
@@ -32,7 +36,7 @@ proc params::lines {sizes} {
         }
         lappend lines [format ".param %s_w=%gu %s_l=%gu %s_ng=%d" \
             $cell [expr {$w * $nf}] $cell $l $cell $nf]
-        if {[string match pair_* $cell]} {
+        if {[string match pair_* $cell] || [string match det_* $cell]} {
             # off dummies at the row ends, which the schematic must hold as well
             set off [pair::dummies $nf $rows $pair::cross]
             foreach side {A B} {

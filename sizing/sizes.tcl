@@ -6,6 +6,8 @@
 # corebias: finger W and L of the mirror, fingers of M9, M10 and M11, rppd bar
 # length and count of R_B, the diodes MN1/MN2 and MP1, and the rhigh bar
 # length with the bar counts of R1 to R4.
+# det_n, det_p: the detector pairs M5/M6 and M3/M4, as size.tcl takes them.
+# hold: side in um of the square MIMs C1 and C2, as size.tcl takes them.
 # A fixed pick until the sizing script writes this file: no pair size passes
 # every check of sizing/size.tcl yet.
 set sizes {
@@ -17,4 +19,7 @@ set sizes {
     spiral {n 6 w 10 s 5 d_out 360}
     corebias {w 1.0 l 0.5 src 80 ref 4 bias 1 rb_l 20 rb_nx 3
         n_w 2.0 n_l 0.5 p_w 4.0 p_l 0.5 rh_l 12.5 r1 2 r2 8 r3 8 r4 4}
+    det_n {type nmos w 1.0 l 0.13 nf 2 rows 1}
+    det_p {type pmos w 1.0 l 0.13 nf 2 rows 1}
+    hold {c1 19.5 c2 19.5}
 }
