@@ -169,8 +169,13 @@ Design review of the changed plan
      - The osc bench fails its measure unless VB1 and VB2 follow the output
        peaks within a stated error and ripple; the fault is confirmed on a
        patched copy and listed as a miss if it still cannot fail.
-     - not built yet: plan:case:dead_body_loop,
-       plan:fault:c2_disconnected
+     - bench/osc.py refuses a run whose VB2 or VB1 is more than 100 mV off
+       the peaks or ripples by more than 50 mV, tested in tests/osc.test;
+       the fault c2_disconnected (signoff/vco.toml) voids the osc run at
+       all six corners on the schematic (VB2 ripples 166 mV at tt), which
+       signoff reports as an error and not as a catch:
+       vco:faults:c2_disconnected; the generator half:
+       plan:fault:c2_disconnected_generator
    * - R14
      - The SRF rule needs 5.267 GHz and the model gives 5.339 GHz at 1.1 L,
        a 1.4% margin, while the spiral bench accepts 5% between model and
@@ -203,8 +208,9 @@ Design review of the head source
      - Both rows measure the source junctions of their pair, VB2 - VSS and
        VT - VB1, at the largest value over a period; the limit stays
        0.35 V.
-     - the locked row texts of body_fwd_n and body_fwd_p; not built yet:
-       plan:bench:osc, vco:spec:body_fwd_p
+     - the locked row texts of body_fwd_n and body_fwd_p, measured so by
+       the osc bench (bench/osc.py) on the schematic; on the layout not yet:
+       vco:spec:body_fwd_p
    * - R16
      - At ss_cold 12/24 µm starts in 0.32 µs at 1.98 kΩ, in 1.39 µs at
        1.88 kΩ and never at 1.78 kΩ; the band-bottom tank gives about
@@ -213,8 +219,11 @@ Design review of the head source
      - Eq. 6 and start-up at ss_cold are held at the code of most loss with
        L at 0.9 times the model, with a forward body bias from power-up in
        the cold that falls with temperature.
-     - not built yet: plan:cell:head_source, plan:sizing:size,
-       vco:spec:startup
+     - corebias with rows corebias_fwd_n_cold and corebias_fwd_p_cold;
+       Eq. 6 at ss_cold with 0.9 L in sizing/size.tcl (doc/sizing.md); the
+       schematic VCO starts at ss_cold with the loop and not with the
+       bodies tied (doc/vco.md); the start-up bench: vco:spec:startup, and
+       no size passes every check: plan:sizing:size
    * - R17
      - A core running at 1.98 kΩ keeps 1.12 Vpp when switched to 1.78 kΩ,
        where a power-up never starts, so the tune bench's settled start
@@ -257,7 +266,9 @@ Cases 2 and 3 were simulated on the kit's device models in bench/review
      - Start-up, the Eq. 6 check and the osc figures also run at code 15
        with the VCTRL of the lowest frequency, and each osc figure is taken
        at its worst code.
-     - not built yet: plan:case:code15_startup
+     - Eq. 6 at code 15 in sizing/size.tcl; the osc bench at codes 0
+       and 15 with VCTRL at both ends, each figure at its worst case
+       (tests/osc.test); start-up not yet: plan:case:code15_startup
    * - case 2
      - A varactor with its n-well on VCTRL reverses the tuning slope: one
        10 µm PMOS falls from 29.7 to 20.8 fF as VCTRL goes from 0 to 0.40 V
@@ -288,4 +299,6 @@ Cases 2 and 3 were simulated on the kit's device models in bench/review
      - moderate
      - The osc bench fails its measure unless VB1 and VB2 follow the output
        peaks within a stated error and ripple.
-     - not built yet: plan:case:dead_body_loop
+     - bench/osc.py with its bounds (100 mV, 50 mV), tested in
+       tests/osc.test: VB2 stuck at VSS, VB1 101 mV off, 51 mV of ripple
+       each fail; see R13 for the fault

@@ -1,0 +1,90 @@
+# VCO
+
+The VCO is drawn as a schematic from the primitives alone (schematic/vco.sch) at the sizes of sizing/sizes.tcl, and `signoff run signoff/vco.toml` runs its steady-oscillation rows on that schematic at the six corners. Its layout and extraction are not built yet, so every row stands on signoff/pending with the schematic item beside it. Every figure below comes from `signoff run signoff/vco.toml` on commit 57ba44e (2026-12-23, build/signoff/vco/spec), unless its run is named beside it.
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| OUTP, OUTN | out | about 0 to VDD | tank nodes, loaded by the prescaler |
+| VCTRL | in | 0 to VDD | varactor control |
+| B0..B3 | in | VSS or VDD | bank code, B3 the MSB, high adds capacitance |
+| VDD, VSS | supply | 1.08 to 1.32 V, 0 | |
+| VB1 | test | VT less 0 to 0.35 V | n-well of pair_p and of the PMOS detectors, held on C1 to VDD |
+| VB2 | test | VSS plus 0 to 0.35 V | isolated p-well of pair_n_iso and of the NMOS detectors, held on C2 to VSS |
+| VT | test | about 0.85 to 1.05 V | head source output, sources of pair_p |
+| LC | test | tank common mode | spiral centre tap, also VMID of bank4 |
+
+## Schematic
+
+| Instance | Cell | Connections |
+|---|---|---|
+| xcb | corebias | VDD VT VB1 VB2 VSS |
+| xpp (M1, M2) | pair_p, 24 × 1 µm a side | OUTP OUTN, S on VT, well on VB1 |
+| xpn (M7, M8) | pair_n_iso, 12 × 1 µm a side | OUTP OUTN, S on VSS, BODY on VB2, NISO on VDD |
+| xdp (M3, M4) | det_p, 2 × 1 µm a side | OUTP OUTN, S and well on VB1 |
+| xdn (M5, M6) | det_n, 2 × 1 µm a side | OUTP OUTN, S and body on VB2 |
+| C1, C2 | cap_cmim, 19.5 µm square | VDD to VB1, VB2 to VSS |
+| xbank | bank4 | OUTP OUTN B0..B3, VMID on LC |
+| xvar | varactor, L 0.3 µm, 20 fingers a side | OUTP OUTN, CTRL on VCTRL, NW on VDD |
+| xl | spiral | LA on OUTP, LB on OUTN, LC, SUB on VSS |
+
+The detectors are cross-coupled pairs drawn by pair.tcl with their own sizes (det_n, det_p in sizing/sizes.tcl, as size.tcl takes them), each with its row-end dummy on OUTP. bank4 takes VMID, the level of its off-state bias, from the centre tap: LC sits at the tank common mode, which is where the off switch's drain and source must rest to stay off at full swing, and the bias strings draw no DC current from it. The architecture lists no VMID port, and the centre tap is otherwise undriven.
+
+The spiral's model holds only the winding; its oxide network comes with our extraction (architecture, Inductor model). The simulation netlist, build/sim/vco.spice, is the schematic with the spiral as it is signed off (build/extract/spiral.spice), written by the Makefile. Everything else is the schematic: no wiring of the primitives, no tank routes. The pairs, bank and varactor on the extracted netlists add about 70 fF, so the schematic's frequencies lie well above the band (below).
+
+## Osc bench
+
+bench/osc_tb.sch ramps VDD from 0 in 50 ns, kicks the tank with a 10 µA current pulse of 0.3 ns at 60 ns, and runs to 500 ns with the step bounded at 10 ps (40 points a period at 2.5 GHz). Each output carries 8 fF to VSS for the div2 clock input, 4 fF differential, the prescaler allowance of the sizing. It runs four cases: code 0 and code 15, each with VCTRL at 0 and at VDD. bench/osc.py takes the last 300 ns of each case through bench/envelope.py, the envelope and frequency routine that start-up and tune will share.
+
+- The run counts only where the envelope of OUTP - OUTN holds at least 0.4 Vpp and moves under 1% over the last 300 ns, with at least 20 whole periods.
+- The body loop counts only where VB2 lies within 100 mV of the lower peak of the outputs and VB1 within 100 mV of the upper peak, a peak past VSS or VT taken at that rail, and neither ripples by more than 50 mV in a period. The divider of corebias pulls the nodes off the peaks by up to 75 mV (fs) and C1 and C2 hold the ripple to 21 mV (ff_cold) on this run. Without C2, VB2 ripples by 94 to 220 mV.
+- Otherwise osc.py exits with the reason, which voids the run and fails every osc row.
+
+Each figure is the worst of the four cases: the least amplitude, the largest current and forward bias, the least VT.
+
+| Corner | vpp_diff (V) | idd_ua (µA) | vfwd_n (V) | vfwd_p (V) | VB2, VB1, VT (V) | f, code 15 to code 0 (GHz) | hold error, ripple (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.932 | 392.2 | 0.066 | 0.116 | 0.061, 0.956, 0.951 | 2.245 to 3.089 | 62, 10.6 |
+| ss_hot | 1.393 | 287.7 | 0.128 | 0.167 | 0.126, 0.734, 0.858 | 2.213 to 3.148 | 67, 4.9 |
+| ff_cold | 2.309 | 533.7 | 0.060 | 0.145 | 0.049, 1.050, 1.045 | 2.254 to 3.007 | 49, 21.1 |
+| fs | 1.880 | 380.0 | 0.063 | 0.117 | 0.058, 0.867, 0.943 | 2.250 to 3.096 | 75, 10.6 |
+| sf | 1.982 | 404.8 | 0.069 | 0.115 | 0.064, 0.973, 0.961 | 2.240 to 3.082 | 62, 11.3 |
+| ss_cold | 1.569 | 259.1 | 0.104 | 0.171 | 0.103, 0.811, 0.919 | 2.221 to 3.152 | 58, 4.6 |
+
+| Row | Bound | Worst on the schematic |
+|---|---|---|
+| amplitude | ≥ 0.4 V | 1.393 V at ss_hot |
+| core_current | ≤ 600 µA | 533.7 µA at ff_cold |
+| body_fwd_n | ≤ 0.35 V at ss_hot | 0.128 V |
+| body_fwd_p | ≤ 0.35 V at ss_hot | 0.167 V |
+
+The amplitude is 3.3 to 5.5 times what size.tcl estimates from the DC current (0.418 Vpp at ss_cold, doc/sizing.md): in oscillation the core draws 259 µA at ss_cold against 81 µA at its DC point, and with that swing the detectors take both wells to within 0.1 to 0.17 V of zero forward bias. The worst case of every row is code 15, where the bank loads the tank most. The frequencies are no band figures: the wiring that the extraction adds is missing, and band_low and band_high come from the tune bench on the extracted netlist.
+
+## Body loop against bodies tied, ss_cold
+
+One-off runs of the osc bench at ss_cold, code 15, VCTRL 0, kept from t = 0, on the simulation netlist and on a copy of it with the NMOS pair's body on VSS and the PMOS pair's well on VT (run on the tree of commit 57ba44e, 2026-12-23, not kept):
+
+| | Loop | Bodies tied |
+|---|---|---|
+| amplitude | 1.586 Vpp | does not start |
+| supply current | 258.3 µA | 55.4 µA |
+| start-up, t90 from VDD at 0 | 106.9 ns | — |
+| VB2, VT - VB1 in oscillation | 0.097 V, 0.110 V | — |
+
+With the bodies tied the core at ss_cold stays at its DC point, which is the cliff of design review R16. The forward bias of corebias from power-up is what starts it, and the detectors then take most of it back.
+
+## Fault: C2 disconnected
+
+tests/faults/c2_open.patch moves the top plate of C2 from VB2 to a net of its own. On the patched copy VB2 ripples by 94 to 220 mV at code 0 and the osc bench refuses the run at all six corners (build/signoff/vco/faults/c2_disconnected), so amplitude/schematic has no value. signoff counts a fault as caught only where an item goes from pass to fail, and reports this one as an error, so the fault stands on signoff/pending (vco:faults:c2_disconnected). The amplitude itself would not have caught it: without C2 the core still swings 1.8 Vpp at ss_cold (one-off run on the tree of 57ba44e, not kept), which is why the bench checks the loop (design review R13). The schematic holds no junction capacitance of the isolated well, which on the extracted netlist adds to what holds VB2; the fault must be confirmed there again.
+
+## Tests
+
+| Test | Covers |
+|---|---|
+| tests/osc.test | bench/osc.py on synthetic waveforms from tests/cases/osc_waves.py: a good loop passes; VB2 stuck at VSS, VB1 101 mV off its peak and 51 mV of ripple fail, 99 mV and 49 mV pass; a core that does not run, an envelope still growing, a garbled and a missing waveform fail; the least amplitude in the second and the third case, the worst pick in both orders and with a tie |
+| tests/osc_freq.test | the settled frequency at tt, code 15, VCTRL 0 (2.3119 GHz) against 1/(2π√(LC)) from the spiral model's L of 13.45 nH with its own 61.0 fF, the extracted bank and varactor and the pairs and detectors at their power-up capacitance, 343.6 fF: 2.1576 GHz, ratio 1.072, accepted from 0.9 to 1.15 |
+
+## Cost
+
+The osc bench takes about 0.08 s of one core per simulated ns on the schematic: 2 s a case-ns, 16 CPU-minutes for the four cases at six corners, and as much again for the fault run (run on 57ba44e, 8 cores, 156 s and 152 s). plan:ci:budget stands until .ci/run is timed with it pinned to two CPUs.
