@@ -76,7 +76,7 @@ With the bodies tied the core at ss_cold stays at its DC point, which is the cli
 
 ## Fault: C2 disconnected
 
-tests/faults/c2_open.patch moves the top plate of C2 from VB2 to a net of its own. On the patched copy VB2 ripples by 94 to 220 mV at code 0 and the osc bench refuses the run at all six corners (build/signoff/vco/faults/c2_disconnected), so amplitude/schematic has no value. signoff counts a fault as caught only where an item goes from pass to fail, and reports this one as an error, so the fault stands on signoff/pending (vco:faults:c2_disconnected). The amplitude itself would not have caught it: without C2 the core still swings 1.8 Vpp at ss_cold (one-off run on the tree of 57ba44e, not kept), which is why the bench checks the loop (design review R13). The schematic holds no junction capacitance of the isolated well, which on the extracted netlist adds to what holds VB2; the fault must be confirmed there again.
+tests/faults/c2_open.patch moves the top plate of C2 from VB2 to a net of its own. On the patched copy VB2 ripples by 94 to 220 mV at code 0 and the osc bench refuses the run at all six corners (build/signoff/vco/faults/c2_disconnected), so amplitude/schematic has no value. signoff counts a fault as caught only where an item goes from pass to fail, and reports this one as an error, so the fault stands on signoff/pending (vco:faults:c2_disconnected). The amplitude itself would not have caught it: without C2 the core still swung 1.8 Vpp at ss_cold, code 0, VCTRL 0 (one-off run on the schematic with the spiral's model alone, before its oxide network was added, 2026-12-23, not kept), which is why the bench checks the loop (design review R13). The schematic holds no junction capacitance of the isolated well, which on the extracted netlist adds to what holds VB2; the fault must be confirmed there again.
 
 ## Tests
 
@@ -87,4 +87,4 @@ tests/faults/c2_open.patch moves the top plate of C2 from VB2 to a net of its ow
 
 ## Cost
 
-The osc bench takes about 0.08 s of one core per simulated ns on the schematic: 2 s a case-ns, 16 CPU-minutes for the four cases at six corners, and as much again for the fault run (run on 57ba44e, 8 cores, 156 s and 152 s). plan:ci:budget stands until .ci/run is timed with it pinned to two CPUs.
+The osc bench takes about 0.08 s of one core per simulated ns on the schematic (a one-off timing at tt), 16 CPU-minutes for the four cases at six corners, and as much again for the fault run (run on 57ba44e, 8 cores, 156 s and 152 s). plan:ci:budget stands until .ci/run is timed with it pinned to two CPUs.
