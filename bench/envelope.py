@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from postlib import NON_FINITE, NUMBER, read_text
+from postlib import line_numbers, read_text
 
 # an oscillator runs when its final envelope holds at least this and has
 # moved less than SETTLE_SHARE of it over the last SETTLE_S (architecture,
@@ -28,12 +28,7 @@ def read_wrdata(path, names):
         words = line.split()
         if len(words) != width:
             raise WaveError(f"{path}: garbled line {number}, expected {width} words, found {len(words)}")
-        for word in words:
-            if NON_FINITE.fullmatch(word):
-                raise WaveError(f"{path}: non-finite value {word} on line {number}")
-            if not NUMBER.fullmatch(word):
-                raise WaveError(f"{path}: garbled line {number}: {word!r} is not a number")
-        rows.append([float(word) for word in words])
+        rows.append(line_numbers(words, path, number, WaveError))
     data = np.array(rows)
     time = data[:, 0]
     if not (np.diff(time) > 0).all():

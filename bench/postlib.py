@@ -35,6 +35,16 @@ def read_text(path, what, error):
     return text
 
 
+def line_numbers(words, path, number, error):
+    """The words of one line as floats; raises error on a garbled or non-finite word."""
+    for word in words:
+        if NON_FINITE.fullmatch(word):
+            raise error(f"{path}: non-finite value {word} on line {number}")
+        if not NUMBER.fullmatch(word):
+            raise error(f"{path}: garbled line {number}: {word!r} is not a number")
+    return [float(word) for word in words]
+
+
 def read_codes(path, count, quantity, what, error):
     """One value of quantity a line for each of count codes, in code order; raises error on anything else."""
     text = read_text(path, what, error)

@@ -1,17 +1,14 @@
 #!/usr/bin/env python3
 import os
-import re
 import sys
 
 import numpy as np
 
-from postlib import input_path, read_text
+from postlib import input_path, line_numbers, read_text
 
 FILE_NAME = "varactor_cv.txt"
 LEAST_POINTS = 3
 VCTRL_TOLERANCE = 1e-6
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-NON_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.IGNORECASE)
 
 
 class CurveError(Exception):
@@ -27,12 +24,7 @@ def read_curve(path, supply=None):
         words = line.split()
         if len(words) != 2:
             raise CurveError(f"{path}: garbled line {number}, expected VCTRL and C, found {len(words)} words")
-        for word in words:
-            if NON_FINITE.fullmatch(word):
-                raise CurveError(f"{path}: non-finite value {word} on line {number}")
-            if not NUMBER.fullmatch(word):
-                raise CurveError(f"{path}: garbled line {number}: {word!r} is not a number")
-        row = [float(word) for word in words]
+        row = line_numbers(words, path, number, CurveError)
         if not all(np.isfinite(row)):
             raise CurveError(f"{path}: non-finite value on line {number}")
         rows.append(row)

@@ -2,7 +2,7 @@
 
 sizing/size.tcl sizes the core from the chosen spiral, the kit's devices and the primitives as extracted. It checks start-up (Eq. 6), amplitude, forward bias, current, the detector hold nodes and the tank capacitance at the VCO's corners. When a size passes every check it writes sizing/sizes.tcl for the generators and sizing/sizes.spice for the schematics, both marked as generated. No pair size passes, so the script stops and writes nothing. The rest of this note says what the checks read, why they fail, which levers were moved and why the others were not.
 
-Two sizes were moved by hand in sizing/sizes.tcl, and the primitives were drawn and signed off again at them (`signoff run signoff/primitives.toml` on commit d55c9d6, SIGNOFF PASS):
+Two sizes in sizing/sizes.tcl were changed outside size.tcl, and the primitives were drawn and signed off again at them (`signoff run signoff/primitives.toml` on commit d55c9d6, SIGNOFF PASS):
 
 | Size | Before | Now | Why |
 |---|---|---|---|
