@@ -87,4 +87,4 @@ tests/faults/c2_open.patch moves the top plate of C2 from VB2 to a net of its ow
 
 ## Cost
 
-The osc bench takes about 0.08 s of one core per simulated ns on the schematic (a one-off timing at tt), 16 CPU-minutes for the four cases at six corners, and as much again for the fault run (run on 57ba44e, 8 cores, 156 s and 152 s). plan:ci:budget stands until .ci/run is timed with it pinned to two CPUs.
+The osc bench takes about 0.08 s of one core per simulated ns on the schematic (a one-off timing at tt), 16 CPU-minutes for the four cases at six corners, and as much again for the fault run (run on 57ba44e, 8 cores, 156 s and 152 s). .ci/run on a clean clone of commit fcbf6b9, pinned to two CPUs with an empty HOME, took 23 min 4 s with it (451 passed, 0 failed).
