@@ -91,3 +91,22 @@ def frequency(table):
     if not span > 0 or not math.isfinite(span):
         raise WaveError("no whole period to take a frequency from")
     return len(table) / span
+
+
+def t90(table, final):
+    """End of the first period whose envelope reaches 90% of final."""
+    reached = np.nonzero(table[:, 2] >= 0.9 * final)[0]
+    if not len(reached):
+        raise WaveError(f"the envelope never reaches 90% of {final:.3f} Vpp")
+    return table[reached[0], 1]
+
+
+def pick(values, sense):
+    """Index of the worst value, the least for sense 'min' and the greatest for 'max'; the first on a tie."""
+    if not values:
+        raise WaveError("no case to pick from")
+    best = 0
+    for index, value in enumerate(values):
+        if (sense == "min" and value < values[best]) or (sense == "max" and value > values[best]):
+            best = index
+    return best

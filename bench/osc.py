@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from envelope import WaveError, frequency, read_wrdata, settled
+from envelope import WaveError, frequency, pick, read_wrdata, settled
 
 NAMES = ["outp", "outn", "vb1", "vb2", "vt", "idd"]
 # case N of osc_tb: code 0 or 15, VCTRL at 0 or VDD
@@ -20,17 +20,6 @@ CASES = [(0, "0"), (0, "VDD"), (15, "0"), (15, "VDD")]
 # at tt (doc/vco.md).
 HOLD_ERROR = 0.1
 HOLD_RIPPLE = 0.05
-
-
-def pick(values, sense):
-    """Index of the worst value, the least for sense 'min' and the greatest for 'max'; the first on a tie."""
-    if not values:
-        raise WaveError("no case to pick from")
-    best = 0
-    for index, value in enumerate(values):
-        if (sense == "min" and value < values[best]) or (sense == "max" and value > values[best]):
-            best = index
-    return best
 
 
 def hold_check(name, node, design, table, time, what):

@@ -52,7 +52,7 @@ refused "missing waveform fails" missing {missing waveform}
 # WORST CASE
 accepted "least amplitude in the second case" vpp_order_a 0.9
 accepted "least amplitude in the third case" vpp_order_b 0.9
-set code [catch {exec python3 -c "import sys; sys.path.insert(0, '[file join $root bench]'); import osc
+set code [catch {exec python3 -c "import sys; sys.path.insert(0, '[file join $root bench]'); import envelope as osc
 print(osc.pick(\[1.0, 0.9, 0.9, 1.2\], 'min'), osc.pick(\[1.2, 0.9, 0.9, 1.0\], 'min'),
       osc.pick(\[0.1, 0.3, 0.2\], 'max'), osc.pick(\[0.2, 0.3, 0.1\], 'max'), osc.pick(\[0.3, 0.1, 0.3\], 'max'))" 2>@1} picks]
 check "osc pick in both orders and a tie" [expr {!$code && $picks eq "1 1 1 1 0"}] "picked $picks"

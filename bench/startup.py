@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+# usage: startup.py [FOLDER]  (default: $SIGNOFF_DIR)
+
+import os
+import sys
+
+from envelope import WaveError, periods, pick, read_wrdata, settled, t90
+
+NAMES = ["outp", "outn"]
+# case N of startup_tb: the code and VCTRL of most loss, code 15 at the
+# VCTRL of the lowest frequency (band_low), code 0 at VCTRL 0 (band_high)
+CASES = ["code 15, VCTRL of most loss", "code 15, VCTRL VDD", "code 0, VCTRL 0"]
+
+
+def measure(wave, what):
+    """t90 of one power-up in s; raises WaveError for a core that does not run or does not settle."""
+    time = wave["time"]
+    diff = wave["outp"] - wave["outn"]
+    final = settled(time, diff, what)[-1, 2]
+    return t90(periods(time, diff), final), final
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        print("usage: startup.py [FOLDER]", file=sys.stderr)
+        return 2
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        results = []
+        for index, what in enumerate(CASES):
+            results.append(measure(read_wrdata(os.path.join(folder, f"startup_case{index}"), NAMES), what))
+    except WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for what, (t, final) in zip(CASES, results):
+        print(f"case {what}: t90 {t * 1e6:.4f} us, settled at {final:.3f} Vpp")
+    worst = pick([t for t, _ in results], "max")
+    print(f"t90_us = {results[worst][0] * 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

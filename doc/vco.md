@@ -78,11 +78,19 @@ With the bodies tied the core at ss_cold stays at its DC point, which is the cli
 
 tests/faults/c2_open.patch moves the top plate of C2 from VB2 to a net of its own. On the patched copy VB2 ripples by 94 to 220 mV at code 0 and the osc bench refuses the run at all six corners (build/signoff/vco/faults/c2_disconnected), so amplitude/schematic has no value. signoff counts a fault as caught only where an item goes from pass to fail, and reports this one as an error, so the fault stands on signoff/pending (vco:faults:c2_disconnected). The amplitude itself would not have caught it: without C2 the core still swung 1.8 Vpp at ss_cold, code 0, VCTRL 0 (one-off run on the schematic with the spiral's model alone, before its oxide network was added, 2026-12-23, not kept), which is why the bench checks the loop (design review R13). The schematic holds no junction capacitance of the isolated well, which on the extracted netlist adds to what holds VB2; the fault must be confirmed there again.
 
+## Start-up and tune post-processing
+
+bench/envelope.py holds the one envelope and frequency routine: per-period peak-to-peak of OUTP - OUTN between rising crossings, the oscillation test (at least 0.4 Vpp, under 1% of movement over the last 300 ns, at least 20 periods), t90 as the end of the first period at 90% of the settled envelope, and the worst-case pick. bench/osc.py and bench/startup.py use it. bench/coverage.py takes the frequency range of each code at VCTRL = 0 and VDD and gives the lowest and highest frequency and the MHz of 2.34 to 2.53 GHz that no code reaches, and the sign of the tuning slope over a VCTRL sweep with its reversals.
+
+The start-up and tune benches themselves are not in signoff/vco.toml, because they do not fit CI's hour on two CPUs (signoff/pending, plan:bench:startup and plan:bench:tune). A 4 µs power-up at a 30 ps step took 143 s of one core on the schematic at ss_cold, code 15 (0.036 s a simulated ns; one-off run, 2026-12-23). The trapezoidal rule shortens the period by about (ωh)²/12, 0.2% at 10 ps and 1.9% at 30 ps at 2.5 GHz, so the osc frequencies of this note read about 0.2% low and the tune bench needs the 10 ps step.
+
 ## Tests
 
 | Test | Covers |
 |---|---|
 | tests/osc.test | bench/osc.py on synthetic waveforms from tests/cases/osc_waves.py: a good loop passes; VB2 stuck at VSS, VB1 101 mV off its peak and 51 mV of ripple fail, 99 mV and 49 mV pass; a core that does not run, an envelope still growing, a garbled and a missing waveform fail; the least amplitude in the second and the third case, the worst pick in both orders and with a tie |
+| tests/startup.test | bench/startup.py on power-ups from tests/cases/startup_waves.py: a clean start of 1.0 (1 - exp(-(t - 100 ns)/50 ns)) Vpp gives t90 within one period (1 ns) of the hand 215.13 ns; a core that never starts, one still growing and one that squegs fail |
+| tests/coverage.test | bench/coverage.py on tests/cases/coverage_*.txt: overlapping ranges and the same in reversed code and frequency order give hole 0; a gap in the middle (20 MHz), at the low edge (20 MHz) and at the high edge (30 MHz) are found; a garbled and an empty list fail; the slope sign of a falling and a rising sweep, and one reversal at the first and at the last step |
 | tests/osc_freq.test | the settled frequency at tt, code 15, VCTRL 0 (2.3119 GHz) against 1/(2π√(LC)) from the spiral model's L of 13.45 nH with its own 61.0 fF, the extracted bank and varactor and the pairs and detectors at their power-up capacitance, 343.6 fF: 2.1576 GHz, ratio 1.072, accepted from 0.9 to 1.15 |
 
 ## Cost
