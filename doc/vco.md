@@ -82,7 +82,7 @@ tests/faults/c2_open.patch moves the top plate of C2 from VB2 to a net of its ow
 
 bench/envelope.py holds the one envelope and frequency routine: per-period peak-to-peak of OUTP - OUTN between rising crossings, the oscillation test (at least 0.4 Vpp, under 1% of movement over the last 300 ns, at least 20 periods), t90 as the end of the first period at 90% of the settled envelope, and the worst-case pick. bench/osc.py and bench/startup.py use it. bench/coverage.py takes the frequency range of each code at VCTRL = 0 and VDD and gives the lowest and highest frequency and the MHz of 2.34 to 2.53 GHz that no code reaches, and the sign of the tuning slope over a VCTRL sweep with its reversals.
 
-The start-up and tune benches themselves are not in signoff/vco.toml, because they do not fit CI's hour on two CPUs (signoff/pending, plan:bench:startup and plan:bench:tune). A 4 µs power-up at a 30 ps step took 143 s of one core on the schematic at ss_cold, code 15 (0.036 s a simulated ns; one-off run, 2026-12-23). The trapezoidal rule shortens the period by about (ωh)²/12, 0.2% at 10 ps and 1.9% at 30 ps at 2.5 GHz, so the osc frequencies of this note read about 0.2% low and the tune bench needs the 10 ps step.
+The start-up and tune benches themselves are not in signoff/vco.toml, because they do not fit CI's hour on two CPUs (signoff/pending, plan:bench:startup and plan:bench:tune). A 4 µs power-up at a 30 ps step took 143 s of one core on the schematic at ss_cold, code 15 (0.036 s a simulated ns; one-off run, 2026-12-23). The trapezoidal rule shortens the period by about (ωh)²/12, 0.2% at 10 ps and 1.9% at 30 ps at 2.5 GHz, so the osc frequencies of this note read about 0.2% low and the tune bench needs the 10 ps step. A one-off run of the osc bench at a 5 ps step (tt, code 15, VCTRL 0, 2026-12-23, not kept) read 2.3150 GHz against 2.3119 GHz at 10 ps, 0.13% higher, as the rule gives (0.18% less 0.04%); amplitude and current moved by under 0.05%.
 
 ## Tests
 
