@@ -11,7 +11,7 @@ PAIRS := pair_n pair_p
 CELLS := $(PAIRS) pair_n_iso swcap bank4 varactor spiral corebias
 # schematic only until their layouts exist
 SCHEMATICS := det_n det_p vco
-BENCHES := pair_tb balance_tb iso_tb swcap_tb bank_tb varactor_tb spiral_tb corebias_tb osc_tb
+BENCHES := pair_tb balance_tb iso_tb swcap_tb bank_tb varactor_tb spiral_tb corebias_tb osc_tb startup_tb tune_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -13,6 +13,7 @@ LEAST_VPP = 0.4
 SETTLE_SHARE = 0.01
 SETTLE_S = 300e-9
 LEAST_PERIODS = 20
+BLOCKS = 6
 
 
 class WaveError(Exception):
@@ -28,7 +29,11 @@ def read_wrdata(path, names):
         words = line.split()
         if len(words) != width:
             raise WaveError(f"{path}: garbled line {number}, expected {width} words, found {len(words)}")
-        rows.append(line_numbers(words, path, number, WaveError))
+        row = line_numbers(words, path, number, WaveError)
+        # ngspice may write the time point of a breakpoint more than once
+        if rows and row == rows[-1]:
+            continue
+        rows.append(row)
     data = np.array(rows)
     time = data[:, 0]
     if not (np.diff(time) > 0).all():
@@ -50,37 +55,64 @@ def rising_crossings(time, signal):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def vertex(time, signal, index):
+    """Extreme of the parabola through the sample at index and its two neighbours."""
+    if index == 0 or index == len(signal) - 1:
+        return signal[index]
+    t0, t1, t2 = time[index - 1:index + 2]
+    y0, y1, y2 = signal[index - 1:index + 2]
+    # divided differences on the uneven time steps of the simulator
+    a = ((y2 - y1) / (t2 - t1) - (y1 - y0) / (t1 - t0)) / (t2 - t0)
+    if a == 0:
+        return y1
+    b = (y1 - y0) / (t1 - t0) - a * (t0 + t1)
+    t = min(max(-b / (2 * a), t0), t2)
+    return y0 + (t - t0) * ((y1 - y0) / (t1 - t0) + a * (t - t1))
+
+
 def periods(time, signal):
-    """Per period between rising crossings: start, end, peak-to-peak, least and greatest value."""
+    """Per period between rising crossings: start, end, peak-to-peak, least and greatest value.
+    The peaks are taken on a parabola through the extreme sample and its neighbours, because
+    at 10 to 30 ps a step the sampled peak alone moves by up to 4% from period to period."""
     edges = rising_crossings(time, signal)
     out = []
     for start, end in zip(edges[:-1], edges[1:]):
-        inside = (time >= start) & (time < end)
-        if inside.sum() < 4:
+        inside = np.nonzero((time >= start) & (time < end))[0]
+        if len(inside) < 4:
             raise WaveError(f"fewer than 4 samples in the period at {start * 1e9:.3f} ns")
         part = signal[inside]
-        out.append((start, end, part.max() - part.min(), part.min(), part.max()))
+        low = vertex(time, signal, inside[np.argmin(part)])
+        high = vertex(time, signal, inside[np.argmax(part)])
+        out.append((start, end, high - low, low, high))
     return np.array(out).reshape(-1, 5)
 
 
-def settled(time, diff, what):
-    """The periods of the last SETTLE_S of diff, after the oscillation test; raises WaveError for one that does not run."""
-    if time[-1] - time[0] < SETTLE_S:
-        raise WaveError(f"{what}: {(time[-1] - time[0]) * 1e9:.1f} ns of waveform, {SETTLE_S * 1e9:.0f} ns needed")
-    window = time >= time[-1] - SETTLE_S
+def settled(time, diff, what, span=SETTLE_S):
+    """The periods of the last span of diff, after the oscillation test; raises WaveError for one that does not run."""
+    # a window cut from a longer run may start up to one step after its edge
+    if len(time) < 2 or time[-1] - time[0] < span - 1.5 * np.diff(time).max():
+        raise WaveError(f"{what}: {(time[-1] - time[0]) * 1e9:.1f} ns of waveform, {span * 1e9:.0f} ns needed")
+    window = time >= time[-1] - span
     if np.ptp(diff[window]) < LEAST_VPP:
-        raise WaveError(f"{what}: not running, {np.ptp(diff[window]):.3f} Vpp over the last {SETTLE_S * 1e9:.0f} ns, "
+        raise WaveError(f"{what}: not running, {np.ptp(diff[window]):.3f} Vpp over the last {span * 1e9:.0f} ns, "
                         f"{LEAST_VPP} needed")
     table = periods(time[window], diff[window])
     if len(table) < LEAST_PERIODS:
-        raise WaveError(f"{what}: {len(table)} periods in the last {SETTLE_S * 1e9:.0f} ns, {LEAST_PERIODS} needed")
-    envelope = table[:, 2]
-    final = envelope[-1]
+        raise WaveError(f"{what}: {len(table)} periods in the last {span * 1e9:.0f} ns, {LEAST_PERIODS} needed")
+    # the envelope is judged on the means of six equal parts of the window:
+    # the period-by-period peak-to-peak of a clipped waveform sampled at
+    # 10 to 30 ps beats with the step by up to 2%, and the means do not
+    blocks = [table[(table[:, 0] >= time[-1] - span + k * span / BLOCKS)
+                    & (table[:, 0] < time[-1] - span + (k + 1) * span / BLOCKS), 2] for k in range(BLOCKS)]
+    if any(len(block) == 0 for block in blocks):
+        raise WaveError(f"{what}: a part of the last {span * 1e9:.0f} ns holds no whole period")
+    means = [block.mean() for block in blocks]
+    final = means[-1]
     if final < LEAST_VPP:
         raise WaveError(f"{what}: final envelope {final:.3f} Vpp, {LEAST_VPP} needed")
-    moved = envelope.max() - envelope.min()
+    moved = max(means) - min(means)
     if moved > SETTLE_SHARE * final:
-        raise WaveError(f"{what}: envelope moved {moved * 1e3:.1f} mV over the last {SETTLE_S * 1e9:.0f} ns, "
+        raise WaveError(f"{what}: envelope moved {moved * 1e3:.1f} mV over the last {span * 1e9:.0f} ns, "
                         f"more than {100 * SETTLE_SHARE:g}% of {final:.3f} Vpp")
     return table
 

@@ -4,7 +4,7 @@
 import os
 import sys
 
-from envelope import WaveError, periods, pick, read_wrdata, settled, t90
+from envelope import BLOCKS, SETTLE_S, WaveError, periods, pick, read_wrdata, settled, t90
 
 NAMES = ["outp", "outn"]
 # case N of startup_tb: the code and VCTRL of most loss, code 15 at the
@@ -16,7 +16,8 @@ def measure(wave, what):
     """t90 of one power-up in s; raises WaveError for a core that does not run or does not settle."""
     time = wave["time"]
     diff = wave["outp"] - wave["outn"]
-    final = settled(time, diff, what)[-1, 2]
+    table = settled(time, diff, what)
+    final = table[table[:, 0] >= time[-1] - SETTLE_S / BLOCKS, 2].mean()
     return t90(periods(time, diff), final), final
 
 
