@@ -35,6 +35,7 @@ def coverage(ranges, band=BAND_GHZ):
     """Lowest and highest frequency and the MHz of the band that no range covers."""
     if not ranges:
         raise CoverageError("no frequency range")
+    ranges = {code: (min(pair), max(pair)) for code, pair in ranges.items()}
     low, high = band
     uncovered = 0.0
     reach = low
