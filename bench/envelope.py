@@ -30,8 +30,10 @@ def read_wrdata(path, names):
         if len(words) != width:
             raise WaveError(f"{path}: garbled line {number}, expected {width} words, found {len(words)}")
         row = line_numbers(words, path, number, WaveError)
-        # ngspice may write the time point of a breakpoint more than once
-        if rows and row == rows[-1]:
+        # at a breakpoint ngspice may write one time point more than once, as
+        # its step shrinks to nothing; the last of them stands
+        if rows and row[0] == rows[-1][0]:
+            rows[-1] = row
             continue
         rows.append(row)
     data = np.array(rows)

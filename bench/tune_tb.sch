@@ -5,26 +5,26 @@ V {}
 S {}
 E {}
 T {Tuning of the VCO in one transient: VDD ramps from 0 in 50 ns at code 0 and VCTRL 0, a current pulse at 60 ns kicks the tank, and
-from 300 ns the code and VCTRL step by PWL sources every 250 ns through the 39 dwells of bench/tune.py: codes 0 to 15 at VCTRL = 0,
+from 300 ns the code and VCTRL step by PWL sources with 5 ns edges every 250 ns through the 39 dwells of bench/tune.py: codes 0 to 15 at VCTRL = 0,
 code 15 at 0.25, 0.5 and 0.75 VDD, codes 15 to 0 at VCTRL = VDD, code 0 at 0.75, 0.5 and 0.25 VDD, and code 8 at VDD/2 (the fixed
 point). The order never steps all four bits at once, which stopped ngspice at sf and ss_cold. Cdiv stands in for the div2 input as in osc_tb. OUTP and OUTN are written to tune_wave, and bench/tune.py measures the last
 100 ns of each dwell.} 40 -300 0 0 0.3 0.3 {}
 C {devices/vsource.sym} 100 0 0 0 {name=Vdd value="pwl(0 0 50n \{vdd\})"}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l1 lab=vdd}
 C {devices/gnd.sym} 100 30 0 0 {name=l2 lab=0}
-C {devices/vsource.sym} 200 0 0 0 {name=Vctrl value="pwl(0n 0 4299n 0 4300n \{0.25*vdd\} 4549n \{0.25*vdd\} 4550n \{0.5*vdd\} 4799n \{0.5*vdd\} 4800n \{0.75*vdd\} 5049n \{0.75*vdd\} 5050n \{vdd\} 9049n \{vdd\} 9050n \{0.75*vdd\} 9299n \{0.75*vdd\} 9300n \{0.5*vdd\} 9549n \{0.5*vdd\} 9550n \{0.25*vdd\} 9799n \{0.25*vdd\} 9800n \{0.5*vdd\})"}
+C {devices/vsource.sym} 200 0 0 0 {name=Vctrl value="pwl(0n 0 4295n 0 4300n \{0.25*vdd\} 4545n \{0.25*vdd\} 4550n \{0.5*vdd\} 4795n \{0.5*vdd\} 4800n \{0.75*vdd\} 5045n \{0.75*vdd\} 5050n \{vdd\} 9045n \{vdd\} 9050n \{0.75*vdd\} 9295n \{0.75*vdd\} 9300n \{0.5*vdd\} 9545n \{0.5*vdd\} 9550n \{0.25*vdd\} 9795n \{0.25*vdd\} 9800n \{0.5*vdd\})"}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=vctrl}
 C {devices/gnd.sym} 200 30 0 0 {name=l4 lab=0}
-C {devices/vsource.sym} 300 200 0 0 {name=Vb0 value="pwl(0n 0 549n 0 550n \{vdd\} 799n \{vdd\} 800n 0 1049n 0 1050n \{vdd\} 1299n \{vdd\} 1300n 0 1549n 0 1550n \{vdd\} 1799n \{vdd\} 1800n 0 2049n 0 2050n \{vdd\} 2299n \{vdd\} 2300n 0 2549n 0 2550n \{vdd\} 2799n \{vdd\} 2800n 0 3049n 0 3050n \{vdd\} 3299n \{vdd\} 3300n 0 3549n 0 3550n \{vdd\} 3799n \{vdd\} 3800n 0 4049n 0 4050n \{vdd\} 5299n \{vdd\} 5300n 0 5549n 0 5550n \{vdd\} 5799n \{vdd\} 5800n 0 6049n 0 6050n \{vdd\} 6299n \{vdd\} 6300n 0 6549n 0 6550n \{vdd\} 6799n \{vdd\} 6800n 0 7049n 0 7050n \{vdd\} 7299n \{vdd\} 7300n 0 7549n 0 7550n \{vdd\} 7799n \{vdd\} 7800n 0 8049n 0 8050n \{vdd\} 8299n \{vdd\} 8300n 0 8549n 0 8550n \{vdd\} 8799n \{vdd\} 8800n 0)"}
+C {devices/vsource.sym} 300 200 0 0 {name=Vb0 value="pwl(0n 0 545n 0 550n \{vdd\} 795n \{vdd\} 800n 0 1045n 0 1050n \{vdd\} 1295n \{vdd\} 1300n 0 1545n 0 1550n \{vdd\} 1795n \{vdd\} 1800n 0 2045n 0 2050n \{vdd\} 2295n \{vdd\} 2300n 0 2545n 0 2550n \{vdd\} 2795n \{vdd\} 2800n 0 3045n 0 3050n \{vdd\} 3295n \{vdd\} 3300n 0 3545n 0 3550n \{vdd\} 3795n \{vdd\} 3800n 0 4045n 0 4050n \{vdd\} 5295n \{vdd\} 5300n 0 5545n 0 5550n \{vdd\} 5795n \{vdd\} 5800n 0 6045n 0 6050n \{vdd\} 6295n \{vdd\} 6300n 0 6545n 0 6550n \{vdd\} 6795n \{vdd\} 6800n 0 7045n 0 7050n \{vdd\} 7295n \{vdd\} 7300n 0 7545n 0 7550n \{vdd\} 7795n \{vdd\} 7800n 0 8045n 0 8050n \{vdd\} 8295n \{vdd\} 8300n 0 8545n 0 8550n \{vdd\} 8795n \{vdd\} 8800n 0)"}
 C {devices/lab_pin.sym} 300 170 0 0 {name=lb0 lab=b0}
 C {devices/gnd.sym} 300 230 0 0 {name=lg0 lab=0}
-C {devices/vsource.sym} 400 200 0 0 {name=Vb1 value="pwl(0n 0 799n 0 800n \{vdd\} 1299n \{vdd\} 1300n 0 1799n 0 1800n \{vdd\} 2299n \{vdd\} 2300n 0 2799n 0 2800n \{vdd\} 3299n \{vdd\} 3300n 0 3799n 0 3800n \{vdd\} 5549n \{vdd\} 5550n 0 6049n 0 6050n \{vdd\} 6549n \{vdd\} 6550n 0 7049n 0 7050n \{vdd\} 7549n \{vdd\} 7550n 0 8049n 0 8050n \{vdd\} 8549n \{vdd\} 8550n 0)"}
+C {devices/vsource.sym} 400 200 0 0 {name=Vb1 value="pwl(0n 0 795n 0 800n \{vdd\} 1295n \{vdd\} 1300n 0 1795n 0 1800n \{vdd\} 2295n \{vdd\} 2300n 0 2795n 0 2800n \{vdd\} 3295n \{vdd\} 3300n 0 3795n 0 3800n \{vdd\} 5545n \{vdd\} 5550n 0 6045n 0 6050n \{vdd\} 6545n \{vdd\} 6550n 0 7045n 0 7050n \{vdd\} 7545n \{vdd\} 7550n 0 8045n 0 8050n \{vdd\} 8545n \{vdd\} 8550n 0)"}
 C {devices/lab_pin.sym} 400 170 0 0 {name=lb1 lab=b1}
 C {devices/gnd.sym} 400 230 0 0 {name=lg1 lab=0}
-C {devices/vsource.sym} 500 200 0 0 {name=Vb2 value="pwl(0n 0 1299n 0 1300n \{vdd\} 2299n \{vdd\} 2300n 0 3299n 0 3300n \{vdd\} 6049n \{vdd\} 6050n 0 7049n 0 7050n \{vdd\} 8049n \{vdd\} 8050n 0)"}
+C {devices/vsource.sym} 500 200 0 0 {name=Vb2 value="pwl(0n 0 1295n 0 1300n \{vdd\} 2295n \{vdd\} 2300n 0 3295n 0 3300n \{vdd\} 6045n \{vdd\} 6050n 0 7045n 0 7050n \{vdd\} 8045n \{vdd\} 8050n 0)"}
 C {devices/lab_pin.sym} 500 170 0 0 {name=lb2 lab=b2}
 C {devices/gnd.sym} 500 230 0 0 {name=lg2 lab=0}
-C {devices/vsource.sym} 600 200 0 0 {name=Vb3 value="pwl(0n 0 2299n 0 2300n \{vdd\} 7049n \{vdd\} 7050n 0 9799n 0 9800n \{vdd\})"}
+C {devices/vsource.sym} 600 200 0 0 {name=Vb3 value="pwl(0n 0 2295n 0 2300n \{vdd\} 7045n \{vdd\} 7050n 0 9795n 0 9800n \{vdd\})"}
 C {devices/lab_pin.sym} 600 170 0 0 {name=lb3 lab=b3}
 C {devices/gnd.sym} 600 230 0 0 {name=lg3 lab=0}
 C {vco.sym} 600 0 0 0 {name=xdut}

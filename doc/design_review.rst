@@ -33,8 +33,12 @@ Design review of the first plan
      - Figures only where the final envelope is at least 0.4 Vpp and moved
        under 1% over its last 300 ns, otherwise the measure fails. Start-up
        runs for 4 µs.
-     - not built yet: plan:bench:startup (with the dead, still-growing and
-       squegging unit cases) and plan:bench:tune
+     - bench/envelope.py under bench/osc.py, bench/startup.py and
+       bench/tune.py; tests/startup.test (a core that never starts, one
+       still growing, one that squegs fail; t90 of a clean start within one
+       period), tests/osc.test and tests/tune.test (a dead dwell fails);
+       the start-up and tune benches run outside CI for now:
+       plan:bench:startup, plan:bench:tune
    * - R2
      - M5 and M6 pass the low output to VB2, so the loop settles at about
        0.39 V of forward bias at ss_hot and gives no help at t = 0, while
@@ -86,8 +90,11 @@ Design review of the first plan
      - Both faults are planted in the schematic and the generator alike,
        `[spice]` sets rshunt = 1e12, and each is first confirmed with
        ``signoff run --only spec`` on a patched copy.
-     - not built yet: plan:fault:c2_disconnected, plan:fault:msb_gate_open;
-       rshunt = 1e12 is set in signoff/primitives.toml
+     - c2_disconnected is planted in the schematic (signoff/vco.toml) and
+       voids the osc run, see R13; its generator half and msb_gate_open are
+       not built yet: plan:fault:c2_disconnected_generator,
+       plan:fault:msb_gate_open; rshunt = 1e12 is set in
+       signoff/primitives.toml and signoff/vco.toml
    * - R7
      - Trnoise densities taken from the same F and R_p as the Leeson figure
        move with it, and a short run holds too few intervals to resolve
@@ -268,7 +275,9 @@ Cases 2 and 3 were simulated on the kit's device models in bench/review
        at its worst code.
      - Eq. 6 at code 15 in sizing/size.tcl; the osc bench at codes 0
        and 15 with VCTRL at both ends, each figure at its worst case
-       (tests/osc.test); start-up not yet: plan:case:code15_startup
+       (tests/osc.test); the start-up bench at code 15 with the VCTRL of
+       the lowest frequency, run outside CI (doc/vco.md):
+       plan:case:code15_startup
    * - case 2
      - A varactor with its n-well on VCTRL reverses the tuning slope: one
        10 µm PMOS falls from 29.7 to 20.8 fF as VCTRL goes from 0 to 0.40 V
@@ -279,7 +288,9 @@ Cases 2 and 3 were simulated on the kit's device models in bench/review
        bench uses its spare dwells to show one sign of slope in
        oscillation.
      - row varactor_monotonic at every corner (signoff/primitives.toml);
-       the tune bench part is not built yet: plan:case:varactor_slope
+       the slope sign of bench/coverage.py, tested in tests/coverage.test,
+       on the tune bench's VCTRL sweeps at codes 0 and 15, run outside CI:
+       plan:case:varactor_slope
    * - case 3
      - Off switches with drain and source resting at VSS reach -0.58 V at
        0.7 V per side and ff_cold and carry 570 µA peaks, and the unit's

@@ -78,11 +78,54 @@ With the bodies tied the core at ss_cold stays at its DC point, which is the cli
 
 tests/faults/c2_open.patch moves the top plate of C2 from VB2 to a net of its own. On the patched copy VB2 ripples by 94 to 220 mV at code 0 and the osc bench refuses the run at all six corners (build/signoff/vco/faults/c2_disconnected), so amplitude/schematic has no value. signoff counts a fault as caught only where an item goes from pass to fail, and reports this one as an error, so the fault stands on signoff/pending (vco:faults:c2_disconnected). The amplitude itself would not have caught it: without C2 the core still swung 1.8 Vpp at ss_cold, code 0, VCTRL 0 (one-off run on the schematic with the spiral's model alone, before its oxide network was added, 2026-12-23, not kept), which is why the bench checks the loop (design review R13). The schematic holds no junction capacitance of the isolated well, which on the extracted netlist adds to what holds VB2; the fault must be confirmed there again.
 
+## Start-up and tune benches, outside CI
+
+bench/startup_tb.sch powers the VCO up from VDD at 0 (50 ns ramp) with a kick of about 1 mV (1 µA for 0.35 ns across the tank at 60 ns) and runs 4 µs at a step bounded at 30 ps, at three cases: code 15 at 0.9 VDD on VCTRL (the case of most loss of sizing/size.tcl, 0.875 to 0.958 VDD at the start-up corners), code 15 at VDD (the lowest frequency, band_low) and code 0 at 0 (band_high). bench/startup.py gives t90 from t = 0, and only for a power-up that passes the oscillation test.
+
+bench/tune_tb.sch runs one transient per corner: 300 ns of power-up, then 39 dwells of 250 ns in which PWL sources step the code and VCTRL (codes 0 to 15 at VCTRL 0, code 15 at 0.25, 0.5 and 0.75 VDD, codes 15 to 0 at VDD, code 0 at 0.75, 0.5 and 0.25 VDD, code 8 at VDD/2). The step is bounded at 10 ps. bench/tune.py takes the frequency of the last 100 ns of each dwell, after the oscillation test over those 100 ns, and gives f_low_ghz, f_high_ghz, hole_mhz (bench/coverage.py), f_fix_ghz and slope_reversals over the VCTRL sweeps at codes 0 and 15.
+
+Neither bench is in signoff/vco.toml. They run through bench/outside_ci.toml (`signoff sim bench/outside_ci.toml startup --schematic`), because they do not fit CI's hour on two CPUs. A 4 µs power-up took 143 s of one core on the schematic at ss_cold, code 15 (0.036 s a simulated ns; one-off run, 2026-12-23). Three cases at six corners come to 43 CPU-minutes. The locked row startup_mc runs the same bench for 30 samples, 214 CPU-minutes more. The fault pair_width_halved adds another 43. A 60-minute run on two CPUs has 120 CPU-minutes, and the rest of .ci/run takes about 46 of them (signoff/pending, plan:bench:startup and plan:bench:tune).
+
+The trapezoidal rule shortens the period by about (ωh)²/12, 0.2% at 10 ps and 1.9% at 30 ps at 2.5 GHz. So the osc frequencies of this note read about 0.2% low, and the tune bench uses the 10 ps step. A one-off run of the osc bench at a 5 ps step (tt, code 15, VCTRL 0, 2026-12-23, not kept) read 2.3150 GHz against 2.3119 GHz at 10 ps. That is 0.13% higher, as the rule gives (0.18% less 0.04%), and amplitude and current moved by under 0.05%.
+
+### Start-up on the schematic
+
+`signoff sim bench/outside_ci.toml startup --schematic` on the bench and netlist of commit ce96926 (2026-12-23, six corners; the 30 samples of startup_mc were stopped after two, for time). The waveforms were post-processed by bench/startup.py of that commit.
+
+| Corner | t90, most loss (µs) | t90, code 15 at VDD (µs) | t90, code 0 at 0 (µs) | settled, code 15 at VDD (Vpp) |
+|---|---|---|---|---|
+| tt | 0.0585 | 0.0592 | 0.0495 | 1.936 |
+| ss_hot | 0.0742 | 0.0739 | 0.0583 | 1.395 |
+| ff_cold | 0.0491 | 0.0493 | 0.0458 | 2.311 |
+| fs | 0.0594 | 0.0599 | 0.0502 | 1.884 |
+| sf | 0.0592 | 0.0590 | 0.0493 | 1.985 |
+| ss_cold | 0.1192 | 0.1230 | 0.0771 | 1.574 |
+
+The row startup (at most 2 µs) holds at every corner, with 0.123 µs at ss_cold as the worst. Both band-edge codes power up at every corner (design review R17). t90 includes the 50 ns of the supply ramp and the 60 ns before the kick.
+
+### Tuning on the schematic
+
+The tune bench does not run clean yet. With 5 ns edges on the PWL sources (`signoff sim bench/outside_ci.toml tune --schematic` on the tree of commit 7b0df1e with those edges, 2026-12-23), ngspice stops with 'timestep too small' on the VCTRL source at a breakpoint at ss_hot, sf and ss_cold. At tt, ff_cold and fs the envelope still moves 1.1 to 1.4% over the last 100 ns of an early dwell (codes 1 and 3 at VCTRL = 0), so dwells of 250 ns are too short for the body loop to settle after a code step. One earlier run, at tt with 1 ns edges, passed every dwell. It read:
+
+| Figure | tt, schematic |
+|---|---|
+| f_low_ghz (code 15, VCTRL = VDD) | 2.2453 |
+| f_high_ghz (code 0, VCTRL = 0) | 3.0890 |
+| hole_mhz | 0 |
+| f_fix_ghz (code 8, VDD/2) | 2.5824 |
+| slope_reversals at codes 0 and 15 | 0 |
+
+Its band edges agree with the osc bench at the same codes (2.2453 and 3.0891 GHz). The top lies far above 2.53 GHz because the schematic lacks the wiring (see Schematic).
+
+### Fault: NMOS pair width halved
+
+A one-off run on a copy with pair_n at 6 × 1 µm a side (pair_n_w 12u to 6u in sizing/sizes.spice; 2026-12-23, not kept) started at both corners where a catch was expected: t90 0.308 µs at ss_cold and 0.085 µs at ss_hot, against the row's 2 µs. With the forward bias from power-up and the head source, the half-width core starts everywhere, so the fault cannot fail spec:startup. It stays a listed miss (signoff/pending, plan:fault:pair_width_halved). The start-up margin is not narrowed to catch it (design review R18).
+
 ## Start-up and tune post-processing
 
-bench/envelope.py holds the one envelope and frequency routine: per-period peak-to-peak of OUTP - OUTN between rising crossings, the oscillation test (at least 0.4 Vpp, under 1% of movement over the last 300 ns, at least 20 periods), t90 as the end of the first period at 90% of the settled envelope, and the worst-case pick. bench/osc.py and bench/startup.py use it. bench/coverage.py takes the frequency range of each code at VCTRL = 0 and VDD and gives the lowest and highest frequency and the MHz of 2.34 to 2.53 GHz that no code reaches, and the sign of the tuning slope over a VCTRL sweep with its reversals.
+bench/envelope.py holds the one envelope and frequency routine. It gives the per-period peak-to-peak of OUTP - OUTN between rising crossings, with each peak taken on a parabola through the extreme sample and its neighbours. It applies the oscillation test: at least 0.4 Vpp at the end, at least 20 periods, and the means of six equal parts of the window within 1% of the last. It also gives t90, the end of the first period at 90% of the settled envelope, and the worst-case pick. The block means replace a period-by-period spread: at a 30 ps step, the peak-to-peak of a clipped 3 GHz waveform beats with the step by about 2% (ff_cold, code 0), which would refuse a settled core.
 
-The start-up and tune benches themselves are not in signoff/vco.toml, because they do not fit CI's hour on two CPUs (signoff/pending, plan:bench:startup and plan:bench:tune). A 4 µs power-up at a 30 ps step took 143 s of one core on the schematic at ss_cold, code 15 (0.036 s a simulated ns; one-off run, 2026-12-23). The trapezoidal rule shortens the period by about (ωh)²/12, 0.2% at 10 ps and 1.9% at 30 ps at 2.5 GHz, so the osc frequencies of this note read about 0.2% low and the tune bench needs the 10 ps step. A one-off run of the osc bench at a 5 ps step (tt, code 15, VCTRL 0, 2026-12-23, not kept) read 2.3150 GHz against 2.3119 GHz at 10 ps, 0.13% higher, as the rule gives (0.18% less 0.04%); amplitude and current moved by under 0.05%.
+bench/osc.py, bench/startup.py and bench/tune.py all use it. The osc figures of this note were taken before the parabola, and on the same waveforms they read up to 0.1% higher now (vpp_diff 1.934 against 1.932 V at tt). bench/coverage.py takes the frequency range of each code at VCTRL = 0 and VDD. It gives the lowest and highest frequency, the MHz of 2.34 to 2.53 GHz that no code reaches, and the sign of the tuning slope over a VCTRL sweep with its reversals.
 
 ## Tests
 
@@ -91,6 +134,7 @@ The start-up and tune benches themselves are not in signoff/vco.toml, because th
 | tests/osc.test | bench/osc.py on synthetic waveforms from tests/cases/osc_waves.py: a good loop passes; VB2 stuck at VSS, VB1 101 mV off its peak and 51 mV of ripple fail, 99 mV and 49 mV pass; a core that does not run, an envelope still growing, a garbled and a missing waveform fail; the least amplitude in the second and the third case, the worst pick in both orders and with a tie |
 | tests/startup.test | bench/startup.py on power-ups from tests/cases/startup_waves.py: a clean start of 1.0 (1 - exp(-(t - 100 ns)/50 ns)) Vpp gives t90 within one period (1 ns) of the hand 215.13 ns; a core that never starts, one still growing and one that squegs fail |
 | tests/coverage.test | bench/coverage.py on tests/cases/coverage_*.txt: overlapping ranges and the same in reversed code and frequency order give hole 0; a gap in the middle (20 MHz), at the low edge (20 MHz) and at the high edge (30 MHz) are found; a garbled and an empty list fail; the slope sign of a falling and a rising sweep, and one reversal at the first and at the last step |
+| tests/tune.test | bench/tune.py on a synthetic run of the schedule from tests/cases/tune_waves.py (f = 2.62 - 0.02 code - 0.03 VCTRL/VDD GHz): f_low 2.29, f_high 2.62, no hole, f_fix 2.445 GHz, no reversal; a dwell that does not run fails with its dwell named |
 | tests/osc_freq.test | the settled frequency at tt, code 15, VCTRL 0 (2.3119 GHz) against 1/(2π√(LC)) from the spiral model's L of 13.45 nH with its own 61.0 fF, the extracted bank and varactor and the pairs and detectors at their power-up capacitance, 343.6 fF: 2.1576 GHz, ratio 1.072, accepted from 0.9 to 1.15 |
 
 ## Cost
