@@ -105,7 +105,7 @@ The row startup (at most 2 µs) holds at every corner, with 0.123 µs at ss_cold
 
 ### Tuning on the schematic
 
-The tune bench does not run clean yet. With 5 ns edges on the PWL sources (`signoff sim bench/outside_ci.toml tune --schematic` on the tree of commit 7b0df1e with those edges, 2026-12-23), ngspice stops with 'timestep too small' on the VCTRL source at a breakpoint at ss_hot, sf and ss_cold. At tt, ff_cold and fs the envelope still moves 1.1 to 1.4% over the last 100 ns of an early dwell (codes 1 and 3 at VCTRL = 0), so dwells of 250 ns are too short for the body loop to settle after a code step. One earlier run, at tt with 1 ns edges, passed every dwell. It read:
+The tune bench does not run clean yet. With 5 ns edges on the PWL sources, as committed (`signoff sim bench/outside_ci.toml tune --schematic` on the tree of commit 67da9ee, 2026-12-23), ngspice stops with 'timestep too small' on the VCTRL source at a breakpoint at ss_hot, sf and ss_cold. At tt, ff_cold and fs the envelope still moves 1.1 to 1.4% over the last 100 ns of an early dwell (codes 1 and 3 at VCTRL = 0), so dwells of 250 ns are too short for the body loop to settle after a code step. One earlier run, at tt with 1 ns edges, passed every dwell. It read:
 
 | Figure | tt, schematic |
 |---|---|
@@ -115,7 +115,7 @@ The tune bench does not run clean yet. With 5 ns edges on the PWL sources (`sign
 | f_fix_ghz (code 8, VDD/2) | 2.5824 |
 | slope_reversals at codes 0 and 15 | 0 |
 
-Its band edges agree with the osc bench at the same codes (2.2453 and 3.0891 GHz). The top lies far above 2.53 GHz because the schematic lacks the wiring (see Schematic).
+That run was of the bench of commit 7b0df1e; its other corners stopped at a breakpoint (ss_hot, ss_cold) or were refused by the post of that commit for repeated time points, which bench/envelope.py now merges. Its band edges agree with the osc bench at the same codes (2.2453 and 3.0891 GHz). The top lies far above 2.53 GHz because the schematic lacks the wiring (see Schematic).
 
 ### Fault: NMOS pair width halved
 
