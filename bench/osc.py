@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from envelope import WaveError, frequency, pick, read_wrdata, settled
+from postlib import run_folder
 
 NAMES = ["outp", "outn", "vb1", "vb2", "vt", "idd"]
 # case N of osc_tb: code 0 or 15, VCTRL at 0 or VDD
@@ -96,13 +97,7 @@ def report(results):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: osc.py [FOLDER]", file=sys.stderr)
-        return 2
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
+    folder = run_folder(arguments, "osc.py [FOLDER]")
     try:
         results = []
         for index, (code, vctrl) in enumerate(CASES):

@@ -22,6 +22,19 @@ def input_path(arguments, file_name, usage, what):
     sys.exit(1)
 
 
+def run_folder(arguments, usage):
+    """The folder named on the command line, or signoff's run folder; exits with a message otherwise."""
+    if len(arguments) > 1:
+        print(f"usage: {usage}", file=sys.stderr)
+        sys.exit(2)
+    if arguments:
+        return arguments[0]
+    if os.environ.get("SIGNOFF_DIR"):
+        return os.environ["SIGNOFF_DIR"]
+    print("error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+    sys.exit(1)
+
+
 def read_text(path, what, error):
     """The whole of a file the simulator wrote; raises error on a missing, empty or cut file."""
     if not os.path.isfile(path):

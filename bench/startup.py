@@ -5,6 +5,7 @@ import os
 import sys
 
 from envelope import BLOCKS, SETTLE_S, WaveError, periods, pick, read_wrdata, settled, t90
+from postlib import run_folder
 
 NAMES = ["outp", "outn"]
 # case N of startup_tb: the code and VCTRL of most loss, code 15 at the
@@ -22,13 +23,7 @@ def measure(wave, what):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: startup.py [FOLDER]", file=sys.stderr)
-        return 2
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
+    folder = run_folder(arguments, "startup.py [FOLDER]")
     try:
         results = []
         for index, what in enumerate(CASES):

@@ -6,6 +6,7 @@ import sys
 
 from coverage import CoverageError, coverage, slope
 from envelope import WaveError, frequency, read_wrdata, settled
+from postlib import run_folder
 
 # the dwells of tune_tb, (code, VCTRL / VDD) each, after 300 ns of power-up
 SCHEDULE = ([(code, 0.0) for code in range(16)] + [(15, 0.25), (15, 0.5), (15, 0.75)]
@@ -47,13 +48,7 @@ def figures(found):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: tune.py [FOLDER]", file=sys.stderr)
-        return 2
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
+    folder = run_folder(arguments, "tune.py [FOLDER]")
     try:
         found = dwell_frequencies(read_wrdata(os.path.join(folder, "tune_wave"), ["outp", "outn"]))
         lines = figures(found)
