@@ -210,7 +210,7 @@ bank4 repeats the swcap unit 1, 2, 4 and 8 times (B0 to B3, B3 the MSB) in two r
 
 The resistance from a port to the farthest top plate in the R+C extraction fell from 3.06 Ω (P and N entered at the right end of the strips, one TopVia2 cut each) to 1.07 Ω, and the mean over the fifteen plates from 2.18 Ω to 0.71 Ω (DC solve of the extracted resistor network of P and of N, on the builds of commits 9e8a22b and 2bea575). By hand, the farthest P plate lies 91.4 µm along a 2 µm TopMetal1 strip from its trunk, 45.7 squares at 18 mΩ, 0.82 Ω, and four TopVia2 cuts at 1.1 Ω in parallel add 0.28 Ω, 1.10 Ω in all. At code 15 the series resistance of the buses costs loss as (ωC)²R, so the earlier buses added about 30 µS at ss_hot.
 
-The bank bench (bench/bank_tb.sch) takes the differential capacitance and parallel conductance at 2.44 GHz at all 16 codes. bench/bank_steps.py finds the largest error of any code against the straight line from code 0 to code 15, in % of the LSB, and bench/bank_loss.py gives the bank's share of the tank loss: the conductance of the worst code over the spiral's g_L at 2.44 GHz and 125 °C (447.0 µS, build/study/inductor/figures.txt), with the lowest code taken on a tie. Before: the runs on commit 9255aac (capacitance) and on commit 73b0b79 (branch bank_loss: the layout of commit 9e8a22b with the new bank bench, loss); after: the run on commit 2bea575.
+The bank bench (bench/bank_tb.sch) takes the differential capacitance and parallel conductance at 2.44 GHz at all 16 codes. bench/bank_steps.py finds the largest error of any code against the straight line from code 0 to code 15, in % of the LSB, and bench/bank_loss.py gives the bank's share of the tank loss: the conductance of the worst code over the spiral's g_L at 2.44 GHz and 125 °C (447.0 µS, build/study/inductor/figures.txt), with the lowest code taken on a tie. Before: the runs on commit 9255aac (capacitance) and on commit 73b0b79 (branch bank_loss: the layout of commit 9e8a22b with the new bank bench, loss; that branch did not come over into this repository when it was recovered, so the run can no longer be repeated from here); after: the run on commit 2bea575.
 
 | Figure | tt | ss_hot | ff_cold | fs | sf |
 |---|---|---|---|---|---|
