@@ -11,19 +11,12 @@ NON_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.IGNORECASE)
 
 def input_path(arguments, file_name, usage, what):
     """The file named on the command line, or file_name in signoff's run folder."""
-    if len(arguments) > 1:
-        print(f"usage: {usage}", file=sys.stderr)
-        sys.exit(2)
-    if arguments:
-        return arguments[0]
-    if os.environ.get("SIGNOFF_DIR"):
-        return os.path.join(os.environ["SIGNOFF_DIR"], file_name)
-    print(f"error: no {what} given and SIGNOFF_DIR is not set", file=sys.stderr)
-    sys.exit(1)
+    path = run_folder(arguments, usage, what)
+    return path if arguments else os.path.join(path, file_name)
 
 
-def run_folder(arguments, usage):
-    """The folder named on the command line, or signoff's run folder; exits with a message otherwise."""
+def run_folder(arguments, usage, what="folder"):
+    """The path named on the command line, or signoff's run folder; exits with a message otherwise."""
     if len(arguments) > 1:
         print(f"usage: {usage}", file=sys.stderr)
         sys.exit(2)
@@ -31,7 +24,7 @@ def run_folder(arguments, usage):
         return arguments[0]
     if os.environ.get("SIGNOFF_DIR"):
         return os.environ["SIGNOFF_DIR"]
-    print("error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+    print(f"error: no {what} given and SIGNOFF_DIR is not set", file=sys.stderr)
     sys.exit(1)
 
 
