@@ -113,6 +113,16 @@ build/bench/%.spice: bench/%.sch schematic/xschemrc $(wildcard schematic/*.sym)
 	$(XSCHEM) -o $(@D) $< > build/bench/$*.log 2>&1
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
 
+# QUARTER-STEP COPIES of the benches, for the one-off step checks of doc/vco.md
+# run through bench/outside_ci.toml; built on request, not by all
+.PHONY: quarter-steps
+quarter-steps: build/bench/osc_tb_quarter.spice build/bench/startup_tb_quarter.spice
+
+build/bench/%_quarter.spice: build/bench/%.spice
+	sed 's/^\( *tran\) 30p \(.*\) 30p$$/\1 7.5p \2 7.5p/' $< > $@.part
+	@grep -q '^ *tran 7.5p ' $@.part || { echo "no 30 ps tran line in $<"; exit 1; }
+	mv $@.part $@
+
 # STUDIES
 studies: build/study/body_lever/tables.md build/study/inductor/figures.txt
 

@@ -14,9 +14,20 @@ SETTLE_SHARE = 0.01
 SETTLE_S = 300e-9
 LEAST_PERIODS = 20
 BLOCKS = 6
+# a power-up that has not settled in its first window runs on to here: the
+# 2 us start-up limit and the settling span (design review R22)
+LAST_WINDOW_S = 2.3e-6
 
 
 class WaveError(Exception):
+    pass
+
+
+class NotRunning(WaveError):
+    pass
+
+
+class NotSettled(WaveError):
     pass
 
 
@@ -90,31 +101,32 @@ def periods(time, signal):
 
 
 def settled(time, diff, what, span=SETTLE_S):
-    """The periods of the last span of diff, after the oscillation test; raises WaveError for one that does not run."""
+    """The periods of the last span of diff, after the oscillation test; raises NotRunning or NotSettled
+    for one that fails it and WaveError for a span too short to judge."""
     # a window cut from a longer run may start up to one step after its edge
     if len(time) < 2 or time[-1] - time[0] < span - 1.5 * np.diff(time).max():
         raise WaveError(f"{what}: {(time[-1] - time[0]) * 1e9:.1f} ns of waveform, {span * 1e9:.0f} ns needed")
     window = time >= time[-1] - span
     if np.ptp(diff[window]) < LEAST_VPP:
-        raise WaveError(f"{what}: not running, {np.ptp(diff[window]):.3f} Vpp over the last {span * 1e9:.0f} ns, "
+        raise NotRunning(f"{what}: not running, {np.ptp(diff[window]):.3f} Vpp over the last {span * 1e9:.0f} ns, "
                         f"{LEAST_VPP} needed")
     table = periods(time[window], diff[window])
     if len(table) < LEAST_PERIODS:
-        raise WaveError(f"{what}: {len(table)} periods in the last {span * 1e9:.0f} ns, {LEAST_PERIODS} needed")
+        raise NotRunning(f"{what}: {len(table)} periods in the last {span * 1e9:.0f} ns, {LEAST_PERIODS} needed")
     # the envelope is judged on the means of six equal parts of the window:
     # the period-by-period peak-to-peak of a clipped waveform sampled at
     # 10 to 30 ps beats with the step by up to 2%, and the means do not
     blocks = [table[(table[:, 0] >= time[-1] - span + k * span / BLOCKS)
                     & (table[:, 0] < time[-1] - span + (k + 1) * span / BLOCKS), 2] for k in range(BLOCKS)]
     if any(len(block) == 0 for block in blocks):
-        raise WaveError(f"{what}: a part of the last {span * 1e9:.0f} ns holds no whole period")
+        raise NotSettled(f"{what}: a part of the last {span * 1e9:.0f} ns holds no whole period")
     means = [block.mean() for block in blocks]
     final = means[-1]
     if final < LEAST_VPP:
-        raise WaveError(f"{what}: final envelope {final:.3f} Vpp, {LEAST_VPP} needed")
+        raise NotRunning(f"{what}: final envelope {final:.3f} Vpp, {LEAST_VPP} needed")
     moved = max(means) - min(means)
     if moved > SETTLE_SHARE * final:
-        raise WaveError(f"{what}: envelope moved {moved * 1e3:.1f} mV over the last {span * 1e9:.0f} ns, "
+        raise NotSettled(f"{what}: envelope moved {moved * 1e3:.1f} mV over the last {span * 1e9:.0f} ns, "
                         f"more than {100 * SETTLE_SHARE:g}% of {final:.3f} Vpp")
     return table
 
@@ -133,6 +145,24 @@ def t90(table, final):
     if not len(reached):
         raise WaveError(f"the envelope never reaches 90% of {final:.3f} Vpp")
     return table[reached[0], 1]
+
+
+def power_up(time, diff, what):
+    """t90 in s of a power-up from t = 0, its settled envelope, its settled period table and None;
+    or, where it has not settled by LAST_WINDOW_S, that time as a lower bound, None, None and
+    the reason. Raises WaveError for a waveform that cannot be read, and for a run that stopped
+    short of LAST_WINDOW_S without settling."""
+    if len(time) < 2 or time[0] > np.diff(time).max():
+        raise WaveError(f"{what}: the waveform does not start at t = 0")
+    try:
+        table = settled(time, diff, what)
+    except (NotRunning, NotSettled) as reason:
+        if time[-1] < LAST_WINDOW_S * (1 - 1e-6):
+            raise WaveError(f"the run stopped at {time[-1] * 1e9:.1f} ns, short of {LAST_WINDOW_S * 1e6:g} us, "
+                            f"unsettled: {reason}") from None
+        return LAST_WINDOW_S, None, None, reason
+    final = table[table[:, 0] >= time[-1] - SETTLE_S / BLOCKS, 2].mean()
+    return t90(periods(time, diff), final), final, table, None
 
 
 def pick(values, sense):

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Steady oscillation of the VCO at code 0 and code 15, each with VCTRL at 0 and at VDD. VDD ramps from 0 in 50 ns, and a current
-pulse across the tank at 60 ns kicks it by a few mV. Cdiv on each output stands in for the div2 clock input, 8 fF to VSS a side
-(4 fF differential, the prescaler allowance of the sizing). Each case writes OUTP, OUTN, VB1, VB2, VT and the supply current from
-0.1 to 0.5 us to osc_caseN in the run folder, and bench/osc.py measures the last 300 ns.} 40 -300 0 0 0.3 0.3 {}
+T {Power-up and steady oscillation of the VCO at code 0 and code 15, each with VCTRL at 0 and at VDD. VDD ramps from 0 in 50 ns,
+and a current pulse across the tank at 60 ns kicks it by a few mV. Cdiv on each output stands in for the div2 clock input, 8 fF
+to VSS a side (4 fF differential, the prescaler allowance of the sizing). Each case writes OUTP, OUTN, VB1, VB2, VT and the supply
+current from t = 0 to osc_caseN in the run folder, and bench/osc.py takes t90 from t = 0 and the steady figures over the last 300 ns.} 40 -300 0 0 0.3 0.3 {}
 C {devices/vsource.sym} 100 0 0 0 {name=Vdd value="pwl(0 0 50n \{vdd\})"}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l1 lab=vdd}
 C {devices/gnd.sym} 100 30 0 0 {name=l2 lab=0}
@@ -43,8 +43,11 @@ C {devices/lab_pin.sym} 1000 30 0 0 {name=l25 lab=outp}
 C {devices/code_shown.sym} 40 200 0 0 {name=control only_toplevel=true value="
 .param bits=0 vfrac=0
 .control
-* FOUR CASES: CODE 0 AND 15, VCTRL AT 0 AND VDD
-* The time step is bounded at 10 ps, 40 points a period at 2.5 GHz; only the last 400 ns are kept.
+* FOUR POWER-UPS: CODE 0 AND 15, VCTRL AT 0 AND VDD
+* The step is bounded at 30 ps, which holds amplitude, current and t90
+* against a quarter of it (doc/vco.md). As in startup_tb, a run pauses at
+* 500 ns and goes on to 2.3 us only where the rms of OUTP - OUTN in six parts
+* of the last 300 ns spreads by more than 0.5%.
 foreach case 0 1 2 3
   let index = $case
   let bits = floor(index/2)
@@ -53,7 +56,27 @@ foreach case 0 1 2 3
   alterparam vfrac = $&vfrac
   reset
   save v(outp) v(outn) v(vb1) v(vb2) v(vt) i(vdd)
-  tran 10p 0.5u 0.1u 10p
+  delete all
+  stop when time > 500n
+  tran 30p 2.3u 0 30p
+  let diff = v(outp) - v(outn)
+  let least = 1e3
+  let most = 0
+  foreach start 200n 250n 300n 350n 400n 450n
+    let from = $start
+    let to = from + 50n
+    meas tran part rms diff from=$&from to=$&to > /dev/null
+    if part < least
+      let least = part
+    end
+    if part > most
+      let most = part
+    end
+  end
+  if most - least > 0.005 * part or part < 0.14
+    delete all
+    resume
+  end
   wrdata osc_case$case v(outp) v(outn) v(vb1) v(vb2) v(vt) i(vdd)
 end
 .endc

@@ -1,4 +1,4 @@
-# The start-up post-processing on synthetic power-ups: t90 of a clean start, and the runs it must refuse.
+# The start-up post-processing on synthetic power-ups: t90 in either window, the window end as a lower bound, and the runs it must refuse.
 source [file join [file dirname [info script]] lib.tcl]
 
 set post [file join $root bench startup.py]
@@ -14,18 +14,38 @@ proc startup {kind} {
     return [list $code $output]
 }
 
-# hand value: 100 ns + 50 ns ln 10, one period is 1 ns
-lassign [startup clean] code output
-set hand [expr {0.1 + 0.05 * log(10.0)}]
-if {$code || [catch {printed $output t90_us} t90]} {
-    check "startup clean start" 0 "exit $code: [string range $output 0 200]"
-} else {
-    check "startup clean start within one period of the hand t90" [expr {abs($t90 - $hand) <= 1e-3}] \
-        "t90 $t90 us, hand $hand us"
+# t90 printed within one period (1 ns) of the hand value
+proc timed {name kind hand} {
+    lassign [startup $kind] code output
+    if {$code || [catch {printed $output t90_us} t90]} {
+        check "startup $name" 0 "exit $code: [string range $output 0 200]"
+        return
+    }
+    check "startup $name" [expr {abs($t90 - $hand) <= 1e-3}] "t90 $t90 us, hand $hand us"
 }
 
-foreach {kind pattern} {never {not running} growing {envelope moved} squeg {envelope moved}} {
+# hand values: start + 20 ns ln 10
+timed "clean start in the first window" clean [expr {0.06 + 0.02 * log(10.0)}]
+timed "start that settles only in the second window" late [expr {1.2 + 0.02 * log(10.0)}]
+
+# not settled by 2.3 us: the window end, which fails the 2 us row
+foreach kind {never growing squeg} {
     lassign [startup $kind] code output
-    check "startup $kind fails" [expr {$code && [regexp -line "^error: .*$pattern" $output]
+    if {$code || [catch {printed $output t90_us} t90]} {
+        check "startup $kind prints a lower bound" 0 "exit $code: [string range $output 0 200]"
+        continue
+    }
+    check "startup $kind prints the window end, past the 2 us row" [expr {$t90 == 2.3 && $t90 > 2}] "t90 $t90 us"
+}
+
+# void: an unreadable waveform, and a run stopped at the pause unsettled
+foreach {kind pattern} {
+    garbled {garbled line}
+    missing {missing waveform}
+    late_start {does not start at t = 0}
+    stopped_unsettled {stopped at 500.0 ns}
+} {
+    lassign [startup $kind] code output
+    check "startup $kind is refused" [expr {$code && [regexp -line "^error: .*$pattern" $output]
         && ![regexp -line {^\s*\w+\s*=} $output]}] "exit $code: [string range $output 0 200]"
 }

@@ -1,23 +1,38 @@
 #!/usr/bin/env python3
-# usage: startup_waves.py FOLDER KIND: writes startup_case0..2 as the start-up bench does, for tests/startup.test.
-# A 1 GHz oscillation around 0.5 V, 20 points a period over 1 us; a clean
-# start grows as 1.0 (1 - exp(-(t - 100 ns) / 50 ns)) Vpp, so t90 is
-# 100 ns + 50 ns ln 10 = 215.13 ns.
+# usage: startup_waves.py FOLDER KIND: writes startup_wave as the start-up bench does, for tests/startup.test.
+# A 1 GHz oscillation around 0.5 V, 20 points a period. A clean start grows
+# as 1.0 (1 - exp(-(t - 60 ns) / 20 ns)) Vpp and stops at the 500 ns pause,
+# so t90 is 60 ns + 20 ns ln 10 = 106.05 ns; a late one starts at 1.2 us and
+# runs on to 2.3 us, t90 1.24605 us.
 
 import os
 import sys
 
 import numpy as np
 
-T0, TAU, FINAL = 100e-9, 50e-9, 1.0
+TAU, FINAL = 20e-9, 1.0
+FIRST, LAST = 500e-9, 2.3e-6
+
+# kind: start of growth, end of the waveform
+KINDS = {
+    "clean": (60e-9, FIRST),
+    "late": (1.2e-6, LAST),
+    "never": (None, LAST),
+    "growing": (None, LAST),
+    "squeg": (60e-9, LAST),
+    "stopped_unsettled": (None, FIRST),
+    "garbled": (60e-9, FIRST),
+    "missing": (60e-9, FIRST),
+    "late_start": (60e-9, FIRST),
+}
 
 
-def envelope(time, kind):
-    grown = FINAL * (1 - np.exp(-np.clip(time - T0, 0, None) / TAU))
+def envelope(time, kind, start):
     if kind == "never":
         return 1e-3 * np.exp(-time / TAU)
-    if kind == "growing":
-        return FINAL * np.clip(time / 1.2e-6, 0, None)
+    if kind in ("growing", "stopped_unsettled"):
+        return FINAL * np.clip(time / 2.5e-6, 0, None)
+    grown = FINAL * (1 - np.exp(-np.clip(time - start, 0, None) / TAU))
     if kind == "squeg":
         return grown * (1 + 0.1 * np.sin(2 * np.pi * 5e6 * time))
     return grown
@@ -25,12 +40,17 @@ def envelope(time, kind):
 
 def main(folder, kind):
     os.makedirs(folder, exist_ok=True)
-    time = np.arange(0, 1e-6, 50e-12)
-    half = envelope(time, kind) / 4 * np.sin(2 * np.pi * 1e9 * time)
-    for index in range(3):
-        with open(os.path.join(folder, f"startup_case{index}"), "w") as handle:
-            for t, h in zip(time, half):
-                handle.write(f"{t:.6e} {0.5 + h:.6e} {t:.6e} {0.5 - h:.6e}\n")
+    start, end = KINDS[kind]
+    time = np.arange(0, end + 1e-12, 50e-12)
+    half = envelope(time, kind, start) / 4 * np.sin(2 * np.pi * 1e9 * time)
+    if kind == "late_start":
+        time, half = time[time >= 20e-9], half[time >= 20e-9]
+    if kind == "missing":
+        return
+    with open(os.path.join(folder, "startup_wave"), "w") as handle:
+        np.savetxt(handle, np.column_stack([time, 0.5 + half, time, 0.5 - half]), fmt=["%.7e", "%.6e"] * 2)
+        if kind == "garbled":
+            handle.write("5.0e-7 0.5 0.5\n")
 
 
 if __name__ == "__main__":
