@@ -34,11 +34,12 @@ Design review of the first plan
        under 1% over its last 300 ns, otherwise the measure fails. Start-up
        runs for 4 µs.
      - bench/envelope.py under bench/osc.py, bench/startup.py and
-       bench/tune.py; tests/startup.test (a core that never starts, one
-       still growing, one that squegs fail; t90 of a clean start within one
-       period), tests/osc.test and tests/tune.test (a dead dwell fails);
-       the start-up and tune benches run outside CI for now:
-       plan:bench:startup, plan:bench:tune
+       bench/tune.py; tests/startup.test (t90 of a clean start within one
+       period; a core that never starts, one still growing and one that
+       squegs print 2.3 µs, past the 2 µs row, see R22), tests/osc.test
+       (a core that does not run is refused) and tests/tune.test (a dead
+       dwell is refused); the start-up and osc rows run in CI on the
+       schematic; the tune bench runs outside CI for now: plan:bench:tune
    * - R2
      - M5 and M6 pass the low output to VB2, so the loop settles at about
        0.39 V of forward bias at ss_hot and gives no help at t = 0, while
@@ -49,7 +50,8 @@ Design review of the first plan
        osc bench prints VB1, VB2 and both forward biases.
      - body-lever study (doc/body-lever.md, tests/body_lever.test for
        Eq. 3) and the iso bench rows on the extracted pair_n_iso; the osc
-       bench is not built yet: plan:bench:osc, vco:spec:body_fwd_n,
+       bench prints VB1, VB2, VT and both forward biases (doc/vco.md), met
+       on the schematic, on the layout not yet: vco:spec:body_fwd_n,
        vco:spec:body_fwd_p
    * - R3
      - From ss_hot to ff_cold each device gains 0.3 V of overdrive and
@@ -91,10 +93,11 @@ Design review of the first plan
        `[spice]` sets rshunt = 1e12, and each is first confirmed with
        ``signoff run --only spec`` on a patched copy.
      - c2_disconnected is planted in the schematic (signoff/vco.toml) and
-       voids the osc run, see R13; its generator half and msb_gate_open are
-       not built yet: plan:fault:c2_disconnected_generator,
-       plan:fault:msb_gate_open; rshunt = 1e12 is set in
-       signoff/primitives.toml and signoff/vco.toml
+       fails the row hold_ripple_vb2, see R13 and R19; its generator half
+       and msb_gate_open are not built yet:
+       plan:fault:c2_disconnected_generator, plan:fault:msb_gate_open;
+       rshunt = 1e12 is set in signoff/primitives.toml and
+       signoff/vco.toml
    * - R7
      - Trnoise densities taken from the same F and R_p as the Leeson figure
        move with it, and a short run holds too few intervals to resolve
@@ -112,9 +115,10 @@ Design review of the first plan
      - A budget of 100 CPU-minutes for the whole of .ci/run, timed pinned
        to two CPUs, one tune transient per corner, start-up at a 30 ps step
        checked once against 15 ps.
-     - with the primitives alone .ci/run took 128 s pinned to two CPUs
-       (taskset -c 0,1, commit f045981); the VCO benches are not built yet:
-       plan:ci:budget
+     - .ci/run pinned to two CPUs with the osc and start-up benches,
+       startup_mc and their faults on the schematic took 26 min 14 s
+       (commit 21ebeee, the budget table of doc/vco.md); the tune bench is
+       not in CI yet: plan:ci:budget; see R20 and R23
    * - R9
      - A CML latch with its clock pair on the tank common mode and no
        current source has no clock path and no bias, and its current
@@ -176,13 +180,12 @@ Design review of the changed plan
      - The osc bench fails its measure unless VB1 and VB2 follow the output
        peaks within a stated error and ripple; the fault is confirmed on a
        patched copy and listed as a miss if it still cannot fail.
-     - bench/osc.py refuses a run whose VB2 or VB1 is more than 100 mV off
-       the peaks or ripples by more than 50 mV, tested in tests/osc.test;
-       the fault c2_disconnected (signoff/vco.toml) voids the osc run at
-       all six corners on the schematic (VB2 ripples 166 mV at tt), which
-       signoff reports as an error and not as a catch:
-       vco:faults:c2_disconnected; the generator half:
-       plan:fault:c2_disconnected_generator
+     - bench/osc.py prints the hold error and ripple of VB1 and VB2, held
+       by our rows hold_error_* (100 mV) and hold_ripple_* (50 mV), tested
+       in tests/osc.test; the fault c2_disconnected fails hold_ripple_vb2
+       at all six corners on the schematic (86 to 230 mV), see R19; the
+       amplitude row cannot fail on it (1.8 Vpp without C2, doc/vco.md);
+       the generator half: plan:fault:c2_disconnected_generator
    * - R14
      - The SRF rule needs 5.267 GHz and the model gives 5.339 GHz at 1.1 L,
        a 1.4% margin, while the spiral bench accepts 5% between model and
@@ -239,7 +242,10 @@ Design review of the head source
      - The start-up bench runs at each corner at the codes that set
        band_low and band_high and at the code of most loss, and a band edge
        counts only where that power-up succeeds.
-     - not built yet: plan:bench:startup, plan:bench:tune
+     - the osc bench's four power-ups (codes 0 and 15 at both VCTRL
+       ends) give t90 under our row startup_osc, met on the schematic
+       (doc/vco.md); the start-up bench runs at code 15, VCTRL = VDD, the
+       slowest start; the tune bench is not in CI yet: plan:bench:tune
    * - R18
      - 6/24 µm at ss_hot starts in 0.08 µs because the head source fixes
        the current, and at ss_cold it never starts.
@@ -247,7 +253,10 @@ Design review of the head source
      - The fault is caught by spec:startup at ss_cold, the ss_hot
        expectation is listed as a miss with these figures, and it is
        confirmed again once the forward bias of R16 is built.
-     - not built yet: plan:fault:pair_width_halved
+     - the fault pair_width_halved (signoff/vco.toml) runs on every CI
+       run; the half-width core starts at every corner on the schematic,
+       0.308 µs at ss_cold, so it is a listed miss:
+       vco:faults:pair_width_halved
 
 Second reading of the plan
 --------------------------
@@ -276,8 +285,7 @@ Cases 2 and 3 were simulated on the kit's device models in bench/review
      - Eq. 6 at code 15 in sizing/size.tcl; the osc bench at codes 0
        and 15 with VCTRL at both ends, each figure at its worst case
        (tests/osc.test); the start-up bench at code 15 with the VCTRL of
-       the lowest frequency, run outside CI (doc/vco.md):
-       plan:case:code15_startup
+       the lowest frequency, both in CI on the schematic (doc/vco.md)
    * - case 2
      - A varactor with its n-well on VCTRL reverses the tuning slope: one
        10 µm PMOS falls from 29.7 to 20.8 fF as VCTRL goes from 0 to 0.40 V
@@ -313,3 +321,168 @@ Cases 2 and 3 were simulated on the kit's device models in bench/review
      - bench/osc.py with its bounds (100 mV, 50 mV), tested in
        tests/osc.test: VB2 stuck at VSS, VB1 101 mV off, 51 mV of ripple
        each fail; see R13 for the fault
+
+Review of the landed VCO schematic and benches
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Without C2, VB2 ripples 94 to 220 mV and osc.py exits with an
+       error at all six corners, so the run is void, and a void is no
+       catch.
+     - serious
+     - The hold error and ripple of VB1 and VB2 are printed in every osc
+       case and held by rows of our own (100 mV, 50 mV), and a run is void
+       only where no figure can be measured.
+     - bench/osc.py and the rows hold_error_vb1, hold_error_vb2,
+       hold_ripple_vb1 and hold_ripple_vb2 (signoff/vco.toml);
+       tests/osc.test (99 and 101 mV, 49 and 51 mV on each node printed,
+       the worst case in both orders, a dead core refused); the fault
+       c2_disconnected fails hold_ripple_vb2 at every corner (doc/vco.md)
+   * - R20
+     - A 4 µs power-up at 30 ps costs 143 s of one core, so three
+       start-up cases at six corners, 30 samples and the half-width fault
+       need about 300 CPU-minutes, and 250 ns tune dwells still fail the
+       1% amplitude test.
+     - serious
+     - One start-up case in a first window of at most 1 µs, the band-edge
+       power-ups in the osc bench, a tune dwell judged on its frequency and
+       each bench at the largest step that holds its figures, the VCO
+       benches on the schematic within 45 minutes of .ci/run on two CPUs.
+     - the start-up bench at one case with a 500 ns first window, the osc
+       bench at 30 ps, each checked against a quarter of its step
+       (doc/vco.md, Step checks); .ci/run pinned to two CPUs in 26 min 14 s
+       with them (doc/vco.md, CI budget); the tune bench: plan:bench:tune
+   * - R21
+     - The model's effective differential capacitance at the pick is
+       60 fF, and nothing independent checks it; twice that would lower
+       the top code's frequency by several percent.
+     - serious
+     - A segmented netlist of the drawn winding is the second calculation,
+       and the budget takes the larger capacitance until the two agree.
+     - not built yet: plan:study:spiral_segmented
+
+Review of the changed sections
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The start-up bench prints t90 only for an envelope settled inside a
+       window of at most 1 µs, so a start at 1.5 µs, or none, voids the
+       run and can never fail the 2 µs row.
+     - serious
+     - Where the first window has not settled, the same control block runs
+       on to 2.3 µs and prints t90, or the window end as a lower bound that
+       fails the row; the osc power-ups do the same under a row of our own.
+     - the pause at 500 ns and the run on to 2.3 µs in bench/startup_tb.sch
+       and bench/osc_tb.sch, power_up in bench/envelope.py;
+       tests/startup.test and tests/osc.test (a start settled only in the
+       second window gives its t90; one that never settles prints 2.3 µs;
+       an unreadable waveform and a run stopped unsettled are refused)
+   * - R23
+     - The plan's counts come to 43 CPU-minutes on the schematic but at
+       least 147 on an extracted netlist, 73 minutes on two cores before
+       DRC, LVS and extraction.
+     - serious
+     - The reduced extracted VCO runs at most 1.5 times the schematic's
+       cost per simulated ns, and .ci/run is timed on two CPUs on the
+       extracted netlists before the counts are frozen.
+     - the schematic's cost per simulated ns of each bench in the budget
+       table of doc/vco.md; the extracted VCO is not built yet:
+       plan:note:extract_rc, plan:ci:budget
+   * - R24
+     - A segmented netlist with 72 fF against the model's 60 fF moves the
+       SRF by 8.7% and L_eff by 4.9%, inside a 10% test, while the band top
+       falls 2.2%.
+     - serious
+     - The two calculations are compared on the effective capacitance, more
+       than 3 fF above the model is carried into the model's subcircuit,
+       and Magic's TopMetal2 capacitance is checked by hand.
+     - not built yet: plan:study:spiral_segmented
+   * - R26
+     - 400 trnoise intervals give a relative standard error of 0.297 dB,
+       on the 0.3 dB bar itself.
+     - moderate
+     - At least 1,000 intervals, the standard error printed and held by a
+       row of our own.
+     - not built yet: plan:bench:pn
+
+Review of the VCO assembled from extracted primitives
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - At ff_cold, code 0, VCTRL 0 the VCO assembled from the extracted
+       primitives runs at 2.576 GHz against 3.006 GHz on the schematic,
+       about 72 fF more, 3% under band_high at 1.1 L.
+     - serious
+     - The cold bias may rise to 0.5 V at -40 °C with the junction current
+       stated at each corner, and the tank is re-planned on the extracted
+       primitives before the VCO is laid out.
+     - not built yet: plan:sizing:band_top
+
+Review of the band-top re-plan
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - A 12/24 µm pair holds 61.2 fF split into fingers against 50.2 fF as
+       one instance with ng fingers, about 2.1% of frequency at the top.
+     - serious
+     - The device form is settled against an independent figure before any
+       merge, and each band edge takes the worse form until then.
+     - not built yet: plan:note:extract_rc
+   * - R29
+     - Magic writes plain capacitors and resistors, so wcs moves only the
+       MIM, and a tank route reads about 35% low at 125 °C.
+     - serious
+     - Our extraction writes kept capacitors times cap_cpara and metal
+       resistors with the kit's coefficient, and one wcs run confirms it.
+     - not built yet: plan:note:extract_rc
+   * - R30
+     - At 125 °C the PSP junction and the kit's diode model differ by 1.5
+       to 2.7 times, so a hand check between them cannot catch a factor
+       of 2.
+     - moderate
+     - The hand value comes from PSP's own junction parameters at 27 and
+       125 °C, with a stated bound for the vertical bipolars.
+     - not built yet: plan:sizing:band_top
+   * - R31
+     - Letting corebias_fwd_*_cold follow a cold bias of 0.5 V would
+       revise a limit of our own.
+     - moderate
+     - The rows stay, a bias above them is printed as a miss with its
+       reason, and new rows of our own hold the junction current.
+     - not built yet: plan:sizing:band_top
