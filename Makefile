@@ -89,7 +89,8 @@ build/checks/%.ring.txt: build/gds/%.gds layout/checks/ring_shield.drc
 	mv $@.part $@
 
 # SCHEMATIC NETLISTS
-build/netlist/%.spice: schematic/%.sch sizing/sizes.spice schematic/xschemrc
+# a netlist holds the subcircuits of every schematic below it, so it follows them all
+build/netlist/%.spice: schematic/%.sch $(wildcard schematic/*.sch schematic/*.sym) sizing/sizes.spice schematic/xschemrc
 	@mkdir -p $(@D) build/xschem/$*
 	@mkdir -p $${HOME:-/tmp}/.xschem
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/xschem/$* $< > build/xschem/$*/xschem.log 2>&1
@@ -116,11 +117,17 @@ build/bench/%.spice: bench/%.sch schematic/xschemrc $(wildcard schematic/*.sym)
 # QUARTER-STEP COPIES of the benches, for the one-off step checks of doc/vco.md
 # run through bench/outside_ci.toml; built on request, not by all
 .PHONY: quarter-steps
-quarter-steps: build/bench/osc_tb_quarter.spice build/bench/startup_tb_quarter.spice
+quarter-steps: build/bench/osc_tb_quarter.spice build/bench/startup_tb_quarter.spice build/bench/tune_tb_quarter.spice
 
 build/bench/%_quarter.spice: build/bench/%.spice
 	sed 's/^\( *tran\) 30p \(.*\) 30p$$/\1 7.5p \2 7.5p/' $< > $@.part
 	@grep -q '^ *tran 7.5p ' $@.part || { echo "no 30 ps tran line in $<"; exit 1; }
+	mv $@.part $@
+
+# the tune bench extrapolates from 10 and 20 ps; its copy runs 2.5 and 5 ps
+build/bench/tune_tb_quarter.spice: build/bench/tune_tb.spice
+	sed 's/^tran 10p \(.*\) 10p$$/tran 2.5p \1 2.5p/; s/^tran 20p \(.*\) 20p$$/tran 5p \1 5p/' $< > $@.part
+	@test $$(grep -cE '^tran (2.5|5)p ' $@.part) -eq 2 || { echo "no 10 and 20 ps tran lines in $<"; exit 1; }
 	mv $@.part $@
 
 # STUDIES

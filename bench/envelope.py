@@ -113,22 +113,33 @@ def settled(time, diff, what, span=SETTLE_S):
     table = periods(time[window], diff[window])
     if len(table) < LEAST_PERIODS:
         raise NotRunning(f"{what}: {len(table)} periods in the last {span * 1e9:.0f} ns, {LEAST_PERIODS} needed")
-    # the envelope is judged on the means of six equal parts of the window:
-    # the period-by-period peak-to-peak of a clipped waveform sampled at
-    # 10 to 30 ps beats with the step by up to 2%, and the means do not
-    blocks = [table[(table[:, 0] >= time[-1] - span + k * span / BLOCKS)
-                    & (table[:, 0] < time[-1] - span + (k + 1) * span / BLOCKS), 2] for k in range(BLOCKS)]
+    # The movement is judged on the rms of six equal parts of the window, as
+    # the benches' control blocks judge it. The parabola through a clipped
+    # peak sampled at 30 ps is off by up to 1.2% with the phase of the
+    # samples, and where the oscillation locks to the step, as it did at
+    # ff_cold without C2, that bias moves a part's mean peak-to-peak by 1.3%.
+    edges = time[-1] - span + np.arange(BLOCKS + 1) * span / BLOCKS
+    blocks = [table[(table[:, 0] >= a) & (table[:, 0] < b), 2] for a, b in zip(edges[:-1], edges[1:])]
     if any(len(block) == 0 for block in blocks):
         raise NotSettled(f"{what}: a part of the last {span * 1e9:.0f} ns holds no whole period")
-    means = [block.mean() for block in blocks]
-    final = means[-1]
+    final = blocks[-1].mean()
     if final < LEAST_VPP:
         raise NotRunning(f"{what}: final envelope {final:.3f} Vpp, {LEAST_VPP} needed")
-    moved = max(means) - min(means)
-    if moved > SETTLE_SHARE * final:
-        raise NotSettled(f"{what}: envelope moved {moved * 1e3:.1f} mV over the last {span * 1e9:.0f} ns, "
-                        f"more than {100 * SETTLE_SHARE:g}% of {final:.3f} Vpp")
+    levels = [rms(time, diff, a, b) for a, b in zip(edges[:-1], edges[1:])]
+    moved = (max(levels) - min(levels)) / levels[-1]
+    if moved > SETTLE_SHARE:
+        raise NotSettled(f"{what}: envelope moved {100 * moved:.2f}% over the last {span * 1e9:.0f} ns, "
+                         f"more than {100 * SETTLE_SHARE:g}%, by the rms of its parts")
     return table
+
+
+def rms(time, signal, start, end):
+    """Rms of signal from start to end, by the trapezoidal rule on the samples inside."""
+    inside = (time >= start) & (time <= end)
+    t, x = time[inside], signal[inside] - signal[inside].mean()
+    if len(t) < 2:
+        raise WaveError(f"no samples from {start * 1e9:.1f} to {end * 1e9:.1f} ns")
+    return math.sqrt(np.trapezoid(x * x, t) / (t[-1] - t[0]))
 
 
 def frequency(table):

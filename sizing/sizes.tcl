@@ -14,7 +14,7 @@ set sizes {
     pair_n {type nmos w 1.0 l 0.13 nf 12 rows 2}
     pair_p {type pmos w 1.0 l 0.13 nf 24 rows 2}
     swcap  {cap 4.3 w 2.0 l 0.13 nf 7 rl 8 rnx 4}
-    bank4  {w 1.0 l 0.13 nf 1}
+    bank4  {w 4.0 l 0.13 nf 1}
     varactor {type pmos w 1.0 l 0.3 nf 20 rows 2}
     spiral {n 6 w 10 s 5 d_out 360}
     corebias {w 1.0 l 0.5 src 80 ref 4 bias 1 rb_l 20 rb_nx 3

@@ -14,19 +14,28 @@ proc startup {kind} {
     return [list $code $output]
 }
 
-# t90 printed within one period (1 ns) of the hand value
+# t90 printed within one and a half periods (1.5 ns) of the hand value: it is the end
+# of the first period whose peaks reach 90%
 proc timed {name kind hand} {
     lassign [startup $kind] code output
     if {$code || [catch {printed $output t90_us} t90]} {
         check "startup $name" 0 "exit $code: [string range $output 0 200]"
         return
     }
-    check "startup $name" [expr {abs($t90 - $hand) <= 1e-3}] "t90 $t90 us, hand $hand us"
+    check "startup $name" [expr {abs($t90 - $hand) <= 1.5e-3}] "t90 $t90 us, hand $hand us"
 }
 
 # hand values: start + 20 ns ln 10
 timed "clean start in the first window" clean [expr {0.06 + 0.02 * log(10.0)}]
 timed "start that settles only in the second window" late [expr {1.2 + 0.02 * log(10.0)}]
+
+# the 1% settling test on the rms of six parts, just inside and just past it
+# the settled envelope is the mean of the last part, 1 + 0.0103 * 275/300
+timed "envelope moving 0.85% in the last 300 ns settles" moved_085 \
+    [expr {0.06 - 0.02 * log(1.0 - 0.9 * (1.0 + 0.0103 * 275.0 / 300.0))}]
+lassign [startup moved_115] code output
+check "startup envelope moving 1.15% in the last 300 ns is not settled" \
+    [expr {!$code && ![catch {printed $output t90_us} t90] && $t90 == 2.3}] "exit $code: [string range $output 0 200]"
 
 # not settled by 2.3 us: the window end, which fails the 2 us row
 foreach kind {never growing squeg} {

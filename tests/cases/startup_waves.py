@@ -24,7 +24,12 @@ KINDS = {
     "garbled": (60e-9, FIRST),
     "missing": (60e-9, FIRST),
     "late_start": (60e-9, FIRST),
+    "moved_085": (60e-9, LAST),
+    "moved_115": (60e-9, LAST),
 }
+# growth over the last 300 ns that spreads the rms of its six parts by 0.85%
+# and by 1.15% of the last part
+LAST_GROWTH = {"moved_085": 0.0103, "moved_115": 0.0140}
 
 
 def envelope(time, kind, start):
@@ -33,6 +38,8 @@ def envelope(time, kind, start):
     if kind in ("growing", "stopped_unsettled"):
         return FINAL * np.clip(time / 2.5e-6, 0, None)
     grown = FINAL * (1 - np.exp(-np.clip(time - start, 0, None) / TAU))
+    if kind in LAST_GROWTH:
+        return grown * (1 + LAST_GROWTH[kind] * np.clip((time - (LAST - 300e-9)) / 300e-9, 0, 1))
     if kind == "squeg":
         return grown * (1 + 0.1 * np.sin(2 * np.pi * 5e6 * time))
     return grown
