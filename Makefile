@@ -31,12 +31,14 @@ checks: $(RING_REPORTS)
 netlists: $(NETLISTS) build/sim/vco.spice
 benches: $(DECKS)
 
-# $(call generate,GENERATOR,CELL,COMMAND,OUT): run a Magic generator in its own folder
+# $(call generate,GENERATOR,CELL,COMMAND,OUT): run a Magic generator in its
+# own folder and collect the shape record that it writes beside OUT
 define generate
-	@mkdir -p $(@D) build/magic/$(2)
+	@mkdir -p $(@D) build/magic/$(2) build/shapes
 	cd build/magic/$(2) && echo "$(3) -gds $(CURDIR)/$(4)" | \
 		$(MAGIC) $(CURDIR)/layout/$(1) > magic.log 2>&1 || \
 		{ tail -5 magic.log; exit 1; }
+	mv $(4).shape build/shapes/$(2).shape
 endef
 
 # LAYOUT
@@ -69,6 +71,14 @@ build/gds/corebias.gds: layout/corebias.tcl layout/pair.tcl layout/swcap.tcl lay
 	$(call generate,corebias.tcl,corebias,corebias::main -name corebias $$(tclsh $(CURDIR)/sizing/args.tcl corebias),$@.magic)
 	$(PYTHON_EXE) layout/post/extblock.py $@.magic $@
 	rm $@.magic
+
+# SHAPE RECORDS
+# Run on request, not by all: this rewrites the committed records of
+# tests/cases from the build, on purpose, with a generator change that moves
+# a pin, the box or the area.
+.PHONY: shape-records
+shape-records: layouts
+	cp $(CELLS:%=build/shapes/%.shape) tests/cases/
 
 # OWN EXTRACTION of cells that hold the spiral
 extractions: build/extract/spiral.spice

@@ -1,18 +1,15 @@
-# 4-bit binary bank of swcap units, two rows around a bus channel, one bias driver a bit.
-# magic -dnull -noconsole -rcfile $RC layout/bank.tcl <<< "bank::main -name bank4 -w 1 -l 0.13 -nf 1 -unit_cap 4.3 ... -gds build/gds/bank4.gds"
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here swcap.tcl]
 
 namespace eval bank {
     # the unit takes swcap's own arguments, prefixed with unit_
-    variable spec {
+    variable spec [subst -nocommands {
         name     {text}
-        w        {real 0.6 10}
+        w        {real $draw::finger_floor 10}
         l        {real 0.13 2}
         nf       {int 1 8}
         gds      {text}
-    }
+    }]
     # slots of the two rows, bit number or E for the empty slot; every bit
     # but the LSB has its centroid on the middle of the array
     variable rows {
@@ -46,7 +43,10 @@ proc bank::options {argv} {
         }
     }
     set options [args::parse $spec $own]
-    set unit_options [swcap::options [concat $unit -name swcap -gds none]]
+    # the unit's refusals name its arguments as the bank takes them
+    if {[catch {swcap::options [concat $unit -name swcap -gds none]} unit_options]} {
+        error [regsub -all {argument -(\w+)} $unit_options {argument -unit_\1}]
+    }
     return [list $options $unit_options]
 }
 
@@ -61,7 +61,8 @@ proc bank::build {options unit_options} {
     set unit [dict get $unit_options name]
     set geo [swcap::draw $unit_options]
     lassign [dict get $geo ring] ux1 uy1 ux2 uy2
-    set pitch [expr {$ux2 - $ux1 - 0.3}]
+    # neighbouring units share a side of their substrate rings
+    set pitch [expr {$ux2 - $ux1 - $draw::tie_width}]
     set slots [llength [lindex $rows 0]]
 
     load $name
@@ -144,19 +145,22 @@ proc bank::build {options unit_options} {
     set x_s1 [expr {$x_drv0 - 1.0}]
     set x_s2 [expr {$x_drv0 + 3 * $drv_pitch + 1.0}]
     draw::rect nwell [expr {$x_s1 - 0.6}] [expr {$oy_p + $qy1 - 0.4}] [expr {$x_s2 + 0.6}] [expr {$y_vmid + 0.7}]
-    draw::rect psd $x_s1 [expr {$y_vss - 0.15}] $x_s2 [expr {$y_vss + 0.15}]
-    draw::rect psc [expr {$x_s1 + 0.07}] [expr {$y_vss - 0.08}] [expr {$x_s2 - 0.07}] [expr {$y_vss + 0.08}]
-    draw::rect nsd $x_s1 [expr {$y_vmid - 0.15}] $x_s2 [expr {$y_vmid + 0.15}]
-    draw::rect nsc [expr {$x_s1 + 0.07}] [expr {$y_vmid - 0.08}] [expr {$x_s2 - 0.07}] [expr {$y_vmid + 0.08}]
-    draw::rect metal1 $x_s1 [expr {$y_vss - 0.15}] [expr {$x_s2 + 1.0}] [expr {$y_vss + 0.15}]
-    draw::rect metal1 $x_s1 [expr {$y_vmid - 0.15}] $x_s2 [expr {$y_vmid + 0.15}]
+    set tie [expr {$draw::tie_width / 2.0}]
+    set cut [expr {$draw::contact / 2.0}]
+    set inset $draw::contact_inset
+    draw::rect psd $x_s1 [expr {$y_vss - $tie}] $x_s2 [expr {$y_vss + $tie}]
+    draw::rect psc [expr {$x_s1 + $inset}] [expr {$y_vss - $cut}] [expr {$x_s2 - $inset}] [expr {$y_vss + $cut}]
+    draw::rect nsd $x_s1 [expr {$y_vmid - $tie}] $x_s2 [expr {$y_vmid + $tie}]
+    draw::rect nsc [expr {$x_s1 + $inset}] [expr {$y_vmid - $cut}] [expr {$x_s2 - $inset}] [expr {$y_vmid + $cut}]
+    draw::rect metal1 $x_s1 [expr {$y_vss - $tie}] [expr {$x_s2 + 1.0}] [expr {$y_vss + $tie}]
+    draw::rect metal1 $x_s1 [expr {$y_vmid - $tie}] $x_s2 [expr {$y_vmid + $tie}]
     for {set bit 0} {$bit < 4} {incr bit} {
         set ox [expr {$x_drv0 + $bit * $drv_pitch}]
         source_wire $nmos $ox $oy_n $y_vss
         source_wire $pmos $ox $oy_p $y_vmid
     }
     # VSS tie runs on into the ring of the first unit below the channel
-    draw::rect metal1 [expr {$x_s2 + 0.7}] [expr {$y_vss - 0.15}] 0.3 [expr {$y_vss + 0.15}]
+    draw::rect metal1 [expr {$x_s2 + 0.7}] [expr {$y_vss - $tie}] $draw::tie_width [expr {$y_vss + $tie}]
 
     # PLATE BUSES: TopMetal1 along each row, fed from the middle of the array
     # by TopMetal2 trunks that join the rows, so that no unit hangs on more

@@ -1,6 +1,3 @@
-# Core bias: head source M9 mirrored from M10 and R_B, and the diodes and rhigh strings that set VB2 and VB1.
-# magic -dnull -noconsole -rcfile $RC layout/corebias.tcl <<< "corebias::main -name corebias -w 1 -l 0.5 -src 80 -ref 4 -bias 1 -rb_l 20 -rb_nx 3 -n_w 2 -n_l 0.5 -p_w 4 -p_l 0.5 -rh_l 12.5 -r1 2 -r2 8 -r3 8 -r4 4 -gds build/gds/corebias.gds"
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here pair.tcl]
 source [file join $here swcap.tcl]
@@ -11,18 +8,19 @@ namespace eval corebias {
     # bar length and r1 to r4 the bar counts of R1 to R4. Below 1 um the
     # Metal2 strips of a one-finger kit device fall under the least Metal2
     # area (M2.d), so M11, MN1, MN2 and MP1 start there.
-    variable spec {
+    variable one_finger_floor 1.0   ;# M2.d
+    variable spec [subst -nocommands {
         name  {text}
-        w     {real 1 20}
+        w     {real $one_finger_floor 20}
         l     {real 0.13 10}
         src   {int 8 256}
         ref   {int 4 64}
         bias  {int 1 1}
         rb_l  {real 2 100}
         rb_nx {int 1 32}
-        n_w   {real 1 10}
+        n_w   {real $one_finger_floor 10}
         n_l   {real 0.13 10}
-        p_w   {real 1 10}
+        p_w   {real $one_finger_floor 10}
         p_l   {real 0.13 10}
         rh_l  {real 2 100}
         r1    {int 1 32}
@@ -30,7 +28,7 @@ namespace eval corebias {
         r3    {int 1 32}
         r4    {int 1 32}
         gds   {text}
-    }
+    }]
     variable track_pitch 0.8
     variable well_gap 1.0     ;# n-well to substrate ring and to NMOS
     variable bar_gap 2.4      ;# between strings, so that rhigh and rppd implants stay apart
@@ -194,8 +192,9 @@ proc corebias::build {options} {
     lassign [dict get $mp bbox] bx1 by1 bx2 by2
     lassign [dict get $mp strip] s1 s2
     set half [expr {[dict get $mp pitch] / 2.0}]
-    set x_tap [expr {$n_edge - $well_gap - 0.5 - 0.15}]
-    set x_p [expr {$x_tap - 0.15 - 1.0 - $half - 0.15}]
+    set tie [expr {$draw::tie_width / 2.0}]
+    set x_tap [expr {$n_edge - $well_gap - 0.5 - $tie}]
+    set x_p [expr {$x_tap - $tie - 1.0 - $half - 0.15}]
     set y_p [expr {$y_field - $by2}]
     draw::place [dict get $mp cell] $x_p $y_p
     set well [list [expr {$x_p - $half - 0.65}] [expr {$y_p + $by1}] [expr {$x_tap + 0.65}] [expr {$y_p + $by2}]]
@@ -203,9 +202,11 @@ proc corebias::build {options} {
     set extent [draw::union $extent $well]
     set t1 [expr {$y_p + $s1}]
     set t2 [expr {$y_p + $s2}]
-    draw::rect nsd [expr {$x_tap - 0.15}] $t1 [expr {$x_tap + 0.15}] $t2
-    draw::rect nsc [expr {$x_tap - 0.08}] [expr {$t1 + 0.07}] [expr {$x_tap + 0.08}] [expr {$t2 - 0.07}]
-    draw::rect metal1 [expr {$x_tap - 0.15}] $t1 [expr {$x_tap + 0.15}] $t2
+    set cut [expr {$draw::contact / 2.0}]
+    set inset $draw::contact_inset
+    draw::rect nsd [expr {$x_tap - $tie}] $t1 [expr {$x_tap + $tie}] $t2
+    draw::rect nsc [expr {$x_tap - $cut}] [expr {$t1 + $inset}] [expr {$x_tap + $cut}] [expr {$t2 - $inset}]
+    draw::rect metal1 [expr {$x_tap - $tie}] $t1 [expr {$x_tap + $tie}] $t2
     set y_bar [expr {$y_p + ($s1 + $s2) / 2.0}]
     draw::rect metal1 [expr {$x_p + $half - 0.1}] [expr {$y_bar - 0.15}] $x_tap [expr {$y_bar + 0.15}]
     set y_pad [gate $mp $x_p $y_p]
@@ -219,19 +220,17 @@ proc corebias::build {options} {
 
     # SUBSTRATE RING
     lassign $extent ex1 ey1 ex2 ey2
-    set gx1 [expr {$ex1 - $well_gap - 0.3}]
-    set gy1 [expr {$ey1 - $well_gap - 0.3}]
-    set gx2 [expr {$ex2 + $well_gap + 0.3}]
-    set gy2 [expr {$ey2 + $well_gap + 0.3}]
-    draw::ring psd $gx1 $gy1 $gx2 $gy2 0.3
-    draw::ring metal1 $gx1 $gy1 $gx2 $gy2 0.3
-    draw::ring psc [expr {$gx1 + 0.07}] [expr {$gy1 + 0.07}] [expr {$gx2 - 0.07}] [expr {$gy2 - 0.07}] 0.16
+    set gx1 [expr {$ex1 - $well_gap - $draw::tie_width}]
+    set gy1 [expr {$ey1 - $well_gap - $draw::tie_width}]
+    set gx2 [expr {$ex2 + $well_gap + $draw::tie_width}]
+    set gy2 [expr {$ey2 + $well_gap + $draw::tie_width}]
+    draw::tie_ring psd psc $gx1 $gy1 $gx2 $gy2
     foreach xs $n_sources {
         draw::rect metal2 [expr {$xs - 0.1}] [expr {$y_vss - 0.15}] [expr {$xs + 0.1}] $n_bottom
         draw::via via1 $xs $y_vss
     }
     draw::rect metal1 $gx1 [expr {$y_vss - 0.15}] [expr {[lindex $n_sources 0] + 0.15}] [expr {$y_vss + 0.15}]
-    sinks [expr {$gy1 + 0.15}]
+    sinks [expr {$gy1 + $draw::tie_width / 2.0}]
 
     # TRACKS AND DROPS
     check_drops
@@ -246,7 +245,7 @@ proc corebias::build {options} {
     draw::pin VT metal3 {*}$vt_pin 2
     draw::pin VB1 metal2 {*}$vb1_pin 3
     draw::pin VB2 metal2 {*}$vb2_pin 4
-    draw::pin VSS metal1 [expr {$gx1 + 0.15}] [expr {($gy1 + $gy2) / 2.0}] 5
+    draw::pin VSS metal1 [expr {$gx1 + $draw::tie_width / 2.0}] [expr {($gy1 + $gy2) / 2.0}] 5
 
     draw::write_gds $name $gds
 }
@@ -281,11 +280,12 @@ proc corebias::vertical {net x y1 y2} {
 # Metal4 verticals of different nets must keep the Metal4 space.
 proc corebias::check_drops {} {
     variable drops
+    set least [expr {0.4 + $draw::metal_space}]
     foreach a $drops {
         foreach b $drops {
             lassign $a net_a xa lo_a hi_a
             lassign $b net_b xb lo_b hi_b
-            if {$net_a ne $net_b && abs($xa - $xb) < 0.61 && $lo_a < $hi_b && $lo_b < $hi_a} {
+            if {$net_a ne $net_b && abs($xa - $xb) < $least && $lo_a < $hi_b && $lo_b < $hi_a} {
                 error "the Metal4 drops of $net_a and $net_b meet at x = $xa and $xb; these sizes do not fit the floor plan"
             }
         }

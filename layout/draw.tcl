@@ -1,7 +1,13 @@
-# Drawing helpers shared by the cell generators (Magic only).
-
 namespace eval draw {
-    variable grid 0.005
+    variable grid 0.005          ;# SG13G2 drawing grid
+    variable contact 0.16        ;# Cnt.a
+    variable contact_inset 0.07  ;# Cnt.c
+    variable tie_width 0.3       ;# one contact row with Cnt.c on both sides
+    variable metal_space 0.21    ;# M2.b to M5.b
+    # Below 0.6 um the earlier one-island-per-unit drawing of the pairs broke
+    # Metal1 area (M1.d) and Metal2 space (M2.b). The floor is kept for the
+    # shared diffusion rows, which were not swept below it.
+    variable finger_floor 0.6    ;# least finger width
     variable devices 0
 }
 
@@ -38,6 +44,17 @@ proc draw::ring {layer x1 y1 x2 y2 width} {
     rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
     rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
     rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# Tie ring of the given diffusion and contact types, with Metal1 over it.
+proc draw::tie_ring {tap tap_contact x1 y1 x2 y2} {
+    variable contact
+    variable contact_inset
+    variable tie_width
+    ring $tap $x1 $y1 $x2 $y2 $tie_width
+    ring metal1 $x1 $y1 $x2 $y2 $tie_width
+    ring $tap_contact [expr {$x1 + $contact_inset}] [expr {$y1 + $contact_inset}] \
+        [expr {$x2 - $contact_inset}] [expr {$y2 - $contact_inset}] $contact
 }
 
 # Port label on a shape drawn in the top cell.
@@ -171,4 +188,41 @@ proc draw::write_gds {cell path} {
     load $cell
     select top cell
     gds write $path
+    write_shape $cell $path.shape
+}
+
+# Shape record beside the GDS: bounding box, its area and the centre of
+# every port label in port order, in um.
+proc draw::write_shape {cell path} {
+    units microns
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set lines [list "cell $cell" [format "box %.3f %.3f %.3f %.3f" $x1 $y1 $x2 $y2] \
+        [format "area %.6f" [expr {($x2 - $x1) * ($y2 - $y1)}]]]
+    for {set index [port first]} {$index >= 0} {set index [port $index next]} {
+        set name [port $index name]
+        box 0um 0um 0um 0um
+        findlabel $name
+        select clear
+        select area label
+        set found {}
+        foreach text [setlabel text] at [setlabel box] {
+            if {$text eq $name && $at ni $found} {
+                lappend found $at
+            }
+        }
+        set layers [lsort -unique [setlabel layer]]
+        select clear
+        if {[llength $found] != 1 || [llength $layers] != 1} {
+            error "port $name of $cell has [llength $found] labels on [llength $layers] layers where it is found"
+        }
+        lassign [lindex $found 0] lx ly ux uy
+        lappend lines [format "pin %s %s %.3f %.3f" $name [lindex $layers 0] \
+            [expr {($lx + $ux) / 2.0}] [expr {($ly + $uy) / 2.0}]]
+    }
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
 }

@@ -1,6 +1,3 @@
-# A cell wrapped in an isolated p-well: nBuLay under an n-well ring, substrate tie outside.
-# magic -dnull -noconsole -rcfile $RC layout/isoring.tcl <<< "isoring::main -name pair_n_iso -inner pair_n -inner_gds build/gds/pair_n.gds -gds build/gds/pair_n_iso.gds"
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here args.tcl]
 source [file join $here draw.tcl]
@@ -12,21 +9,26 @@ namespace eval isoring {
         inner_gds {text}
         gds       {text}
     }
-    # nmosi.c wants 0.39 from the n-well to the isolated actives
-    variable well_gap 0.6
-    # NWell over nBuLay must stay 0.62 wide all round (nmosi.d)
-    variable ring_w 1.2
-    # NBL.f keeps unrelated p+ 0.5 from nBuLay
-    variable sub_gap 0.8
+    variable well_gap 0.6   ;# nmosi.c, 0.39 from the n-well to the isolated actives
+    variable ring_w 1.2     ;# nmosi.d, n-well over nBuLay 0.62 wide all round
+    variable sub_gap 0.8    ;# NBL.f, unrelated p+ 0.5 from nBuLay
     variable tap_w 0.4
 }
 
 proc isoring::main {args} {
     args::run {
-        variable spec
-        isoring::build [args::parse $spec $args]
+        isoring::build [isoring::options $args]
     }
     exit 0
+}
+
+proc isoring::options {argv} {
+    variable spec
+    set options [args::parse $spec $argv]
+    if {![file readable [dict get $options inner_gds]]} {
+        error "argument -inner_gds: cannot read [dict get $options inner_gds]"
+    }
+    return $options
 }
 
 # Label positions of the inner cell, in its own coordinates.
@@ -53,9 +55,6 @@ proc isoring::build {options} {
     dict with options {}
     units microns
 
-    if {![file readable $inner_gds]} {
-        error "argument -inner_gds: cannot read $inner_gds"
-    }
     gds read $inner_gds
     if {[lsearch -exact [cellname list allcells] $inner] < 0} {
         error "argument -inner: no cell $inner in $inner_gds"
@@ -85,16 +84,16 @@ proc isoring::build {options} {
     set ty2 [expr {$ry2 - $inset}]
     draw::ring ntap $tx1 $ty1 $tx2 $ty2 $tap_w
     draw::ring metal1 $tx1 $ty1 $tx2 $ty2 $tap_w
-    draw::ring ntapc [expr {$tx1 + 0.12}] [expr {$ty1 + 0.12}] [expr {$tx2 - 0.12}] [expr {$ty2 - 0.12}] 0.16
+    set centred [expr {($tap_w - $draw::contact) / 2.0}]
+    draw::ring ntapc [expr {$tx1 + $centred}] [expr {$ty1 + $centred}] [expr {$tx2 - $centred}] [expr {$ty2 - $centred}] $draw::contact
 
     # SUBSTRATE TIE OUTSIDE
-    set sx1 [expr {$rx1 - $sub_gap - 0.3}]
-    set sy1 [expr {$ry1 - $sub_gap - 0.3}]
-    set sx2 [expr {$rx2 + $sub_gap + 0.3}]
-    set sy2 [expr {$ry2 + $sub_gap + 0.3}]
-    draw::ring psd $sx1 $sy1 $sx2 $sy2 0.3
-    draw::ring metal1 $sx1 $sy1 $sx2 $sy2 0.3
-    draw::ring psc [expr {$sx1 + 0.07}] [expr {$sy1 + 0.07}] [expr {$sx2 - 0.07}] [expr {$sy2 - 0.07}] 0.16
+    set tie $draw::tie_width
+    set sx1 [expr {$rx1 - $sub_gap - $tie}]
+    set sy1 [expr {$ry1 - $sub_gap - $tie}]
+    set sx2 [expr {$rx2 + $sub_gap + $tie}]
+    set sy2 [expr {$ry2 + $sub_gap + $tie}]
+    draw::tie_ring psd psc $sx1 $sy1 $sx2 $sy2
 
     # PORTS ON TOP-CELL SHAPES
     set index 1
@@ -105,7 +104,7 @@ proc isoring::build {options} {
         incr index
     }
     draw::pin NISO metal1 [expr {$tx1 + $tap_w / 2.0}] [expr {($ty1 + $ty2) / 2.0}] $index
-    draw::pin SUB metal1 [expr {$sx1 + 0.15}] [expr {($sy1 + $sy2) / 2.0}] [incr index]
+    draw::pin SUB metal1 [expr {$sx1 + $tie / 2.0}] [expr {($sy1 + $sy2) / 2.0}] [incr index]
 
     draw::write_gds $name $gds
 }

@@ -1,27 +1,21 @@
-# Cross-coupled MOS pair, common centroid, written as one GDS cell.
-# magic -dnull -noconsole -rcfile $RC layout/pair.tcl <<< "pair::main -name pair_n -type nmos -w 1 -l 0.13 -nf 4 -rows 2 -gds build/gds/pair_n.gds"
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here args.tcl]
 source [file join $here draw.tcl]
 
 namespace eval pair {
-    # Below 0.6 um the earlier one-island-per-unit drawing broke Metal1 area
-    # (M1.d) and Metal2 space (M2.b). The floor is kept for the shared
-    # diffusion rows, which were not swept below it.
-    variable spec {
+    variable spec [subst -nocommands {
         name {text}
         type {word {nmos pmos}}
-        w    {real 0.6 20}
+        w    {real $draw::finger_floor 20}
         l    {real 0.13 10}
         nf   {int 1 64}
         rows {int 1 8}
         gds  {text}
-    }
+    }]
     variable wire 0.2       ;# Metal2 track, riser and column
     variable source_w 0.3   ;# source track and shields
-    variable space1 0.18    ;# Metal1 space
-    variable space2 0.21    ;# Metal2 space
+    variable space1 0.18    ;# M1.b
+    variable space2 $draw::metal_space
     variable ring_gap 0.5
     # frame of the row being drawn: cell x = dx + sign * x, cell y = dy + sign * y
     variable frame {0 0 1}
@@ -344,9 +338,7 @@ proc pair::draw {options nets} {
         set tap nsd
         set tap_contact nsc
     }
-    draw::ring $tap $x1 $y1 $x2 $y2 0.3
-    draw::ring metal1 $x1 $y1 $x2 $y2 0.3
-    draw::ring $tap_contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}] 0.16
+    draw::tie_ring $tap $tap_contact $x1 $y1 $x2 $y2
 
     # PORTS
     set index 1
@@ -358,7 +350,7 @@ proc pair::draw {options nets} {
         draw::pin $port metal2 $xp $yp $index
         incr index
     }
-    draw::pin [dict get $nets body] metal1 [expr {$x1 + 0.15}] [expr {($y1 + $y2) / 2.0}] $index
+    draw::pin [dict get $nets body] metal1 [expr {$x1 + $draw::tie_width / 2.0}] [expr {($y1 + $y2) / 2.0}] $index
 
     return [dict create ports $mids ring [list $x1 $y1 $x2 $y2]]
 }
@@ -522,7 +514,8 @@ proc pair::contact {x y l} {
 proc pair::ring_box {gap} {
     variable extent
     lassign $extent x1 y1 x2 y2
-    return [list [expr {$x1 - $gap - 0.3}] [expr {$y1 - $gap - 0.3}] [expr {$x2 + $gap + 0.3}] [expr {$y2 + $gap + 0.3}]]
+    set tie $draw::tie_width
+    return [list [expr {$x1 - $gap - $tie}] [expr {$y1 - $gap - $tie}] [expr {$x2 + $gap + $tie}] [expr {$y2 + $gap + $tie}]]
 }
 
 # Items in their first order, each once.

@@ -1,8 +1,3 @@
-# Symmetric octagonal spiral on TopMetal2 with TopMetal1 cross-unders and a centre tap.
-# magic -dnull -noconsole -rcfile $RC layout/spiral.tcl <<< "spiral::main -name spiral -n 6 -w 10 -s 5 -d_out 360 -gds build/gds/spiral.gds"
-# Magic has no layer for the IND pins and texts, so the generator writes them
-# beside the GDS (GDS.marks) and layout/post/indmarks.py draws them.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here args.tcl]
 source [file join $here draw.tcl]
@@ -25,16 +20,20 @@ namespace eval spiral {
 
 proc spiral::main {args} {
     args::run {
-        variable spec
-        set options [args::parse $spec $args]
-        # with an odd N the centre tap leaves on the far edge, where the kit's
-        # deck takes d from, and it then reads d = 0
-        if {[dict get $options n] % 2} {
-            error "argument -n is [dict get $options n], odd: the kit's LVS deck cannot measure d when the centre tap leaves on the far side"
-        }
-        spiral::build $options
+        spiral::build [spiral::options $args]
     }
     exit 0
+}
+
+proc spiral::options {argv} {
+    variable spec
+    set options [args::parse $spec $argv]
+    # with an odd N the centre tap leaves on the far edge, where the kit's
+    # deck takes d from, and it then reads d = 0
+    if {[dict get $options n] % 2} {
+        error "argument -n is [dict get $options n], odd: the kit's LVS deck cannot measure d when the centre tap leaves on the far side"
+    }
+    return $options
 }
 
 proc spiral::build {options} {
@@ -84,6 +83,8 @@ proc spiral::build {options} {
     draw::pin SUB metal1 {*}[dict get $ring label] $index
     lappend marks "text inductor3 0 0"
 
+    # Magic has no layer for the IND pins and texts, so they are written
+    # beside the GDS for layout/post/indmarks.py to draw
     draw::write_gds $name $gds
     set out [open $gds.marks w]
     puts $out [join $marks \n]

@@ -1,6 +1,3 @@
-# Switched MIM unit: two MIMs in series through one LV NMOS switch, rhigh bias on both plates.
-# magic -dnull -noconsole -rcfile $RC layout/swcap.tcl <<< "swcap::main -name swcap -cap 4.3 -w 2 -l 0.13 -nf 5 -rl 8 -rnx 4 -gds build/gds/swcap.gds"
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here args.tcl]
 source [file join $here draw.tcl]
@@ -8,16 +5,16 @@ source [file join $here draw.tcl]
 namespace eval swcap {
     # cap is the MIM side (kit 2 to 30 um); nf odd; rl and rnx are the rhigh
     # bar length and count, even so that both heads sit on the rail line
-    variable spec {
+    variable spec [subst -nocommands {
         name {text}
         cap  {real 2 30}
-        w    {real 0.6 10}
+        w    {real $draw::finger_floor 10}
         l    {real 0.13 1}
         nf   {int 1 32}
         rl   {real 2 100}
         rnx  {int 2 32}
         gds  {text}
-    }
+    }]
     variable node_w 0.72   ;# nd and ns rails, two via2 cuts high
     # via3 and via4 arrays of 3 x 5 cuts. Magic keeps the 0.22 um cut space
     # only in areas under 1.42 um wide, so the width must stay below that.
@@ -279,9 +276,7 @@ proc swcap::draw {options} {
     set gy1 [expr {$by1 - 0.8}]
     set gx2 [expr {$bx2 + 0.8}]
     set gy2 [expr {$by2 + 0.8}]
-    draw::ring psd $gx1 $gy1 $gx2 $gy2 0.3
-    draw::ring metal1 $gx1 $gy1 $gx2 $gy2 0.3
-    draw::ring psc [expr {$gx1 + 0.07}] [expr {$gy1 + 0.07}] [expr {$gx2 - 0.07}] [expr {$gy2 - 0.07}] 0.16
+    draw::tie_ring psd psc $gx1 $gy1 $gx2 $gy2
 
     # GATE AND BIAS PINS on Metal4 near the bottom edge, both left of the
     # centre, so that a unit turned by 180 degrees beside this one never puts
@@ -308,7 +303,7 @@ proc swcap::draw {options} {
     }
     draw::pin G metal4 $x_gpin $y_gpin 3
     draw::pin BIAS metal4 $x_bpin $y_bpin 4
-    draw::pin VSS metal1 [expr {$gx1 + 0.15}] 0 5
+    draw::pin VSS metal1 [expr {$gx1 + $draw::tie_width / 2.0}] 0 5
 
     return [dict create ring [list $gx1 $gy1 $gx2 $gy2] P $p N $n \
         G [list $x_gpin $y_gpin] BIAS [list $x_bpin $y_bpin]]

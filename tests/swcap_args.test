@@ -45,9 +45,9 @@ set bank_cases [list \
     [list "[with $bank -nf 0] $unit_args" "argument -nf is 0, below"] \
     [list "[with $bank -nf x] $unit_args" "argument -nf must be a whole number"] \
     [list "[with $bank -w -] $unit_args" "missing argument -w"] \
-    [list "$bank [with $unit_args -unit_rnx 7]" "argument -rnx is 7, not even"] \
-    [list "$bank [with $unit_args -unit_nf 4]" "argument -nf is 4, not odd"] \
-    [list "$bank [with $unit_args -unit_cap -]" "missing argument -cap"] \
+    [list "$bank [with $unit_args -unit_rnx 7]" "argument -unit_rnx is 7, not even"] \
+    [list "$bank [with $unit_args -unit_nf 4]" "argument -unit_nf is 4, not odd"] \
+    [list "$bank [with $unit_args -unit_cap -]" "missing argument -unit_cap"] \
     [list "$bank $unit_args -rows 2" "unknown argument -rows"] \
 ]
 foreach case $bank_cases {
