@@ -1,5 +1,3 @@
-# Argument parsing shared by the cell generators. Runs in tclsh as well as Magic.
-
 namespace eval args {}
 
 # Parse "-name value" pairs against a spec {name {kind min max} ...}.

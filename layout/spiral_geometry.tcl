@@ -1,5 +1,3 @@
-# Geometry of the symmetric octagonal spiral, pure Tcl so that tclsh and Magic can both source it.
-
 namespace eval spiral {
     variable grid 5            ;# nm, SG13G2 Layout Rules section 3.1
     variable tm2_width 2000    ;# TM2.a

@@ -1,4 +1,3 @@
-# The imbalance script reads its file strictly and picks the worst point, and the balance bench reads the extracted capacitance.
 source [file join [file dirname [info script]] lib.tcl]
 
 set script [file join $root bench imbalance.py]

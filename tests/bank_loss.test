@@ -1,4 +1,3 @@
-# The loss script picks the worst code strictly, and the bank bench measures the parallel conductance.
 source [file join [file dirname [info script]] lib.tcl]
 
 set loss_script [file join $root bench bank_loss.py]

@@ -1,4 +1,3 @@
-# The body-lever post-processing refuses bad simulation output, and Eq. 3 matches the model.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $root bench body_lever decks.tcl]
 

@@ -1,4 +1,3 @@
-# Band coverage and the tuning slope sign of the tune bench's post-processing.
 source [file join [file dirname [info script]] lib.tcl]
 
 set post [file join $root bench coverage.py]
@@ -9,7 +8,7 @@ proc coverage {name} {
     return [list $code $output]
 }
 
-# cases in GHz against the band 2.34 to 2.53 GHz
+# COVERAGE in GHz against the band 2.34 to 2.53 GHz
 foreach {name low high hole} {
     overlap 2.30 2.60 0
     reversed 2.30 2.60 0

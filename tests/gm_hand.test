@@ -1,17 +1,16 @@
-# The pair bench's gm against the square law, 2 Id / (Vgs - Vth), at VDD/2 and tt.
 source [file join [file dirname [info script]] lib.tcl]
 
 set dir [run_folder gm_hand]
 set lib ".lib cornerMOSlv.lib mos_tt"
 
-# bench on the schematic
+# BENCH ON THE SCHEMATIC
 set includes [list [file join $root sizing sizes.spice] \
     [file join $root build netlist pair_n.spice] [file join $root build netlist pair_p.spice]]
 set output [ngspice_run $dir [bench_deck $dir pair_tb tt $includes]]
 set gm [printed $output gm_n_a]
 set id_bench [printed $output id_n]
 
-# operating point of side A alone
+# OPERATING POINT OF SIDE A ALONE
 set deck [open [file join $dir op.spice] w]
 puts $deck "side A of pair_n at VDD/2\n$lib"
 puts $deck ".include [file join $root build netlist pair_n.spice]"

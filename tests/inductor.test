@@ -1,4 +1,3 @@
-# The inductor model against hand values, Greenhouse and its own subcircuit in ngspice; the choice and the geometry refusals.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $root model sweep.tcl]
 source [file join $root tests cases inductor_choice.tcl]

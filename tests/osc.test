@@ -1,4 +1,3 @@
-# The osc bench's post-processing: t90 in either window, the hold figures printed at and past their bounds, and the worst-case pick.
 source [file join [file dirname [info script]] lib.tcl]
 
 set post [file join $root bench osc.py]

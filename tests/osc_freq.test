@@ -1,4 +1,3 @@
-# The settled frequency of the osc bench against 1/(2 pi sqrt(L C)) from the tank's parts.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $root model sweep.tcl]
 source [file join $root sizing sizes.tcl]

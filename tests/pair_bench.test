@@ -1,4 +1,3 @@
-# The pair bench names its sides and the sign of the offset correctly.
 source [file join [file dirname [info script]] lib.tcl]
 
 set pair_p [file join $root build netlist pair_p.spice]

@@ -1,4 +1,3 @@
-# layout/checks/ring_shield.drc on small isolated-well cases.
 source [file join [file dirname [info script]] lib.tcl]
 
 set dir [run_folder ring_shield]

@@ -1,4 +1,3 @@
-# The sizing checks at and just past their bounds, the choice of pairs and worst case, and the gm/Id table reader.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $root sizing sizes.tcl]
 source [file join $root sizing size.tcl]

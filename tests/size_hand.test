@@ -1,4 +1,3 @@
-# The sizing's start-up Gm at ss_cold, head source current at ff_cold and power-up bias at -40 C against hand calculations.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $root sizing sizes.tcl]
 source [file join $root sizing size.tcl]

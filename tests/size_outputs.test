@@ -1,4 +1,3 @@
-# The committed sizes against what params.tcl and size.tcl write from the committed inputs.
 source [file join [file dirname [info script]] lib.tcl]
 
 proc text {path} {

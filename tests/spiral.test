@@ -1,4 +1,3 @@
-# The drawn spiral against the kit's LVS deck, our own extraction, and the spiral bench with its error script.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $root model inductor.tcl]
 

@@ -1,4 +1,3 @@
-# The start-up post-processing on synthetic power-ups: t90 in either window, the window end as a lower bound, and the runs it must refuse.
 source [file join [file dirname [info script]] lib.tcl]
 
 set post [file join $root bench startup.py]
@@ -25,11 +24,11 @@ proc timed {name kind hand} {
     check "startup $name" [expr {abs($t90 - $hand) <= 1.5e-3}] "t90 $t90 us, hand $hand us"
 }
 
-# hand values: start + 20 ns ln 10
+# STARTS, hand values start + 20 ns ln 10
 timed "clean start in the first window" clean [expr {0.06 + 0.02 * log(10.0)}]
 timed "start that settles only in the second window" late [expr {1.2 + 0.02 * log(10.0)}]
 
-# the 1% settling test on the rms of six parts, just inside and just past it
+# SETTLING, the 1% test on the rms of six parts, just inside and just past it
 # the settled envelope is the mean of the last part, 1 + 0.0103 * 275/300
 timed "envelope moving 0.85% in the last 300 ns settles" moved_085 \
     [expr {0.06 - 0.02 * log(1.0 - 0.9 * (1.0 + 0.0103 * 275.0 / 300.0))}]
@@ -37,7 +36,7 @@ lassign [startup moved_115] code output
 check "startup envelope moving 1.15% in the last 300 ns is not settled" \
     [expr {!$code && ![catch {printed $output t90_us} t90] && $t90 == 2.3}] "exit $code: [string range $output 0 200]"
 
-# not settled by 2.3 us: the window end, which fails the 2 us row
+# NOT SETTLED BY 2.3 US, the window end, which fails the 2 us row
 foreach kind {never growing squeg} {
     lassign [startup $kind] code output
     if {$code || [catch {printed $output t90_us} t90]} {
@@ -47,7 +46,7 @@ foreach kind {never growing squeg} {
     check "startup $kind prints the window end, past the 2 us row" [expr {$t90 == 2.3 && $t90 > 2}] "t90 $t90 us"
 }
 
-# void: an unreadable waveform, and a run stopped at the pause unsettled
+# VOID, an unreadable waveform, and a run stopped at the pause unsettled
 foreach {kind pattern} {
     garbled {garbled line}
     missing {missing waveform}

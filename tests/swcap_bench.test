@@ -1,4 +1,3 @@
-# The bank step script reads the codes file strictly, and the swcap bench gives the hand C_on.
 source [file join [file dirname [info script]] lib.tcl]
 
 set steps [file join $root bench bank_steps.py]

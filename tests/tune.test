@@ -1,4 +1,3 @@
-# The tune post-processing on synthetic runs of a schedule: the dwell test at and past its bounds, the extrapolation in two steps, and the runs it must refuse.
 source [file join [file dirname [info script]] lib.tcl]
 
 set post [file join $root bench tune.py]

@@ -1,4 +1,3 @@
-# The tune post's frequency read of one dwell against 1/(2 pi sqrt(L C)) of an ideal lossless tank, simulated at the bench's two steps.
 source [file join [file dirname [info script]] lib.tcl]
 
 set env(OPENBLAS_NUM_THREADS) 1

@@ -1,4 +1,3 @@
-# The C-V script reads the curve strictly, and the varactor bench gives the hand C in inversion.
 source [file join [file dirname [info script]] lib.tcl]
 
 set curve_script [file join $root bench varactor_cv.py]

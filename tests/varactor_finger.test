@@ -1,4 +1,3 @@
-# Series resistance of one varactor finger at VCTRL = VDD: hand estimate against the kit's RF model.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $root sizing sizes.tcl]
 

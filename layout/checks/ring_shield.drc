@@ -1,6 +1,3 @@
-# Isolated-well rings on a built GDS (Magic's LVS passes a ring open on one side).
-# klayout -b -r layout/checks/ring_shield.drc -rd input=CELL.gds -rd report=CELL.ring.txt -rd wells=N
-
 raise "ring_shield: no input given" unless $input
 raise "ring_shield: cannot read #{$input}" unless File.readable?($input)
 raise "ring_shield: no report path given" unless $report
@@ -28,6 +25,7 @@ cont = input(6, 0)
 gatpoly = input(5, 0)
 
 # ISOLATED P-WELLS
+# Magic's LVS passes a ring open on one side, so closure is checked here.
 iso = nbulay - nwell
 holes = nwell.holes
 iso_holes = holes.interacting(iso)

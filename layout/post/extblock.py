@@ -1,10 +1,3 @@
-# EXTBlock (111/0) over every rppd and rhigh, and nSD (7/0) over every rhigh,
-# which Magic writes without them.
-# $PYTHON_EXE layout/post/extblock.py IN.gds OUT.gds
-# A rhigh is a resistor inside a device cell named rhigh_N (layout/draw.tcl
-# names the kit's device cells by kind). Its nSD is the pSD polygon around it
-# (Rhi.b: pSD and nSD identical), so that polygon must hold rhigh bodies only.
-
 import re
 import sys
 
@@ -16,12 +9,17 @@ POLYRES = (128, 0)
 PSD = (14, 0)
 NSD = (7, 0)
 EXTBLOCK = (111, 0)
+# A rhigh is a resistor inside a device cell named rhigh_N (layout/draw.tcl
+# names the kit's device cells by kind). Its nSD is the pSD polygon around it
+# (Rhi.b: pSD and nSD identical), so that polygon must hold rhigh bodies only.
 RHIGH_CELL = re.compile(r"rhigh_\d+")
 # Rppd.d and Rhi.e want 0.18 um of EXTBlock around the resistor's poly
 ENCLOSURE_UM = 0.2
 CLOSE_UM = 0.2
 
 
+# Magic writes every rppd and rhigh without EXTBlock and every rhigh without
+# nSD, so both are added here.
 def main(source, target):
     layout = db.Layout()
     layout.read(source)

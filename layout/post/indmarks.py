@@ -1,7 +1,3 @@
-# IND pins (27/2), their texts (27/25) and the inductor3 text (63/0), which
-# Magic has no layer for, from the marks file the spiral generator writes.
-# $PYTHON_EXE layout/post/indmarks.py IN.gds MARKS OUT.gds
-
 import sys
 
 import klayout.db as db
@@ -36,6 +32,8 @@ def read_marks(path):
     return pins, texts
 
 
+# Magic has no layer for the IND pins, their texts and the inductor3 text, so
+# they are drawn here from the marks file that the spiral generator writes.
 def main(source, marks, target):
     pins, texts = read_marks(marks)
     layout = db.Layout()

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-# usage: osc_waves.py FOLDER KIND: writes osc_case0..3 as the osc bench does, for tests/osc.test.
-# A 1 GHz oscillation around 0.5 V, 20 points a period, that grows as
-# vpp (1 - exp(-(t - 60 ns) / 20 ns)) from t = 0 and stops at the 500 ns
-# pause, so t90 is 60 ns + 20 ns ln 10 = 106.05 ns, as in startup_waves.py.
-# VT 0.9 V; VB2 and VB1 held 50 mV inside the lower and upper peaks with
-# 5 mV of ripple at 2f.
-
 import os
 import sys
 
@@ -14,6 +7,11 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from startup_waves import FIRST, LAST, TAU  # noqa: E402
 
+# A 1 GHz oscillation around 0.5 V, 20 points a period, that grows as
+# vpp (1 - exp(-(t - 60 ns) / 20 ns)) from t = 0 and stops at the 500 ns
+# pause, so t90 is 60 ns + 20 ns ln 10 = 106.05 ns, as in startup_waves.py.
+# VT 0.9 V; VB2 and VB1 held 50 mV inside the lower and upper peaks with
+# 5 mV of ripple at 2f.
 START = 60e-9
 
 # options: vpp per case, offsets and ripple of the hold nodes (one value, or

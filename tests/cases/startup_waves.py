@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
-# usage: startup_waves.py FOLDER KIND: writes startup_wave as the start-up bench does, for tests/startup.test.
-# A 1 GHz oscillation around 0.5 V, 20 points a period. A clean start grows
-# as 1.0 (1 - exp(-(t - 60 ns) / 20 ns)) Vpp and stops at the 500 ns pause,
-# so t90 is 60 ns + 20 ns ln 10 = 106.05 ns; a late one starts at 1.2 us and
-# runs on to 2.3 us, t90 1.24605 us.
-
 import os
 import sys
 
 import numpy as np
 
+# A 1 GHz oscillation around 0.5 V, 20 points a period. A clean start grows
+# as 1.0 (1 - exp(-(t - 60 ns) / 20 ns)) Vpp and stops at the 500 ns pause,
+# so t90 is 60 ns + 20 ns ln 10 = 106.05 ns; a late one starts at 1.2 us and
+# runs on to 2.3 us, t90 1.24605 us.
 TAU, FINAL = 20e-9, 1.0
 FIRST, LAST = 500e-9, 2.3e-6
 

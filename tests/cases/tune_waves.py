@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
-# usage: tune_waves.py FOLDER KIND: writes tune_schedule, tune_fine and tune_coarse as the tune bench does, for tests/tune.test.
-# A power-up dwell of 30 ns at code 0 and VCTRL 0, then one dwell of 15 ns
-# for each other point that bench/tune.py needs. Each oscillates at 1.0 Vpp
-# and f = 2.62 - 0.02 code - 0.03 VCTRL/VDD GHz, read 0.2% low in the fine
-# run and 0.8% low in the coarse one, as the trapezoidal rule reads at 10
-# and 20 ps; sampled at 20 ps. KIND changes the dwell of code 7 at VCTRL 0.
-
 import os
 import sys
 
 import numpy as np
 
+# A power-up dwell of 30 ns at code 0 and VCTRL 0, then one dwell of 15 ns
+# for each other point that bench/tune.py needs. Each oscillates at 1.0 Vpp
+# and f = 2.62 - 0.02 code - 0.03 VCTRL/VDD GHz, read 0.2% low in the fine
+# run and 0.8% low in the coarse one, as the trapezoidal rule reads at 10
+# and 20 ps; sampled at 20 ps. KIND changes the dwell of code 7 at VCTRL 0.
 STEP = 20e-12
 LOW = 0.002
 POINTS = ([(0, 0.0), (0, 0.25), (0, 0.5), (0, 0.75), (0, 1.0)]
