@@ -134,10 +134,10 @@ build/bench/%_quarter.spice: build/bench/%.spice
 	@grep -q '^ *tran 7.5p ' $@.part || { echo "no 30 ps tran line in $<"; exit 1; }
 	mv $@.part $@
 
-# the tune bench extrapolates from 10 and 20 ps; its copy runs 2.5 and 5 ps
+# the tune bench extrapolates from 12.5 and 25 ps; its copy runs 3.125 and 6.25 ps
 build/bench/tune_tb_quarter.spice: build/bench/tune_tb.spice
-	sed 's/^tran 10p \(.*\) 10p$$/tran 2.5p \1 2.5p/; s/^tran 20p \(.*\) 20p$$/tran 5p \1 5p/' $< > $@.part
-	@test $$(grep -cE '^tran (2.5|5)p ' $@.part) -eq 2 || { echo "no 10 and 20 ps tran lines in $<"; exit 1; }
+	sed 's/^tran 12.5p \(.*\) 12.5p$$/tran 3.125p \1 3.125p/; s/^tran 25p \(.*\) 25p$$/tran 6.25p \1 6.25p/' $< > $@.part
+	@test $$(grep -cE '^tran (3.125|6.25)p ' $@.part) -eq 2 || { echo "no 12.5 and 25 ps tran lines in $<"; exit 1; }
 	mv $@.part $@
 
 # STUDIES

@@ -35,19 +35,27 @@ def read_wrdata(path, names):
     """Columns of an ngspice wrdata file, one (time, value) pair a vector, as a dict of arrays with 'time'."""
     text = read_text(path, "waveform", WaveError)
     width = 2 * len(names)
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if len(words) != width:
-            raise WaveError(f"{path}: garbled line {number}, expected {width} words, found {len(words)}")
-        row = line_numbers(words, path, number, WaveError)
-        # at a breakpoint ngspice may write one time point more than once, as
-        # its step shrinks to nothing; the last of them stands
-        if rows and row[0] == rows[-1][0]:
-            rows[-1] = row
-            continue
-        rows.append(row)
-    data = np.array(rows)
+    lines = text.splitlines()
+    data = None
+    # numpy reads a clean file at once; anything else is read line by line for its message
+    if "_" not in text and all(len(line.split()) == width for line in lines):
+        try:
+            data = np.array(text.split(), dtype=float).reshape(len(lines), width)
+        except ValueError:
+            data = None
+        if data is not None and not np.isfinite(data).all():
+            data = None
+    if data is None:
+        rows = []
+        for number, line in enumerate(lines, start=1):
+            words = line.split()
+            if len(words) != width:
+                raise WaveError(f"{path}: garbled line {number}, expected {width} words, found {len(words)}")
+            rows.append(line_numbers(words, path, number, WaveError))
+        data = np.array(rows)
+    # at a breakpoint ngspice may write one time point more than once, as
+    # its step shrinks to nothing; the last of them stands
+    data = data[np.append(data[1:, 0] != data[:-1, 0], True)]
     time = data[:, 0]
     if not (np.diff(time) > 0).all():
         raise WaveError(f"{path}: time does not increase at line {2 + int(np.argmin(np.diff(time) > 0))}")

@@ -73,7 +73,7 @@ def dwell_frequencies(schedule, fine, coarse):
     for index, (code, share, start, end) in enumerate(schedule):
         what = f"dwell {index}, code {code}, VCTRL {share:g} VDD"
         found = []
-        for name, wave in (("10 ps", fine), ("20 ps", coarse)):
+        for name, wave in (("12.5 ps", fine), ("25 ps", coarse)):
             time = wave["time"]
             if time[-1] < end * (1 - 1e-9):
                 raise WaveError(f"truncated, the {name} run ends at {time[-1] * 1e9:.1f} ns, before dwell {index} ends")

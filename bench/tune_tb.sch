@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Tuning of the VCO in one transient, run twice, at steps of 10 and 20 ps. VDD ramps from 0 in 50 ns at code 0 and VCTRL 0, and a
+T {Tuning of the VCO in one transient, run twice, at steps of 12.5 and 25 ps. VDD ramps from 0 in 50 ns at code 0 and VCTRL 0, and a
 current pulse at 60 ns kicks the tank. From 200 ns the code and VCTRL step through the dwells that the control block lists: codes in
 Gray order with VCTRL flipped between 0 and VDD at each code, 0.25, 0.5 and 0.75 VDD at codes 0 and 15, and code 8 at VDD/2 (the
 fixed point) last. The control block builds the PWL sources of the levels, which the E sources scale by VDD, and writes the schedule
@@ -187,13 +187,13 @@ while k < n
 end
 
 * TWO STEPS
-* The trapezoidal rule reads 0.2% low at 10 ps and 0.8% at 20 ps at
+* The trapezoidal rule reads 0.3% low at 12.5 ps and 1.2% at 25 ps at
 * 2.44 GHz, as the square of the step, so bench/tune.py extrapolates each
 * dwell's frequency from the two runs.
 save v(outp) v(outn)
-tran 10p $&tend 0 10p
+tran 12.5p $&tend 0 12.5p
 wrdata tune_fine v(outp) v(outn)
-tran 20p $&tend 0 20p
+tran 25p $&tend 0 25p
 wrdata tune_coarse v(outp) v(outn)
 .endc
 "}

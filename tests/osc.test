@@ -56,9 +56,10 @@ print(osc.pick(\[1.0, 0.9, 0.9, 1.2\], 'min'), osc.pick(\[1.2, 0.9, 0.9, 1.0\], 
       osc.pick(\[0.1, 0.3, 0.2\], 'max'), osc.pick(\[0.2, 0.3, 0.1\], 'max'), osc.pick(\[0.3, 0.1, 0.3\], 'max'))" 2>@1} picks]
 check "osc pick in both orders and a tie" [expr {!$code && $picks eq "1 1 1 1 0"}] "picked $picks"
 
-# START-UP: t90 as startup.py gives it on the same power-up, 60 ns + 20 ns ln 10
+# START-UP: t90 as startup.py gives it on the same power-up, 60 ns + 20 ns ln 10,
+# within one and a half periods (3 ns)
 set hand [expr {0.06 + 0.02 * log(10.0)}]
-printed_as "t90 of a clean start" good t90_us $hand 1e-3
+printed_as "t90 of a clean start" good t90_us $hand 3e-3
 set dir [file join $folder same_startup]
 exec python3 [file join $root tests cases startup_waves.py] $dir clean
 set code [catch {exec python3 [file join $root bench startup.py] $dir 2>@1} output]
@@ -68,7 +69,7 @@ if {$code || $osc_code || [catch {printed $output t90_us} single] || [catch {pri
 } else {
     check "osc t90 equals startup.py's on the same power-up" [expr {abs($single - $four) < 1e-9}] "$four against $single us"
 }
-printed_as "a case that settles only in the second window gives its t90" late t90_us [expr {1.2 + 0.02 * log(10.0)}] 1e-3
+printed_as "a case that settles only in the second window gives its t90" late t90_us [expr {1.2 + 0.02 * log(10.0)}] 3e-3
 
 # a case still growing at 2.3 us: the window end, and no steady figure
 lassign [osc growing] code output

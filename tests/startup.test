@@ -13,7 +13,7 @@ proc startup {kind} {
     return [list $code $output]
 }
 
-# t90 printed within one and a half periods (1.5 ns) of the hand value: it is the end
+# t90 printed within one and a half periods (3 ns) of the hand value: it is the end
 # of the first period whose peaks reach 90%
 proc timed {name kind hand} {
     lassign [startup $kind] code output
@@ -21,7 +21,7 @@ proc timed {name kind hand} {
         check "startup $name" 0 "exit $code: [string range $output 0 200]"
         return
     }
-    check "startup $name" [expr {abs($t90 - $hand) <= 1.5e-3}] "t90 $t90 us, hand $hand us"
+    check "startup $name" [expr {abs($t90 - $hand) <= 3e-3}] "t90 $t90 us, hand $hand us"
 }
 
 # STARTS, hand values start + 20 ns ln 10

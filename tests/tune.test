@@ -33,22 +33,22 @@ proc refused {name kind pattern} {
         && ![regexp -line {^\s*\w+\s*=} $output]}] "exit $code: [string range $output 0 300]"
 }
 
-# each run reads 0.2% and 0.8% low, so only the extrapolation gives the
-# figures within 2e-5 GHz; with the runs swapped it reads 1% low
+# each run reads 0.3% and 1.2% low, so only the extrapolation gives the
+# figures within 2e-5 GHz; with the runs swapped it reads 1.5% low
 accepted "good run, extrapolated from the two steps" good
 lassign [tune swapped] code output
-check "tune runs swapped read 1% low" [expr {!$code && abs([printed $output f_high_ghz] - 2.62 * 0.99) < 1e-4}] \
+check "tune runs swapped read 1.5% low" [expr {!$code && abs([printed $output f_high_ghz] - 2.62 * 0.985) < 1e-4}] \
     "exit $code: [string range $output 0 300]"
 
 # THE DWELL TEST, ON THE DWELL OF CODE 7 AT VCTRL 0
 accepted "halves 0.04% apart pass" halves_004
-refused "halves 0.06% apart fail" halves_006 {dwell 17, code 7, VCTRL 0 VDD, 10 ps run: the halves differ by 0.06}
+refused "halves 0.06% apart fail" halves_006 {dwell 17, code 7, VCTRL 0 VDD, 12.5 ps run: the halves differ by 0.06}
 accepted "amplitude moving 2% with a settled frequency passes" amplitude_2pct
-refused "dwell under 0.4 Vpp voids" small {dwell 17, code 7, VCTRL 0 VDD, 10 ps run: a period of 0.390 Vpp}
-refused "dwell under 20 periods voids" few {dwell 17, code 7, VCTRL 0 VDD, 10 ps run: 17 periods in the window}
-refused "dead dwell voids" dead {dwell 17, code 7, VCTRL 0 VDD, 10 ps run}
+refused "dwell under 0.4 Vpp voids" small {dwell 17, code 7, VCTRL 0 VDD, 12.5 ps run: a period of 0.390 Vpp}
+refused "dwell under 20 periods voids" few {dwell 17, code 7, VCTRL 0 VDD, 12.5 ps run: 17 periods in the window}
+refused "dead dwell voids" dead {dwell 17, code 7, VCTRL 0 VDD, 12.5 ps run}
 
 # BAD INPUT
 refused "schedule without code 5 at VDD fails" missing_point {no dwell at \(5, 1.0\)}
 refused "garbled schedule fails" garbled_schedule {garbled line 41}
-refused "truncated run fails" truncated {truncated, the 20 ps run ends}
+refused "truncated run fails" truncated {truncated, the 25 ps run ends}

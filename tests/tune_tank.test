@@ -15,9 +15,9 @@ R1 outp 0 1e12
 R2 outn 0 1e12
 .ic v(outp)=0.15 v(outn)=-0.15
 .control
-tran 10p 40n 0 10p uic
+tran 12.5p 40n 0 12.5p uic
 wrdata tune_fine v(outp) v(outn)
-tran 20p 40n 0 20p uic
+tran 25p 40n 0 25p uic
 wrdata tune_coarse v(outp) v(outn)
 .endc
 .end"
@@ -40,11 +40,11 @@ if {$code || [llength $output] != 2} {
     check "tune_tank read of an ideal tank" 0 "exit $code: $output"
 } else {
     lassign $output fine read
-    puts [format "note tune_tank: hand %.6f GHz, 10 ps alone %.6f GHz, extrapolated %.6f GHz" \
+    puts [format "note tune_tank: hand %.6f GHz, 12.5 ps alone %.6f GHz, extrapolated %.6f GHz" \
         [expr {$hand / 1e9}] [expr {$fine / 1e9}] [expr {$read / 1e9}]]
     check "tune_tank extrapolated read within 0.05% of 1/(2 pi sqrt(L C))" [expr {abs($read / $hand - 1) < 5e-4}] \
         "[expr {$read / 1e9}] against [expr {$hand / 1e9}] GHz"
-    # the 10 ps run alone is 0.2% low, so the test would see an extrapolation left out
-    check "tune_tank 10 ps run alone reads more than 0.1% low" [expr {$fine / $hand - 1 < -1e-3}] \
+    # the 12.5 ps run alone is 0.3% low, so the test would see an extrapolation left out
+    check "tune_tank 12.5 ps run alone reads more than 0.1% low" [expr {$fine / $hand - 1 < -1e-3}] \
         "[expr {$fine / 1e9}] against [expr {$hand / 1e9}] GHz"
 }

@@ -5,9 +5,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from startup_waves import FIRST, LAST, TAU  # noqa: E402
+from startup_waves import FIRST, FREQUENCY, LAST, STEP, TAU  # noqa: E402
 
-# A 1 GHz oscillation around 0.5 V, 20 points a period, that grows as
+# A 500 MHz oscillation around 0.5 V, 20 points a period, that grows as
 # vpp (1 - exp(-(t - 60 ns) / 20 ns)) from t = 0 and stops at the 500 ns
 # pause, so t90 is 60 ns + 20 ns ln 10 = 106.05 ns, as in startup_waves.py.
 # VT 0.9 V; VB2 and VB1 held 50 mV inside the lower and upper peaks with
@@ -48,14 +48,14 @@ def of_case(value, index):
 
 def wave(index, options):
     end = options.get("end", FIRST)
-    time = np.arange(0, end + 1e-12, 50e-12)
+    time = np.arange(0, end + 1e-12, STEP)
     vpp = of_case(options.get("vpp", 1.0), index)
     start = of_case(options.get("start", START), index)
     if of_case(options.get("growth", 0.0), index):
         size = vpp * time / (1.2 * end)
     else:
         size = vpp * (1 - np.exp(-np.clip(time - start, 0, None) / TAU))
-    phase = 2 * np.pi * 1e9 * time
+    phase = 2 * np.pi * FREQUENCY * time
     half = size / 4 * np.sin(phase)
     outp, outn = 0.5 + half, 0.5 - half
     lower, upper = 0.5 - vpp / 4, 0.5 + vpp / 4

@@ -4,11 +4,12 @@ import sys
 
 import numpy as np
 
-# A 1 GHz oscillation around 0.5 V, 20 points a period. A clean start grows
+# A 500 MHz oscillation around 0.5 V, 20 points a period. A clean start grows
 # as 1.0 (1 - exp(-(t - 60 ns) / 20 ns)) Vpp and stops at the 500 ns pause,
 # so t90 is 60 ns + 20 ns ln 10 = 106.05 ns; a late one starts at 1.2 us and
 # runs on to 2.3 us, t90 1.24605 us.
 TAU, FINAL = 20e-9, 1.0
+FREQUENCY, STEP = 0.5e9, 100e-12
 FIRST, LAST = 500e-9, 2.3e-6
 
 # kind: start of growth, end of the waveform
@@ -46,8 +47,8 @@ def envelope(time, kind, start):
 def main(folder, kind):
     os.makedirs(folder, exist_ok=True)
     start, end = KINDS[kind]
-    time = np.arange(0, end + 1e-12, 50e-12)
-    half = envelope(time, kind, start) / 4 * np.sin(2 * np.pi * 1e9 * time)
+    time = np.arange(0, end + 1e-12, STEP)
+    half = envelope(time, kind, start) / 4 * np.sin(2 * np.pi * FREQUENCY * time)
     if kind == "late_start":
         time, half = time[time >= 20e-9], half[time >= 20e-9]
     if kind == "missing":

@@ -6,11 +6,11 @@ import numpy as np
 
 # A power-up dwell of 30 ns at code 0 and VCTRL 0, then one dwell of 15 ns
 # for each other point that bench/tune.py needs. Each oscillates at 1.0 Vpp
-# and f = 2.62 - 0.02 code - 0.03 VCTRL/VDD GHz, read 0.2% low in the fine
-# run and 0.8% low in the coarse one, as the trapezoidal rule reads at 10
-# and 20 ps; sampled at 20 ps. KIND changes the dwell of code 7 at VCTRL 0.
+# and f = 2.62 - 0.02 code - 0.03 VCTRL/VDD GHz, read 0.3% low in the fine
+# run and 1.2% low in the coarse one, as the trapezoidal rule reads at 12.5
+# and 25 ps; sampled at 20 ps. KIND changes the dwell of code 7 at VCTRL 0.
 STEP = 20e-12
-LOW = 0.002
+LOW = 0.003
 POINTS = ([(0, 0.0), (0, 0.25), (0, 0.5), (0, 0.75), (0, 1.0)]
           + [(code, share) for code in range(1, 15) for share in (0.0, 1.0)]
           + [(15, 0.0), (15, 0.25), (15, 0.5), (15, 0.75), (15, 1.0), (8, 0.5)])
@@ -34,6 +34,8 @@ def waves(kind, low):
         f[inside] = (2.62 - 0.02 * code - 0.03 * share) * 1e9
         if (code, share) != ODD:
             continue
+        # the sample at the dwell's start closes the window of the dwell before
+        inside &= time > start + STEP / 2
         second = inside & (time >= end - 6e-9)
         if kind == "halves_004":
             f[second] *= 1.0004
