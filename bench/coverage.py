@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-# usage: coverage.py RANGES: band coverage of the tune bench's frequencies.
-# RANGES holds a line "code f_a f_b" a code, in GHz, the frequencies at
-# VCTRL = 0 and VDD, in either order.
-
 import sys
 
 from postlib import line_numbers, read_text
@@ -15,7 +11,8 @@ class CoverageError(Exception):
 
 
 def read_ranges(path):
-    """{code: (f_low, f_high)} in GHz; raises CoverageError on an empty, garbled or doubled list."""
+    """{code: (f_low, f_high)} in GHz from lines "code f_a f_b", the frequencies at VCTRL = 0 and VDD in
+    either order; raises CoverageError on an empty, garbled or doubled list."""
     text = read_text(path, "frequency list", CoverageError)
     ranges = {}
     for number, line in enumerate(text.splitlines(), start=1):

@@ -1,5 +1,3 @@
-# Envelope and frequency of a differential oscillation, for osc, startup and tune.
-
 import math
 
 import numpy as np

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-# usage: osc.py [FOLDER]  (default: $SIGNOFF_DIR)
-
 import os
 import sys
 

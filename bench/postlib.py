@@ -1,5 +1,3 @@
-# Helpers shared by the bench post-processing scripts.
-
 import math
 import os
 import re

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-# usage: startup.py [FOLDER]  (default: $SIGNOFF_DIR)
-
 import os
 import sys
 

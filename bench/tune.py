@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-# usage: tune.py [FOLDER]  (default: $SIGNOFF_DIR)
-
 import math
 import os
 import sys

@@ -1,5 +1,3 @@
-# tclsh sizing/args.tcl CELL: the generator arguments of one cell from sizing/sizes.tcl.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here sizes.tcl]
 

@@ -1,5 +1,3 @@
-# tclsh sizing/params.tcl OUT: write the sizes as SPICE .param lines for the schematics.
-
 namespace eval params {
     variable here [file dirname [file normalize [info script]]]
 }

@@ -79,84 +79,9 @@ The kit's figures agree with the published ones for TopMetal2 (3.0 µm, about 11
 
 We repeated the study of Ghorbel et al., section 3.2.1, over L from 1 to 16 nH at 2.44 GHz with four sets: [N_min, W_max], [N_max, W_max], [N_min, W_min] and [N_max, W_min]. The paper lists its second set twice, so the fourth is taken as [N_max, W_min]. For TopMetal2 we use N_min = 2, N_max = 5, W_min = 5 µm (the paper's lower bound) and W_max = 15 µm, at S = 4 µm, one step under the pick's 5 µm. N_max = 5 is odd, so the generator cannot draw the second and fourth sets, and they stand for comparison only. Each L is reached by the d_out on the 10 nm grid whose current-sheet L meets it. A set that cannot draw a spiral that small says so.
 
-The plot below shows g_L and the SRF of the four sets against L (`gnuplot -e "dir='build/study/inductor'" model/sweep_plot.gp`, gnuplot 6.0.2, from the same run; the dashed line is the 5.3 GHz of spiral_srf). The figures come from `tclsh model/sweep.tcl`, run on 2026-12-23 (build/study/inductor/study.md). "C tank" is the external differential capacitance that tunes the spiral to 2.53 GHz, which must be at least the 0.19 pF fixed in the tank.
+The plot below shows g_L and the SRF of the four sets against L (`gnuplot -e "dir='build/study/inductor'" model/sweep_plot.gp`, gnuplot 6.0.2; the dashed line is the 5.3 GHz of spiral_srf), from `tclsh model/sweep.tcl` run on 2026-12-23. The table of each set (L, Greenhouse L, Q_L, g_L, R_p, SRF, area and the tank capacitance at 2.53 GHz, for every L) is written by the same script to build/study/inductor/study.md on every `make`, and is not repeated here.
 
 ![g_L and SRF of the four sets](inductor-sweep.png)
-
-### First set [N_min, W_max], N 2, W 15 um, S 4 um
-
-No spiral of this set reaches 1 nH: the smallest one that can be drawn has d_out 209.31 um and L 1.17 nH.
-
-| N | W (um) | d_out (um) | L (nH) | L Greenhouse (nH) | Q_L 27 C | Q_L 125 C | g_L 27 C (mS) | g_L 125 C (mS) | R_p -40 C (Ohm) | SRF (GHz) | area (mm2) | C tank 2.53 GHz (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 15 | 293.62 | 2.00 | 1.89 | 10.80 | 8.65 | 2.999 | 3.742 | 404 | 28.76 | 0.0984 | 1947 |
-| 2 | 15 | 386.14 | 3.00 | 2.84 | 11.85 | 9.62 | 1.809 | 2.229 | 658 | 20.80 | 0.1649 | 1290 |
-| 2 | 15 | 473.04 | 4.00 | 3.79 | 12.35 | 10.19 | 1.290 | 1.565 | 903 | 16.43 | 0.2431 | 959 |
-| 2 | 15 | 556.14 | 5.00 | 4.75 | 12.49 | 10.51 | 1.010 | 1.202 | 1124 | 13.63 | 0.3319 | 759 |
-| 2 | 15 | 636.41 | 6.00 | 5.71 | 12.36 | 10.64 | 0.840 | 0.978 | 1316 | 11.68 | 0.4309 | 624 |
-| 2 | 15 | 714.45 | 7.00 | 6.66 | 12.05 | 10.63 | 0.728 | 0.828 | 1475 | 10.23 | 0.5394 | 526 |
-| 2 | 15 | 790.68 | 8.00 | 7.62 | 11.61 | 10.50 | 0.651 | 0.721 | 1602 | 9.12 | 0.6572 | 452 |
-| 2 | 15 | 865.37 | 9.00 | 8.58 | 11.06 | 10.29 | 0.596 | 0.643 | 1699 | 8.23 | 0.7839 | 394 |
-| 2 | 15 | 938.74 | 10.00 | 9.55 | 10.45 | 10.00 | 0.556 | 0.584 | 1769 | 7.50 | 0.9192 | 347 |
-| 2 | 15 | 1010.97 | 11.00 | 10.51 | 9.81 | 9.66 | 0.527 | 0.539 | 1816 | 6.90 | 1.0629 | 307 |
-| 2 | 15 | 1082.18 | 12.00 | 11.47 | 9.15 | 9.26 | 0.506 | 0.503 | 1844 | 6.39 | 1.2148 | 274 |
-| 2 | 15 | 1152.48 | 13.00 | 12.43 | 8.48 | 8.83 | 0.491 | 0.475 | 1856 | 5.95 | 1.3747 | 245 |
-| 2 | 15 | 1221.96 | 14.00 | 13.40 | 7.83 | 8.38 | 0.480 | 0.452 | 1853 | 5.57 | 1.5425 | 220 |
-| 2 | 15 | 1290.69 | 15.00 | 14.36 | 7.19 | 7.91 | 0.473 | 0.434 | 1840 | 5.23 | 1.7179 | 198 |
-| 2 | 15 | 1358.73 | 16.00 | 15.33 | 6.58 | 7.43 | 0.469 | 0.419 | 1816 | 4.94 | 1.9009 | 178 |
-
-### Second set [N_max, W_max], N 5, W 15 um, S 4 um
-
-No spiral of this set reaches 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11 nH: the smallest one that can be drawn has d_out 415.05 um and L 11.51 nH.
-
-| N | W (um) | d_out (um) | L (nH) | L Greenhouse (nH) | Q_L 27 C | Q_L 125 C | g_L 27 C (mS) | g_L 125 C (mS) | R_p -40 C (Ohm) | SRF (GHz) | area (mm2) | C tank 2.53 GHz (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 5 | 15 | 424.43 | 12.00 | 11.67 | 11.74 | 11.18 | 0.370 | 0.389 | 2556 | 5.43 | 0.1975 | 257 |
-| 5 | 15 | 443.37 | 13.00 | 12.63 | 11.14 | 10.85 | 0.348 | 0.358 | 2647 | 5.10 | 0.2147 | 228 |
-| 5 | 15 | 461.99 | 14.00 | 13.58 | 10.49 | 10.46 | 0.331 | 0.332 | 2717 | 4.81 | 0.2323 | 203 |
-| 5 | 15 | 480.31 | 15.00 | 14.54 | 9.82 | 10.02 | 0.317 | 0.312 | 2768 | 4.56 | 0.2503 | 181 |
-| 5 | 15 | 498.37 | 16.00 | 15.50 | 9.14 | 9.53 | 0.306 | 0.294 | 2802 | 4.33 | 0.2687 | 162 |
-
-### Third set [N_min, W_min], N 2, W 5 um, S 4 um
-
-| N | W (um) | d_out (um) | L (nH) | L Greenhouse (nH) | Q_L 27 C | Q_L 125 C | g_L 27 C (mS) | g_L 125 C (mS) | R_p -40 C (Ohm) | SRF (GHz) | area (mm2) | C tank 2.53 GHz (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 5 | 137.59 | 1.00 | 0.91 | 3.08 | 2.40 | 21.178 | 27.103 | 59 | 65.42 | 0.0248 | 3593 |
-| 2 | 5 | 224.19 | 2.00 | 1.83 | 4.04 | 3.18 | 8.040 | 10.204 | 154 | 36.06 | 0.0596 | 1861 |
-| 2 | 5 | 303.23 | 3.00 | 2.77 | 4.58 | 3.63 | 4.706 | 5.939 | 261 | 25.26 | 0.1045 | 1250 |
-| 2 | 5 | 377.96 | 4.00 | 3.70 | 4.92 | 3.92 | 3.265 | 4.097 | 374 | 19.56 | 0.1584 | 937 |
-| 2 | 5 | 449.76 | 5.00 | 4.64 | 5.14 | 4.13 | 2.481 | 3.096 | 489 | 16.02 | 0.2207 | 745 |
-| 2 | 5 | 519.37 | 6.00 | 5.58 | 5.28 | 4.26 | 1.996 | 2.475 | 603 | 13.59 | 0.2909 | 616 |
-| 2 | 5 | 587.24 | 7.00 | 6.52 | 5.35 | 4.35 | 1.671 | 2.057 | 714 | 11.82 | 0.3687 | 523 |
-| 2 | 5 | 653.68 | 8.00 | 7.46 | 5.36 | 4.41 | 1.440 | 1.758 | 821 | 10.47 | 0.4538 | 452 |
-| 2 | 5 | 718.93 | 9.00 | 8.41 | 5.34 | 4.43 | 1.269 | 1.536 | 923 | 9.41 | 0.5460 | 395 |
-| 2 | 5 | 783.13 | 10.00 | 9.35 | 5.28 | 4.42 | 1.138 | 1.365 | 1018 | 8.54 | 0.6450 | 350 |
-| 2 | 5 | 846.43 | 11.00 | 10.30 | 5.18 | 4.39 | 1.036 | 1.231 | 1106 | 7.83 | 0.7507 | 312 |
-| 2 | 5 | 908.92 | 12.00 | 11.24 | 5.07 | 4.34 | 0.955 | 1.122 | 1187 | 7.22 | 0.8629 | 280 |
-| 2 | 5 | 970.69 | 13.00 | 12.19 | 4.92 | 4.27 | 0.889 | 1.034 | 1260 | 6.71 | 0.9815 | 252 |
-| 2 | 5 | 1031.81 | 14.00 | 13.14 | 4.76 | 4.18 | 0.836 | 0.960 | 1324 | 6.26 | 1.1063 | 228 |
-| 2 | 5 | 1092.33 | 15.00 | 14.08 | 4.59 | 4.08 | 0.792 | 0.899 | 1380 | 5.87 | 1.2373 | 207 |
-| 2 | 5 | 1152.31 | 16.00 | 15.03 | 4.40 | 3.96 | 0.756 | 0.847 | 1428 | 5.53 | 1.3743 | 188 |
-
-### Fourth set [N_max, W_min], N 5, W 5 um, S 4 um
-
-No spiral of this set reaches 1, 2, 3, 4, 5 nH: the smallest one that can be drawn has d_out 184.34 um and L 5.05 nH.
-
-| N | W (um) | d_out (um) | L (nH) | L Greenhouse (nH) | Q_L 27 C | Q_L 125 C | g_L 27 C (mS) | g_L 125 C (mS) | R_p -40 C (Ohm) | SRF (GHz) | area (mm2) | C tank 2.53 GHz (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 5 | 5 | 202.44 | 6.00 | 5.71 | 5.63 | 4.47 | 1.857 | 2.340 | 655 | 12.08 | 0.0495 | 613 |
-| 5 | 5 | 220.79 | 7.00 | 6.65 | 5.90 | 4.72 | 1.499 | 1.877 | 804 | 10.62 | 0.0580 | 520 |
-| 5 | 5 | 238.57 | 8.00 | 7.60 | 6.10 | 4.91 | 1.251 | 1.557 | 954 | 9.50 | 0.0669 | 449 |
-| 5 | 5 | 255.88 | 9.00 | 8.55 | 6.24 | 5.06 | 1.071 | 1.324 | 1103 | 8.60 | 0.0761 | 393 |
-| 5 | 5 | 272.80 | 10.00 | 9.49 | 6.32 | 5.16 | 0.936 | 1.149 | 1249 | 7.87 | 0.0857 | 348 |
-| 5 | 5 | 289.37 | 11.00 | 10.45 | 6.35 | 5.23 | 0.832 | 1.013 | 1389 | 7.26 | 0.0957 | 310 |
-| 5 | 5 | 305.64 | 12.00 | 11.40 | 6.33 | 5.26 | 0.749 | 0.905 | 1524 | 6.74 | 0.1060 | 278 |
-| 5 | 5 | 321.64 | 13.00 | 12.35 | 6.28 | 5.26 | 0.682 | 0.817 | 1652 | 6.29 | 0.1167 | 250 |
-| 5 | 5 | 337.40 | 14.00 | 13.30 | 6.19 | 5.23 | 0.628 | 0.745 | 1772 | 5.90 | 0.1277 | 226 |
-| 5 | 5 | 352.94 | 15.00 | 14.26 | 6.07 | 5.18 | 0.583 | 0.685 | 1884 | 5.56 | 0.1391 | 205 |
-| 5 | 5 | 368.28 | 16.00 | 15.21 | 5.92 | 5.11 | 0.545 | 0.634 | 1988 | 5.26 | 0.1508 | 187 |
-
-At one L, the wide sets have the least loss. [N_min, W_max] leads up to about 11 nH and [N_max, W_max] from 12 nH, but both cost far more area than the 0.15 mm² that the 0.25 mm² row leaves beside the core. [N_max, W_max] needs 0.198 mm² at 12 nH, and [N_min, W_max] needs 1.2 mm². The narrow sets fit but lose a factor of 2 in g_L. The paper's finding that [N_min, W_min] is best at 8 nH does not carry over, because two turns of 5 µm on TopMetal2 reach Q_L of only about 5. Within the area limit the least loss lies between the sets, at the largest L that the SRF rule allows.
 
 ## The choice
 

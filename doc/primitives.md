@@ -201,6 +201,8 @@ C_on at tt was compared with a hand value from the MIM area (tests/swcap_bench.t
 
 bank4 repeats the swcap unit 1, 2, 4 and 8 times (B0 to B3, B3 the MSB) in two rows of eight slots around a channel of gate and bias buses. The row below the channel is turned by 180 degrees, and the slots read 3 2 3 1 0 3 2 3 above 3 2 3 E 1 3 2 3, so that every bit but the LSB has its centroid on the middle of the array (E is an empty slot). Each bit has one bias driver, an inverter between VMID and VSS with its input on Bk, whose output feeds the BIAS of that bit's units. The top plates are joined by a TopMetal1 strip along each row. Two TopMetal2 trunks in the middle of the array, one for P and one for N, join the rows and meet each strip through 2 × 2 TopVia2 cuts, so no unit hangs on more than half a row of strip. P and N are labelled on the trunks in the channel.
 
+The bias drivers are 4 µm wide, one finger each, both devices. With the first pick of 1 µm, the PMOS, whose source sits at VMID and so sees only about VDD/2 of gate drive, took about 130 ns at tt to bring a bias node back from -0.2 V, where the swing leaves it when its units turn off, to VMID. The tank frequency moved by up to 0.25% meanwhile. At 4 µm the same step settles within 0.001% in 40 ns (one-off runs on the VCO schematic at tt, code 14 to code 10 at VCTRL 0, 2026-12-24, not kept). The bias nodes lie behind the 105 kΩ rhigh strings, so the width does not reach the tank, and the layout area stays 11,082 µm². At ss_cold the PMOS is still near its threshold, and a code entered by turning units off reads up to 0.25% lower after the tune bench's dwell than after a dwell of 200 ns (doc/vco.md). The bank's figures below were taken with the 1 µm drivers.
+
 | Port | Function |
 |---|---|
 | P, N | tank nodes (TopMetal2, middle of the array) |
