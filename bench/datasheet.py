@@ -131,12 +131,16 @@ def table(name, cell, rows, corners, values):
             shown = worst(row, numbers)
             if shown is None:
                 text = number(numbers[0]) if len(numbers) == 1 else f"{number(min(numbers))} to {number(max(numbers))}"
+                named = here if len(here) > 1 else here[:1]
             else:
                 text = number(shown)
+                named = [next(entry for entry in here if entry[1] == shown)]
             if "samples" in row and len(here) > 1:
                 text += f", worst of {len(here)} samples"
             elif shared is None:
-                text += f" ({here[0][0][len(corner):].strip(' ,')})"
+                # the qualifier of the value shown, not of the first value at this corner
+                where = dict.fromkeys(entry[0][len(corner):].strip(" ,") for entry in named)
+                text += f" ({', '.join(where)})"
             columns.append(text)
             netlists.update(entry[3] for entry in here)
         label = row["name"] + (f" ({shared})" if shared and not shared.startswith("sample") else "")
@@ -178,6 +182,13 @@ def record(name):
     if dirty.strip():
         raise DatasheetError("the tree has changes outside doc/, so the run names no commit")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+
+    # A run made before the last commit ran on another tree, which the record would misname.
+    committed = subprocess.run(["git", "log", "-1", "--format=%ct"], capture_output=True, text=True).stdout.strip()
+    if not committed.isdigit():
+        raise DatasheetError("git names no commit here")
+    if os.path.getmtime(values) < int(committed):
+        raise DatasheetError(f"{values} is older than commit {commit}: run signoff run signoff/{name}.toml again")
     day = datetime.date.fromtimestamp(os.path.getmtime(values)).isoformat()
     with open(values) as handle:
         body = handle.read()
@@ -190,24 +201,31 @@ def main(arguments):
     if len(arguments) < 2 or arguments[0] not in ("record", "write", "check"):
         print(USAGE, file=sys.stderr)
         return 2
-    try:
-        if arguments[0] == "record":
+    if arguments[0] == "record":
+        try:
             for name in arguments[1:]:
                 record(name)
-            return 0
-        status = 0
-        for path in arguments[1:]:
+        except DatasheetError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    # every datasheet, also past one that fails
+    status = 0
+    for path in arguments[1:]:
+        try:
             new, old = rewrite(path)
-            if arguments[0] == "write":
-                with open(path, "w") as handle:
-                    handle.write(new)
-            elif new != old:
-                print(f"error: {path}: a figures region differs from its run record", file=sys.stderr)
-                status = 1
-        return status
-    except DatasheetError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+        except DatasheetError as error:
+            print(f"error: {error}", file=sys.stderr)
+            status = 1
+            continue
+        if arguments[0] == "write":
+            with open(path, "w") as handle:
+                handle.write(new)
+        elif new != old:
+            print(f"error: {path}: a figures region differs from its run record", file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ set cases [file join $root tests cases datasheet]
 set folder [run_folder datasheet]
 
 # A scratch project holding the case configuration, one run record and a datasheet with an empty region.
-proc datasheet {kind} {
+proc datasheet {kind {cell amp}} {
     set dir [file join $::folder $kind]
     file mkdir [file join $dir signoff] [file join $dir doc runs]
     file copy -force [file join $::cases case.toml] [file join $dir signoff case.toml]
@@ -13,7 +13,7 @@ proc datasheet {kind} {
         file copy -force [file join $::cases $kind.csv] [file join $dir doc runs case.csv]
     }
     set out [open [file join $dir doc sheet.md] w]
-    puts -nonewline $out "<!-- figures case amp -->\nold\n<!-- end figures -->\n"
+    puts -nonewline $out "<!-- figures case $cell -->\nold\n<!-- end figures -->\n"
     close $out
     set here [pwd]
     cd $dir
@@ -25,6 +25,11 @@ proc datasheet {kind} {
     return [list $code $output $text]
 }
 
+# Failure text on one line, as tests/run reads a line a case.
+proc one_line {text} {
+    return [string map {"\n" " | "} $text]
+}
+
 set in [open [file join $cases good.md]]
 set expected [read $in]
 close $in
@@ -34,13 +39,13 @@ close $in
 foreach kind {good order_b} {
     lassign [datasheet $kind] code output text
     check "datasheet $kind record gives the table written out for it" [expr {!$code && $text eq $expected}] \
-        "exit $code: $output\n$text"
+        [one_line "exit $code: $output\n$text"]
 }
 foreach kind {two_sided_a two_sided_b} {
     lassign [datasheet $kind] code output text
     check "datasheet $kind picks 0.2 V, 0.05 V under the least" \
         [expr {!$code && [string first "| bias (temp=125) | ≥ 0.25, ≤ 0.35 | V |  | 0.2 | missed |" $text] >= 0}] \
-        "exit $code: $output\n$text"
+        [one_line "exit $code: $output\n$text"]
 }
 
 # BAD RECORDS
@@ -54,8 +59,97 @@ foreach {kind pattern} {
 } {
     lassign [datasheet $kind] code output text
     check "datasheet $kind is refused" [expr {$code == 1 && [string first $pattern $output] >= 0
-        && [string first "old" $text] >= 0}] "exit $code: $output"
+        && [string first "old" $text] >= 0}] [one_line "exit $code: $output"]
 }
+
+# QUALIFIERS: a row at two temperatures names the temperature of the value shown
+lassign [datasheet qualifiers hot] code output text
+check "datasheet qualifiers name the value shown" \
+    [expr {!$code && [string first "| leak | ≤ 10 | nA | 8 (temp=125) | 12 (temp=27) | missed |" $text] >= 0}] \
+    [one_line "exit $code: $output\n$text"]
+
+# CHECK, past a datasheet that fails: both faults are named
+set dir [file join $folder check]
+file mkdir [file join $dir signoff] [file join $dir doc runs]
+file copy -force [file join $cases case.toml] [file join $dir signoff case.toml]
+file copy -force [file join $cases good.csv] [file join $dir doc runs case.csv]
+set out [open [file join $dir doc none.md] w]
+puts $out "no region here"
+close $out
+set out [open [file join $dir doc stale.md] w]
+puts -nonewline $out "<!-- figures case amp -->\nold\n<!-- end figures -->\n"
+close $out
+set here [pwd]
+cd $dir
+set code [catch {exec python3 $script check doc/none.md doc/stale.md 2>@1} output]
+cd $here
+check "datasheet check goes on past a datasheet that fails" [expr {$code
+    && [string first "doc/none.md: no figures region" $output] >= 0
+    && [string first "doc/stale.md: a figures region differs" $output] >= 0}] [one_line $output]
+
+# RECORD, in a scratch repository: refused on a changed tree and on a run
+# older than the last commit, and named by the commit otherwise
+proc git_here {dir args} {
+    exec git -C $dir -c user.name=datasheet-test -c user.email=datasheet-test@localhost {*}$args 2>@1
+}
+proc record_here {dir} {
+    set here [pwd]
+    cd $dir
+    set code [catch {exec python3 $::script record case 2>@1} output]
+    cd $here
+    return [list $code $output]
+}
+set dir [file join $folder record]
+file mkdir [file join $dir signoff] [file join $dir build signoff case spec]
+file copy -force [file join $cases case.toml] [file join $dir signoff case.toml]
+set out [open [file join $dir .gitignore] w]
+puts $out "build/"
+close $out
+git_here $dir init -q
+# never commit into the project's own repository
+if {[file normalize [git_here $dir rev-parse --show-toplevel]] ne [file normalize $dir]} {
+    error "no scratch repository in $dir"
+}
+git_here $dir add .
+git_here $dir commit -q -m scratch
+set commit [git_here $dir rev-parse --short HEAD]
+set values [file join $dir build signoff case spec values.csv]
+set in [open [file join $cases good.csv]]
+gets $in
+set body [read $in]
+close $in
+set out [open $values w]
+puts -nonewline $out $body
+close $out
+set record [file join $dir doc runs case.csv]
+
+file mtime $values [expr {[git_here $dir log -1 --format=%ct] - 60}]
+lassign [record_here $dir] code output
+check "datasheet record refuses a run older than the commit" \
+    [expr {$code == 1 && [string first "is older than commit $commit" $output] >= 0 && ![file exists $record]}] \
+    [one_line "exit $code: $output"]
+
+file delete -force $record
+file mtime $values [expr {[git_here $dir log -1 --format=%ct] + 60}]
+set out [open [file join $dir signoff case.toml] a]
+puts $out "# changed"
+close $out
+lassign [record_here $dir] code output
+check "datasheet record refuses a changed tree" \
+    [expr {$code == 1 && [string first "changes outside doc/" $output] >= 0 && ![file exists $record]}] \
+    [one_line "exit $code: $output"]
+
+git_here $dir checkout -q -- signoff/case.toml
+lassign [record_here $dir] code output
+set first ""
+if {[file exists $record]} {
+    set in [open $record]
+    gets $in first
+    close $in
+}
+check "datasheet record names the commit" \
+    [expr {!$code && [string match "# run: signoff run signoff/case.toml on commit $commit (*)" $first]}] \
+    [one_line "exit $code: $output, first line '$first'"]
 
 # THE DATASHEETS against their run records
 set sheets [list doc/primitives.md doc/vco.md]
@@ -63,4 +157,4 @@ set here [pwd]
 cd $root
 set code [catch {exec python3 $script check {*}$sheets 2>@1} output]
 cd $here
-check "datasheet every figures region of the datasheets follows its run record" [expr {!$code}] $output
+check "datasheet every figures region of the datasheets follows its run record" [expr {!$code}] [one_line $output]

@@ -48,3 +48,11 @@ name = "gm"
 figure = "dc.gm_ms"
 unit = "mS"
 cell = "other"
+
+[[spec]]
+name = "leak"
+figure = "dc.leak_na"
+max = 10
+unit = "nA"
+cell = "hot"
+at = {temp = [27, 125]}
