@@ -1,12 +1,12 @@
 # Body lever
 
-The VCO core is a complementary cross-coupled pair with no tail source, and its body-bias loop raises VB2 on the isolated p-well of the NMOS pair and lowers VB1 on the n-well of the PMOS pair when the swing falls. Ghorbel et al. run this core at 0.6 V in subthreshold, where the current depends exponentially on the threshold, and their Fig. 2 shows VB2 and VB1 restoring Gm across ±10% of supply. We run it at 1.2 V, where the pairs sit in moderate inversion, so before the core is sized we measured how far the body still moves Gm and current, and what the forward bias costs in junction current at 125 °C, where it is limited to 0.35 V (rows body_fwd_n and body_fwd_p).
+The VCO core is a complementary cross-coupled pair whose body-bias loop raises VB2 on the isolated p-well of the NMOS pair and lowers VB1 on the n-well of the PMOS pair when the swing falls. Ghorbel et al. run this core at 0.6 V in subthreshold, where the current depends exponentially on the threshold, and their Fig. 2 shows VB2 and VB1 restoring Gm across ±10% of supply. We run it at 1.2 V, where the pairs sit in moderate inversion. Before the core was sized we measured how far the body still moves Gm and current of the core without a tail or head source, and what the forward bias costs in junction current at 125 °C, where it is limited by the rows body_fwd_n and body_fwd_p. The head source that the core has since gained (architecture, Block) is not in this study.
 
-The short answer is that the lever is weak at 1.2 V but matches the supply tolerance. With 0.35 V of forward bias on both pairs, Gm rises by 1.52× (NMOS) and 1.47× (PMOS) at ss_hot and 1.31× and 1.28× at ff_cold. At 1.08 V this brings Gm to within 5% of its zero-bias value at 1.2 V, at every corner. The same devices at 0.6 V gain 4.4 to 4.5× in Gm for the same bias. The junction current at 0.35 V and 125 °C is 4 nA into the p-well and 25 nA out of the n-well, which is negligible next to the core current, but that figure leaves out the parasitic vertical bipolar.
+The lever is weak at 1.2 V, but it matches the supply tolerance. With 0.35 V of forward bias on both pairs, Gm rises by 1.52× (NMOS) and 1.47× (PMOS) at ss_hot and 1.31× and 1.28× at ff_cold. At 1.08 V this brings Gm to within 5% of its zero-bias value at 1.2 V, at every corner. The same devices at 0.6 V gain 4.4 to 4.5× in Gm for the same bias. The junction current at 0.35 V and 125 °C is 4 nA into the p-well and 25 nA out of the n-well, which is negligible next to the core current, but that figure leaves out the parasitic vertical bipolar.
 
 ## Bench and definitions
 
-The core is built from the kit's devices with the sizes of sizing/sizes.tcl, which the driver reads.
+The core is built from the kit's devices with the sizes of sizing/sizes.tcl, which the driver reads. When the study was run and committed (94e6d92, 2026-12-23) that file held pairs of 4/8 µm, and every figure below is for them. The present pairs are 12/24 µm, and the study has not been run again at that size.
 
 | Pair | Device | W per device | Fingers | L | Source | Body |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The table holds the zero-bias point and 0.35 V of forward bias on both pairs. Th
 | sf | 1.20 V | 0.873 mS | 1.226 mS | 0.874 mS | 1.198 mS | 178.6 µA | 296.0 µA | 0.646 V |
 | sf | 1.32 V | 1.241 mS | 1.610 mS | 1.223 mS | 1.574 mS | 311.8 µA | 473.2 µA | 0.706 V |
 
-Gm rises with VDD at every corner and bias, because without a tail the supply sets the overdrive of both pairs. From 1.08 to 1.32 V at zero bias it grows by 2.1 to 2.4× at every corner, far more than 0.35 V of body bias buys. The paper's Fig. 2(a) shows Gm_NMOS falling with VDD at VB2 = 0; we do not see that in our core and did not look into it. Note that these are DC points of a core with no tank, and they are not the oscillator's figures, which the sizing script and the osc bench give.
+Gm rises with VDD at every corner and bias, because without a tail the supply sets the overdrive of both pairs. From 1.08 to 1.32 V at zero bias it grows by 2.1 to 2.4× at every corner, far more than 0.35 V of body bias buys. The paper's Fig. 2(a) shows Gm_NMOS falling with VDD at VB2 = 0. We do not see that in our core and did not look into it. Note that these are DC points of a core with no tank, and they are not the oscillator's figures, which the sizing script and the osc bench give.
 
 ## What 0.35 V buys
 
@@ -82,7 +82,7 @@ The weak lever at 1.2 V follows from the inversion level. gm/Id of the NMOS devi
 For the design this means the following:
 
 - The body can make up the -10% supply tolerance and little more. 0.35 V of forward bias on both pairs at 1.08 V brings Gm_NMOS and Gm_PMOS to 1.7 to 4.9% short of their zero-bias values at 1.2 V, at every corner.
-- Start-up at ss_hot is judged at zero bias anyway (architecture, Block), and within the 0.35 V limit the loop adds at most 1.52× in Gm_NMOS there.
+- Within the forward-bias limit at ss_hot the loop adds at most 1.52× in Gm_NMOS there. Start-up is now judged with the power-up forward bias that corebias gives (architecture, Block, and Sizing, section Start-up).
 - At ff_cold the loop can only remove gain by returning to zero bias, so it cannot bring the current below the zero-bias figure (411 µA at 1.32 V in this DC point).
 
 ## Junction current at 125 °C
@@ -101,9 +101,9 @@ The current is through the body terminal, positive in the forward direction, in 
 
 At 0.35 V and 125 °C the detectors must supply 3.97 nA into the p-well (junctions and isolbox together, ss) and sink 25.0 nA (ss) to 26.7 nA (tt) from the n-well. The ss and tt models give nearly the same junction current, within 0.3% in the p-well and 7% in the n-well, where the supplies differ. From 27 to 125 °C the current at 0.35 V grows 4600× in the p-well junctions and 1400× in the n-well.
 
-The drawn pair reads higher. The iso bench on the extracted pair_n_iso gives 26.6 nA into the body at 0.35 V, 125 °C and 1.32 V (doc/primitives.md), because the layout holds more n+ diffusion on S than the two schematic devices (four dummies and unshared unit sources), all of it forward biased. The sizing should take the extracted figure.
+The drawn pair read higher. The iso bench on the C-only extraction of the first pair_n_iso gave 26.6 nA into the body at 0.35 V, 125 °C and 1.32 V (run on commit 5665e22, Primitives datasheet, section Extraction), because that layout held more n+ diffusion on S than the two schematic devices (four dummies and unshared unit sources), all of it forward biased. The present figure is the row iso_body_current (Primitives datasheet, section Isolated NMOS pair), and the sizing should take the extracted figure.
 
-The parasitic vertical NPN (n+ source, p-well, nBuLay) is not in any model: the PSP models hold only the junctions and the isolbox model states that it leaves the bipolar out. Its collector current would be drawn from VDD through nBuLay, outside both the body terminal and the core current above. The current shown is therefore a lower bound. The same holds for the vertical PNP of the PMOS pair (p+ source, n-well, substrate). The n-well to substrate junction of the PMOS pair is reversed by VB1 and is not modelled either.
+The parasitic vertical NPN (n+ source, p-well, nBuLay) is not in any model. The PSP models hold only the junctions, and the isolbox model states that it leaves the bipolar out. Its collector current would be drawn from VDD through nBuLay, outside both the body terminal and the core current above. The current shown is therefore a lower bound. The same holds for the vertical PNP of the PMOS pair (p+ source, n-well, substrate). The n-well to substrate junction of the PMOS pair is reversed by VB1 and is not modelled either.
 
 ## Eq. 3 at one point
 
@@ -120,14 +120,14 @@ The ratio of the two reverse shifts, 92.60 / 50.39 = 1.8377, fixes 2φ_F alone, 
 
 ΔV_th = 0.2195 × (√0.6486 - √0.9486) = 0.2195 × (0.80539 - 0.97399) = -37.00 mV,
 
-against -36.97 mV from the model, a difference of 0.1%. tests/body_lever.test runs this comparison on every test run and fails if the two shifts differ by more than 10%, so a factor of 2 fails. It also shows that the band fails a threshold file whose forward shift was doubled.
+against -36.97 mV from the model, a difference of 0.1%. tests/body_lever.test runs this comparison on every test run and fails if the two shifts differ by more than 10%, so a factor of 2 fails. It also shows that the band fails a threshold file whose forward shift was doubled. The notes of tests/run on commit 4b9a4e3 (2026-12-24) give the same figures.
 
 ## Plot
 
-The top rows are the paper's Fig. 2 on SG13G2, Gm_NMOS against VDD for VB2 from 0 to 0.5 V (VB1 at VDD) and Gm_PMOS for VB1 from VDD - 0.5 V to VDD (VB2 at 0), at the five corners. Below them are the magnitude of the body current at 125 °C (the dip is where the current changes sign) and the core current ratio with both pairs biased.
+The top rows are the paper's Fig. 2 on SG13G2, Gm_NMOS against VDD for VB2 from 0 to 0.5 V (VB1 at VDD) and Gm_PMOS for VB1 from VDD - 0.5 V to VDD (VB2 at 0), at the five corners. Below them are the magnitude of the body current at 125 °C (the dip is where the current changes sign) and the core current ratio with both pairs biased. It was drawn by `make -f bench/body_lever/Makefile plot` from the run of 2026-12-23 below.
 
 ![Body lever](body-lever.png)
 
 ## Running it
 
-Every figure above comes from `make -f bench/body_lever/Makefile`, run from the repository root on 2026-12-23. It runs `tclsh bench/body_lever/run.tcl`, which writes 21 decks, each into its own folder under build/study/body_lever/ and run by ngspice in one thread, and then `python3 bench/body_lever/post.py tables build/study/body_lever`, which writes tables.md and figures.txt (`name = value`) there. The whole study is 1488 sweep points and takes 3 to 4 s on one core. The plot is made by `make -f bench/body_lever/Makefile plot` and needs matplotlib (3.9.2 here), which CI does not install.
+Every figure above comes from `make -f bench/body_lever/Makefile`, run from the repository root on 2026-12-23 and committed with the study in 94e6d92. It runs `tclsh bench/body_lever/run.tcl`, which writes 21 decks, each into its own folder under build/study/body_lever/ and run by ngspice in one thread, and then `python3 bench/body_lever/post.py tables build/study/body_lever`, which writes tables.md and figures.txt (`name = value`) there. The whole study is 1488 sweep points and takes 3 to 4 s on one core. The plot is made by `make -f bench/body_lever/Makefile plot` and needs matplotlib (3.9.2 here), which CI does not install.

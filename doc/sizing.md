@@ -1,15 +1,15 @@
 # Sizing
 
-sizing/size.tcl sizes the core from the chosen spiral, the kit's devices and the primitives as extracted. It checks start-up (Eq. 6), amplitude, forward bias, current, the detector hold nodes and the tank capacitance at the VCO's corners. When a size passes every check it writes sizing/sizes.tcl for the generators and sizing/sizes.spice for the schematics, both marked as generated. No pair size passes, so the script stops and writes nothing. The rest of this note says what the checks read, why they fail, which levers were moved and why the others were not.
+sizing/size.tcl sizes the core from the chosen spiral, the kit's devices and the primitives as extracted. It checks start-up (Eq. 6), amplitude, forward bias, current, the detector hold nodes and the tank capacitance at the VCO's corners. When a size passes every check it writes sizing/sizes.tcl for the generators and sizing/sizes.spice for the schematics, both marked as generated. No pair size passes yet, so the script stops and writes nothing, and sizing/sizes.tcl holds a fixed pick.
 
 Two sizes in sizing/sizes.tcl were changed outside size.tcl, and the primitives were drawn and signed off again at them (`signoff run signoff/primitives.toml` on commit d55c9d6, SIGNOFF PASS):
 
 | Size | Before | Now | Why |
 |---|---|---|---|
 | varactor | L 0.5 µm, 12 fingers a side | L 0.3 µm, 20 fingers a side | the channel loss, see Levers |
-| pairs | 4/8 µm, the feasibility sweep's pick | 12/24 µm | the narrowest core that passes Eq. 6 at both start-up corners; it overfills the tank by 27 fF |
+| pairs | 4/8 µm, the feasibility sweep's pick | 12/24 µm | the narrowest core that passes Eq. 6 at both start-up corners, which overfills the tank by 27 fF |
 
-The pairs are a fixed pick and not the script's output: a core that starts at every corner with a low band edge that misses at 1.1 L is the better block to take into the VCO benches than one that fits the tank and does not start. sizing/sizes.tcl says so.
+The pairs are a fixed pick and not the script's output. We take a core that starts at every corner, with a low band edge that misses at 1.1 L, into the VCO benches rather than one that fits the tank and does not start, and sizing/sizes.tcl says so.
 
 Every figure below comes from `tclsh sizing/size.tcl` on commit 6dfd197 (2026-12-23, 23 s on one core, sizing/primitives.txt from the sign-off on d55c9d6), unless its run is named beside it.
 
@@ -18,13 +18,13 @@ Every figure below comes from `tclsh sizing/size.tcl` on commit 6dfd197 (2026-12
 | Input | From | Used for |
 |---|---|---|
 | spiral L, R_p, g_L, C for the band edges, SRF at 0.9, 1.0 and 1.1 L and -40, 27, 125 °C | an AC run of build/extract/spiral.spice (layout/extract.tcl) with model/inductor.tcl's subcircuit written at each L | g_L in Eq. 6, the budget, the SRF rule (R14) |
-| gm/Id table: I_D, gm, g_ds and the capacitances of one 1 µm finger of each pair device, V_GS = V_DS from 0 to 1.32 V, forward body bias 0 to 0.5 V | a DC sweep of the kit's sg13_lv_nmos and sg13_lv_pmos at each corner, with the extraction's per-finger diffusion (0.19 pm²) | the operating point, Eqs. 5 and 6, the pairs' capacitance |
+| gm/Id table (I_D, gm, g_ds and the capacitances of one 1 µm finger of each pair device, V_GS = V_DS from 0 to 1.32 V, forward body bias 0 to 0.5 V) | a DC sweep of the kit's sg13_lv_nmos and sg13_lv_pmos at each corner, with the extraction's per-finger diffusion (0.19 pm²) | the operating point, Eqs. 5 and 6, the pairs' capacitance |
 | varactor finger in the kit's RF model (rfmode = 1) at the bench's 25 VCTRL points | an AC run at each corner | the channel and gate loss that the extraction lacks |
-| head source: supply current, current into VT, VB1 and VB2 against VT, and R1 to R4 and R_B | a DC sweep of VT on build/netlist/corebias.spice with the sizes under trial, at each corner | the operating point, the current row, the power-up bias, the hold time constants |
+| head source (supply current, current into VT, VB1 and VB2 against VT, and R1 to R4 and R_B) | a DC sweep of VT on build/netlist/corebias.spice with the sizes under trial, at each corner | the operating point, the current row, the power-up bias, the hold time constants |
 | bank C and G at every code, varactor C at every VCTRL point and Q at 0, VDD/2 and VDD, wiring of pair_n_iso and pair_p | sizing/primitives.txt | g_v, the budget |
 | limits of the rows startup, core_current, amplitude, body_fwd_n and body_fwd_p | signoff/vco.limits.toml | the bounds |
 
-sizing/primitives.txt is written by sizing/collect.tcl from the bench logs of the last `signoff run signoff/primitives.toml`, after it has checked that every input hash in that run's report.json matches the build. The committed copy was written on commit bf3952e on 2026-12-23, from the run on the build of commit 4d628fc, which has the same layout, schematics and benches. The primitives were run at five corners only. For ss_cold, collect.tcl reruns the ss_hot bank and varactor decks at -40 °C on the same extracted netlists, rather than taking the worst of the five. The snapshot is committed so that the unit tests, which run before sign-off, can run the sizing. It must be written again (`make primitive-figures` after `signoff run`) whenever a primitive changes.
+sizing/primitives.txt is written by sizing/collect.tcl from the bench logs of the last `signoff run signoff/primitives.toml`, after it has checked that every input hash in that run's report.json matches the build. The committed copy was written by `make primitive-figures` on commit d55c9d6 (2026-12-23) from the sign-off run on that build, and committed with 6dfd197. It predates the 4 µm bias drivers of bank4, which leave the bank's capacitance and loss as they were (Primitives datasheet, section 4-bit bank). The primitives were run at five corners only. For ss_cold, collect.tcl reruns the ss_hot bank and varactor decks at -40 °C on the same extracted netlists, rather than taking the worst of the five. The snapshot is committed so that the unit tests, which run before sign-off, can run the sizing. It must be written again (`make primitive-figures` after `signoff run`) whenever a primitive changes.
 
 The corners are the VCO's six and FF, 1.32 V, 125 °C (ff_hot) for the current row. ff_cold and ff_hot take res bcs, so R_B sits at its low end.
 
@@ -39,7 +39,7 @@ Eq. 5 and Eq. 6 are taken differentially:
 - g_v is the bank at its code of most loss plus the varactor at its VCTRL of most loss. The varactor's loss is its extracted capacitance at the loss tangent of the kit's RF model of one finger, plus the extraction's own loss at its lowest Q (plan:note:varactor_channel_loss). The RF card's own capacitance reads 1 to 3 fF a finger above the quasi-static one, so only its Q is taken.
 - g_ds,n and g_ds,p are half the g_ds of one device of each pair, as a differential port sees them
 
-Eq. 6 is checked at the case of most loss and at code 15 with the VCTRL of the lowest frequency (second review case 1). The margin is 1.25. The case is already the worst corner, code, VCTRL and L, and the margin covers what the corners do not move: the highest TopMetal sheet resistance of section 2.13 (R_p 11% lower at -40 °C) and the low end of the substrate resistivity (8% lower), 1/(0.89 × 0.92) = 1.22, rounded up. The start-up time itself asks for little. With 10% of excess conductance the envelope grows by e every 9 ns.
+Eq. 6 is checked at the case of most loss and at code 15 with the VCTRL of the lowest frequency (second review case 1). The margin is 1.25. The case is already the worst corner, code, VCTRL and L, and the margin covers what the corners do not move. These are the highest TopMetal sheet resistance of section 2.13 (R_p 11% lower at -40 °C) and the low end of the substrate resistivity (8% lower), which give 1/(0.89 × 0.92) = 1.22, rounded up. The start-up time itself asks for little. With 10% of excess conductance the envelope grows by e every 9 ns.
 
 Eqs. 7 to 10 at the start-up corners with L at 0.9 of the model:
 
@@ -72,7 +72,7 @@ Pairs are drawn in 1 µm fingers of L 0.13 µm. pair_n keeps an odd number of fi
 | 20/16 | 1.656 | 1.395 | budget_high |
 | 8/32 | 1.578 | 1.285 | budget_high |
 
-The ratios are |G_m|/G_p at the case of most loss. No candidate does both: those that start overfill the tank, and those that fit do not start. The full list is printed by the script. The table leaves out amplitude, forward bias and the SRF, which the script evaluates only for a candidate that passes Eq. 6 and the budget, and for the two below.
+The ratios are |G_m|/G_p at the case of most loss. No candidate does both. Those that start overfill the tank, and those that fit do not start. The full list is printed by the script. The table leaves out amplitude, forward bias and the SRF, which the script evaluates only for a candidate that passes Eq. 6 and the budget, and for the two below.
 
 ## Checks of the two nearest
 
@@ -114,11 +114,11 @@ The fixed capacitance is the bank at code 0, the varactor at its least, both pai
 
 ### How the other checks are taken
 
-- Amplitude: the detectors hold VB2 at the lower peak of the outputs and VB1 at the upper one, cm ∓ Vpp/4 (R2), and the amplitude is 2 (4/π) I/G_p for the core current at that bias, no more than 2 VT. Both are solved together. The DC current lies below the mean current in oscillation, so the amplitude comes out low and the bias high. The margin of 1.5 is there because the estimate takes the whole current as switched.
-- Forward bias at ss_hot: the larger of the detector level and the power-up bias, plus the 50 mV ripple of VT at 2f (R15) on the PMOS side.
-- Current: the largest supply current over the whole VT sweep, which is its value at VT = 0. The current falls as VT rises, and the core in oscillation pulls VT below its DC point. size.tcl takes the shortest R_B on a 0.1 µm grid that keeps the row at ff_cold and ff_hot. The bars of 20.0 µm in sizing/sizes.tcl read 600.2 and 602.0 µA, so it lengthens them to 20.1 µm.
-- Hold nodes: the time constant through the bias network alone bounds the settling from above, because the detectors only speed it up when they conduct. Each node must settle to 1% within a quarter of the start-up row, and must average over at least 50 periods at 2.34 GHz. size.tcl takes the largest square hold capacitor on a 0.5 µm grid that settles in time, with the kit's MIM density at the corner (1.5 fF/µm², wcs 1.1 ×, bcs 0.9 ×, plus 40 aF/µm of edge). C1 and C2 of 10 pF, as in the architecture's runs, would take 6.4 and 7.1 µs (5 τ) at ss_cold.
-- SRF: the rule of the inductor study, SRF ≥ 2.1 × 2.53 GHz at 1.1 L, on the extracted spiral at -40, 27 and 125 °C. The study held it at 27 and 125 °C on the model, and doc/inductor.md notes that the margin is thinnest cold. On the netlist at -40 °C it misses by 33 kHz.
+- For the amplitude, the detectors hold VB2 at the lower peak of the outputs and VB1 at the upper one, cm ∓ Vpp/4 (R2), and the amplitude is 2 (4/π) I/G_p for the core current at that bias, no more than 2 VT. Both are solved together. The DC current lies below the mean current in oscillation, so the amplitude comes out low and the bias high. The margin of 1.5 is there because the estimate takes the whole current as switched.
+- The forward bias at ss_hot is the larger of the detector level and the power-up bias, plus the 50 mV ripple of VT at 2f (R15) on the PMOS side.
+- The current is the largest supply current over the whole VT sweep, which is its value at VT = 0. The current falls as VT rises, and the core in oscillation pulls VT below its DC point. size.tcl takes the shortest R_B on a 0.1 µm grid that keeps the row at ff_cold and ff_hot. The bars of 20.0 µm in sizing/sizes.tcl read 600.2 and 602.0 µA, so it lengthens them to 20.1 µm.
+- For the hold nodes, the time constant through the bias network alone bounds the settling from above, because the detectors only speed it up when they conduct. Each node must settle to 1% within a quarter of the start-up row, and must average over at least 50 periods at 2.34 GHz. size.tcl takes the largest square hold capacitor on a 0.5 µm grid that settles in time, with the kit's MIM density at the corner (1.5 fF/µm², wcs 1.1 ×, bcs 0.9 ×, plus 40 aF/µm of edge). C1 and C2 of 10 pF, as in the architecture's runs, would take 6.4 and 7.1 µs (5 τ) at ss_cold.
+- The SRF is held to the rule of the inductor study, SRF ≥ 2.1 × 2.53 GHz at 1.1 L, on the extracted spiral at -40, 27 and 125 °C. The study held it at 27 and 125 °C on the model and found the margin thinnest cold (Inductor, section Uncertainty). On the netlist at -40 °C it misses by 33 kHz.
 
 ## Levers
 
@@ -126,14 +126,14 @@ At ss_cold the core that fits (12/8 µm) reaches 0.850 of G_p against the 1.25 a
 
 | Lever | Moved | Gain | Why it stops there |
 |---|---|---|---|
-| varactor L | yes, 0.5 to 0.3 µm, 20 fingers a side | g_v 138.9 to 54.5 µS at ss_cold; Eq. 6 of 12/8 µm 0.746 to 0.850 (runs on c96a1eb and 6dfd197) | the span must stay over 1.5 LSB: 16 fingers at 0.3 µm gave 13.40 fF against 13.91 fF at ss_cold |
-| detector bias in the cold | no | 0.5 V on both pairs bought 1.39 × in G_m of 12/8 µm (one-off run on 78d8256, not kept) | our rows corebias_fwd_n_cold and corebias_fwd_p_cold hold the power-up bias to 0.25 to 0.35 V at -40 °C, the architecture's "about 0.3 V"; they read at most 0.330 and 0.334 V over the five corners (sign-off on d55c9d6) |
-| bank unit | no | at most about 9 fF of code-0 capacitance | the top of the band at ff_cold holds 8.1 fF of spare with 12/8 µm, and a smaller unit takes from the range 1.1 times what it gives back at code 0 (C_on/C_off 2.10); 12/24 µm needs 27 fF |
-| spiral pick | no | restores the SRF rule at -40 °C | a new pick reruns the inductor study with the rule at -40 °C as well; it does not change the ratio of pair capacitance to tank capacitance (architecture, Block) |
+| varactor L | yes, 0.5 to 0.3 µm, 20 fingers a side | g_v from 138.9 to 54.5 µS at ss_cold, and Eq. 6 of 12/8 µm from 0.746 to 0.850 (runs on c96a1eb and 6dfd197) | the span must stay over 1.5 LSB, and 16 fingers at 0.3 µm gave 13.40 fF against 13.91 fF at ss_cold |
+| detector bias in the cold | no | 0.5 V on both pairs bought 1.39 × in G_m of 12/8 µm (one-off run on 78d8256, not kept) | our rows corebias_fwd_n_cold and corebias_fwd_p_cold hold the power-up bias to 0.25 to 0.35 V at -40 °C, the architecture's "about 0.3 V", and they read at most 0.330 and 0.334 V over the five corners (sign-off on d55c9d6) |
+| bank unit | no | at most about 9 fF of code-0 capacitance | the top of the band at ff_cold holds 8.1 fF of spare with 12/8 µm, and a smaller unit takes from the range 1.1 times what it gives back at code 0 (C_on/C_off 2.10), while 12/24 µm needs 27 fF |
+| spiral pick | no | restores the SRF rule at -40 °C | a new pick reruns the inductor study with the rule at -40 °C as well, and it does not change the ratio of pair capacitance to tank capacitance (architecture, Block) |
 
-The levers left cannot close the budget: the bank gives a third of the 27 fF, and the cold bias is held by our own rows. What is left is the pairs' capacitance per unit of G_m: the wiring per finger of the extracted pairs (0.49 fF for pair_n_iso and 0.38 fF for pair_p, about 15 fF of the 70 fF at 12/24 µm) and the detectors (7.4 fF). Those are the layout issue's to take.
+The levers left cannot close the budget. The bank gives a third of the 27 fF, and the cold bias is held by our own rows. What is left is the pairs' capacitance per unit of G_m, that is the wiring per finger of the extracted pairs (0.49 fF for pair_n_iso and 0.38 fF for pair_p, about 15 fF of the 70 fF at 12/24 µm) and the detectors (7.4 fF). Those are left to the layout work on the pairs and detectors.
 
-Attempts recorded, each a run of `tclsh sizing/size.tcl`:
+We recorded these attempts, each a run of `tclsh sizing/size.tcl`:
 
 | Run | Change | Narrowest that starts | Its fixed capacitance at ss_cold |
 |---|---|---|---|
@@ -146,18 +146,12 @@ Attempts recorded, each a run of `tclsh sizing/size.tcl`:
 
 | Test | Covers |
 |---|---|
-| tests/size.test | every check at and just past its bound, from tests/cases/size_checks.tcl: Eq. 6 at 1.2501 and 1.2499 of G_p, the head source current 1 µA under and over 600 µA at ff_cold, the fixed capacitance 1 fF under and over the budget and the top of the band 1 fF short, the varactor span, amplitude, forward bias, hold nodes and SRF; the choice of the smallest candidate in both orders, and of the worst code and VCTRL at the first and the last place; a gm/Id table that is missing, empty, garbled, short, off its grid or holds a NaN (tests/cases/size_gmid/), refused with its reason |
-| tests/size_hand.test | Eq. 5 at ss_cold for the pairs in sizing/sizes.tcl against the EKV interpolation (834.9 against 1121.4 µS at 12/24 µm, 0.745 of it, accepted from 0.6 to 1.1); the head source current at ff_cold against the mirror ratio from V(VG)/R_B (571.1 µA from the ratio, 600.2 µA swept, accepted from 1.0 to 1.15); VB2 and VT - VB1 at ss_cold against the dividers from V(NB) and V(PB) (0.2977 and 0.2994 V, within 1%) |
-| tests/size_outputs.test | sizing/sizes.spice against what sizing/params.tcl writes from sizing/sizes.tcl; size.tcl run on the committed inputs must reproduce both files. The second stands in tests/misses while no pair size passes, and it names the checks that fail. |
+| tests/size.test | Every check at and just past its bound, from tests/cases/size_checks.tcl. Eq. 6 is tried at 1.2501 and 1.2499 of G_p, the head source current 1 µA under and over 600 µA at ff_cold, the fixed capacitance 1 fF under and over the budget and the top of the band 1 fF short, and so are the varactor span, amplitude, forward bias, hold nodes and SRF. The choice of the smallest candidate is tried in both orders, and the worst code and VCTRL at the first and the last place. A gm/Id table that is missing, empty, garbled, short, off its grid or holds a NaN (tests/cases/size_gmid/) is refused with its reason. |
+| tests/size_hand.test | Eq. 5 at ss_cold for the pairs in sizing/sizes.tcl against the EKV interpolation (834.9 against 1121.4 µS at 12/24 µm, 0.745 of it), the head source current at ff_cold against the mirror ratio from V(VG)/R_B (571.1 µA from the ratio, 600.2 µA swept), and VB2 and VT - VB1 at ss_cold against the dividers from V(NB) and V(PB) (0.3267 and 0.3330 V at VT 1.051 V, both as the dividers give them). |
+| tests/size_outputs.test | sizing/sizes.spice against what sizing/params.tcl writes from sizing/sizes.tcl, and size.tcl run on the committed inputs, which must reproduce both files. The second stands in tests/misses while no pair size passes, and it names the checks that fail. |
 
-The hand figures are the notes of `tclsh tests/size_hand.test` on commit 6dfd197, on 2026-12-23, but for the current and bias figures, which the pairs do not move.
+The hand figures are the notes of tests/run on commit 4b9a4e3 (2026-12-24).
 
 ## Running it
 
-| Command | Does | Time |
-|---|---|---|
-| `make sizes` | `tclsh sizing/size.tcl`: the sweeps into build/sizing/, every check printed, sizing/sizes.tcl and sizing/sizes.spice written if a size passes | 30 to 40 s on one core |
-| `make primitive-figures` | `tclsh sizing/collect.tcl`: sizing/primitives.txt from the last `signoff run signoff/primitives.toml` | 10 s |
-| `tclsh sizing/params.tcl FILE` | the .param lines of sizing/sizes.tcl | under 1 s |
-
-`tclsh sizing/size.tcl -out DIR -work DIR` writes elsewhere, as tests/size_outputs.test does.
+`make sizes` runs `tclsh sizing/size.tcl`, which writes its sweeps into build/sizing/, prints every check and writes sizing/sizes.tcl and sizing/sizes.spice if a size passes. It takes 30 to 40 s on one core. `tclsh sizing/size.tcl -out DIR -work DIR` writes elsewhere, as tests/size_outputs.test does. `make primitive-figures` runs `tclsh sizing/collect.tcl`, which writes sizing/primitives.txt from the last `signoff run signoff/primitives.toml` in about 10 s. `tclsh sizing/params.tcl FILE` prints the .param lines of sizing/sizes.tcl.
