@@ -195,7 +195,7 @@ BIAS is the fix of second review case 3. The bank holds nd and ns at VMID (about
 | M1 | sg13_lv_nmos, 7 fingers of 2 µm, L 0.13 µm |
 | R1, R2 | rhigh w 0.5 µm, 4 bars of 8 µm in series, 104.9 kΩ at tt |
 
-The sizes stand in sizing/sizes.tcl. The unit was sized for a 12 nH tank of about 0.33 to 0.39 pF over 2.34 to 2.53 GHz, from the feasibility sweep that the architecture has since withdrawn. The chosen spiral leaves 232 fF of external capacitance at 2.53 GHz (Inductor, section The choice), and the sizing checks the bank against that budget (Sizing, section Checks of the two nearest).
+The sizes stand in sizing/sizes.tcl. The unit was sized for a 12 nH tank of about 0.33 to 0.39 pF over 2.34 to 2.53 GHz, from the feasibility sweep that the architecture has since withdrawn. The chosen spiral needs 232 fF of external capacitance at 2.53 GHz (Inductor, section The choice), and the sizing checks the bank against that budget (Sizing, section Checks of the two nearest).
 
 ### Off-state loss
 
