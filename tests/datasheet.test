@@ -5,12 +5,20 @@ set cases [file join $root tests cases datasheet]
 set folder [run_folder datasheet]
 
 # A scratch project holding the case configuration, one run record and a datasheet with an empty region.
-proc datasheet {kind {cell amp}} {
+proc datasheet {kind {cell amp} {record ""} {pending ""}} {
     set dir [file join $::folder $kind]
     file mkdir [file join $dir signoff] [file join $dir doc runs]
     file copy -force [file join $::cases case.toml] [file join $dir signoff case.toml]
+    if {$record eq ""} {
+        set record $kind
+    }
     if {$kind ne "missing_record"} {
-        file copy -force [file join $::cases $kind.csv] [file join $dir doc runs case.csv]
+        file copy -force [file join $::cases $record.csv] [file join $dir doc runs case.csv]
+    }
+    if {$pending ne ""} {
+        set out [open [file join $dir signoff pending] w]
+        puts $out $pending
+        close $out
     }
     set out [open [file join $dir doc sheet.md] w]
     puts -nonewline $out "<!-- figures case $cell -->\nold\n<!-- end figures -->\n"
@@ -150,6 +158,15 @@ if {[file exists $record]} {
 check "datasheet record names the commit" \
     [expr {!$code && [string match "# run: signoff run signoff/case.toml on commit $commit (*)" $first]}] \
     [one_line "exit $code: $output, first line '$first'"]
+
+# a row that the run lacks stands as not measured where signoff/pending holds it
+lassign [datasheet pending_row amp missing_row "case:spec:curr*  not built yet"] code output text
+check "datasheet a row on signoff/pending without a value shows as not measured" \
+    [expr {!$code && [string first "| current | ≤ 100 | uA |  |  | not measured, on signoff/pending |" $text] >= 0}] \
+    [one_line "exit $code: $output $text"]
+lassign [datasheet pending_other amp missing_row "case:spec:gain  not met yet"] code output text
+check "datasheet a pending row of another name does not excuse a missing row" \
+    [expr {$code == 1 && [string first "no value of row current" $output] >= 0}] [one_line "exit $code: $output"]
 
 # THE DATASHEETS against their run records
 set sheets [list doc/primitives.md doc/vco.md]
