@@ -115,8 +115,8 @@ def pending(name):
 
 
 def table(name, cell, rows, corners, values, open_rows=()):
-    """The Markdown table of one cell's rows, a column a corner; a row that the run lacks must stand
-    on signoff/pending."""
+    """The Markdown table of one cell's rows, a column a corner; a binding row that the run lacks must
+    stand on signoff/pending."""
     mine = [row for row in rows if row.get("cell") == cell]
     if not mine:
         raise DatasheetError(f"{name}: no row of cell {cell}")
@@ -126,10 +126,15 @@ def table(name, cell, rows, corners, values, open_rows=()):
     for row in mine:
         found = values.get(row["name"])
         if not found:
-            if not any(fnmatch.fnmatchcase(row["name"], key) for key in open_rows):
+            # a stretch row gates nothing, and a binding one must stand on signoff/pending
+            if row.get("stretch"):
+                why = "not measured (stretch)"
+            elif any(fnmatch.fnmatchcase(row["name"], key) for key in open_rows):
+                why = "not measured, on signoff/pending"
+            else:
                 raise DatasheetError(f"{name}: the run holds no value of row {row['name']}")
             lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join([""] * len(corners))
-                         + " | not measured, on signoff/pending |")
+                         + f" | {why} |")
             continue
         # mismatch samples run at the typical corner alone
         wanted = ["tt"] if "samples" in row else row.get("corners", corners)

@@ -38,8 +38,8 @@ Design review of the first plan
        period; a core that never starts, one still growing and one that
        squegs print 2.3 µs, past the 2 µs row, see R22), tests/osc.test
        (a core that does not run is refused) and tests/tune.test (a dead
-       dwell is refused); the start-up and osc rows run in CI on the
-       schematic; the tune bench runs outside CI for now: plan:bench:tune
+       dwell is refused); the start-up, osc and tune rows run in CI on the
+       schematic
    * - R2
      - M5 and M6 pass the low output to VB2, so the loop settles at about
        0.39 V of forward bias at ss_hot and gives no help at t = 0, while
@@ -94,10 +94,11 @@ Design review of the first plan
        ``signoff run --only spec`` on a patched copy.
      - c2_disconnected is planted in the schematic (signoff/vco.toml) and
        fails the row hold_ripple_vb2, see R13 and R19; its generator half
-       and msb_gate_open are not built yet:
-       plan:fault:c2_disconnected_generator, plan:fault:msb_gate_open;
-       rshunt = 1e12 is set in signoff/primitives.toml and
-       signoff/vco.toml
+       waits for layout/vco.tcl: plan:fault:c2_disconnected_generator;
+       msb_gate_open is planted in bank4.sch and layout/bank.tcl alike,
+       clean in DRC and LVS on a patched copy, and fails band_low at every
+       corner (doc/vco.md); rshunt = 1e12 is set in
+       signoff/primitives.toml and signoff/vco.toml
    * - R7
      - Trnoise densities taken from the same F and R_p as the Leeson figure
        move with it, and a short run holds too few intervals to resolve
@@ -115,10 +116,10 @@ Design review of the first plan
      - A budget of 100 CPU-minutes for the whole of .ci/run, timed pinned
        to two CPUs, one tune transient per corner, start-up at a 30 ps step
        checked once against 15 ps.
-     - .ci/run pinned to two CPUs with the osc and start-up benches,
-       startup_mc and their faults on the schematic took 26 min 14 s
-       (commit 21ebeee, the budget table of doc/vco.md); the tune bench is
-       not in CI yet: plan:ci:budget; see R20 and R23
+     - .ci/run pinned to two CPUs with the osc, start-up and tune benches,
+       startup_mc and their faults on the schematic (the budget table of
+       doc/vco.md); the pn and divide benches are not built yet:
+       plan:ci:budget; see R20 and R23
    * - R9
      - A CML latch with its clock pair on the tank common mode and no
        current source has no clock path and no bias, and its current
@@ -245,7 +246,9 @@ Design review of the head source
      - the osc bench's four power-ups (codes 0 and 15 at both VCTRL
        ends) give t90 under our row startup_osc, met on the schematic
        (doc/vco.md); the start-up bench runs at code 15, VCTRL = VDD, the
-       slowest start; the tune bench is not in CI yet: plan:bench:tune
+       slowest start; band_low and band_high are read at code 15, VDD and
+       code 0, 0, two of those power-ups, at every corner, so the row
+       fails CI where a band edge cannot power up
    * - R18
      - 6/24 µm at ss_hot starts in 0.08 µs because the head source fixes
        the current, and at ss_cold it never starts.
@@ -297,8 +300,8 @@ Cases 2 and 3 were simulated on the kit's device models in bench/review
        oscillation.
      - row varactor_monotonic at every corner (signoff/primitives.toml);
        the slope sign of bench/coverage.py, tested in tests/coverage.test,
-       on the tune bench's VCTRL sweeps at codes 0 and 15, run outside CI:
-       plan:case:varactor_slope
+       on the tune bench's VCTRL sweeps at codes 0 and 15, held at zero
+       reversals by our row slope_reversals at every corner in CI
    * - case 3
      - Off switches with drain and source resting at VSS reach -0.58 V at
        0.7 V per side and ff_cold and carry 570 µA peaks, and the unit's
@@ -359,8 +362,10 @@ Review of the landed VCO schematic and benches
        benches on the schematic within 45 minutes of .ci/run on two CPUs.
      - the start-up bench at one case with a 500 ns first window, the osc
        bench at 30 ps, each checked against a quarter of its step
-       (doc/vco.md, Step checks); .ci/run pinned to two CPUs in 26 min 14 s
-       with them (doc/vco.md, CI budget); the tune bench: plan:bench:tune
+       (doc/vco.md, Step checks); tune dwells of 14 to 78 ns judged on
+       their frequency (tests/tune.test: halves 0.04% apart pass, 0.06%
+       fail, an amplitude moving 2% passes); .ci/run pinned to two CPUs
+       with all of them (doc/vco.md, CI budget)
    * - R21
      - The model's effective differential capacitance at the pick is
        60 fF, and nothing independent checks it; twice that would lower
@@ -415,6 +420,19 @@ Review of the changed sections
        than 3 fF above the model is carried into the model's subcircuit,
        and Magic's TopMetal2 capacitance is checked by hand.
      - not built yet: plan:study:spiral_segmented
+   * - R25
+     - An ideal tank at 2.440 GHz reads 2.4354 GHz at a 10 ps step, so
+       band_low is read 4.7 MHz optimistic, and a half-step check shows
+       0.15% where the error is 0.20%.
+     - moderate
+     - Every frequency that a row reads carries a numerical error under
+       0.05%, by a 5 ps step or by extrapolation from two steps, checked
+       once against a quarter step.
+     - the tune bench at 12.5 and 25 ps with each dwell extrapolated in
+       bench/tune.py; tests/tune_tank.test (an ideal tank within 0.05% of
+       1/(2π√(LC)), the 12.5 ps run alone more than 0.1% low) and
+       tests/tune.test (the runs swapped read 1.5% low); against 3.125 and
+       6.25 ps at ff_cold within 0.019% (doc/vco.md, Step checks)
    * - R26
      - 400 trnoise intervals give a relative standard error of 0.297 dB,
        on the 0.3 dB bar itself.

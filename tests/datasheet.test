@@ -59,7 +59,7 @@ foreach kind {two_sided_a two_sided_b} {
 # BAD RECORDS
 foreach {kind pattern} {
     missing_corner {row gain has no value at ss}
-    missing_row {the run holds no value of row current}
+    missing_row {the run holds no value of row gain}
     garbled {line 3: garbled number '4x5.2'}
     nan {non-finite value nan}
     no_run_line {no '# run: ...' line}
@@ -160,13 +160,17 @@ check "datasheet record names the commit" \
     [one_line "exit $code: $output, first line '$first'"]
 
 # a row that the run lacks stands as not measured where signoff/pending holds it
-lassign [datasheet pending_row amp missing_row "case:spec:curr*  not built yet"] code output text
+lassign [datasheet pending_row amp missing_row "case:spec:ga*  not built yet"] code output text
 check "datasheet a row on signoff/pending without a value shows as not measured" \
-    [expr {!$code && [string first "| current | ≤ 100 | uA |  |  | not measured, on signoff/pending |" $text] >= 0}] \
+    [expr {!$code && [string first "| gain | ≥ 40 | dB |  |  | not measured, on signoff/pending |" $text] >= 0}] \
     [one_line "exit $code: $output $text"]
-lassign [datasheet pending_other amp missing_row "case:spec:gain  not met yet"] code output text
+lassign [datasheet pending_other amp missing_row "case:spec:current  not met yet"] code output text
 check "datasheet a pending row of another name does not excuse a missing row" \
-    [expr {$code == 1 && [string first "no value of row current" $output] >= 0}] [one_line "exit $code: $output"]
+    [expr {$code == 1 && [string first "no value of row gain" $output] >= 0}] [one_line "exit $code: $output"]
+lassign [datasheet stretch_row amp missing_stretch] code output text
+check "datasheet a stretch row without a value shows as not measured" \
+    [expr {!$code && [string first "| current | ≤ 100 | uA |  |  | not measured (stretch) |" $text] >= 0}] \
+    [one_line "exit $code: $output $text"]
 
 # THE DATASHEETS against their run records
 set sheets [list doc/primitives.md doc/vco.md]

@@ -40,6 +40,6 @@ The kit is IHP SG13G2 0.3.0 under $PDK_ROOT (/opt/pdk). The build exports PDK=ih
 | sizing/ | device sizes, stated once |
 | signoff/ | configurations, copies of the locked limits, pending |
 | tests/ | unit tests (tests/run), cases/ and fixtures/ for their inputs, faults/ for deliberate test bugs |
-| doc/ | datasheets, studies and the review table (design_review.rst) |
+| doc/ | datasheets, studies and the review table (design_review.rst); runs/ holds the record of the signoff run behind each datasheet's figure tables, which bench/datasheet.py writes |
 
 GDS, netlists, extraction output and waveforms are built into build/ and never committed.
