@@ -153,6 +153,50 @@ build/study/body_lever/tables.md: $(wildcard bench/body_lever/*.tcl bench/body_l
 	$(MAKE) -f bench/body_lever/Makefile study > build/study/body_lever.log 2>&1 || \
 		{ tail -20 build/study/body_lever.log; exit 1; }
 
+# SEGMENTED NETLIST
+# Run on request, not by all: the spiral's second calculation beside the
+# lumped model (doc/inductor.md), about 10 s a spiral. pick is the drawn
+# spiral, second one more geometry of the sweep.
+SEGMENTED := pick second
+SEGMENTS_second := -n 4 -w 12 -s 2 -d_out 365
+segment_args = $(if $(filter pick,$(1)),$$(tclsh $(CURDIR)/sizing/args.tcl spiral),$(SEGMENTS_$(1)))
+
+.PHONY: segments segments-plot
+.SECONDARY: $(SEGMENTED:%=build/study/segments/%/spiral.gds) $(SEGMENTED:%=build/study/segments/%/split.spice)
+segments: build/study/segments/stack.txt $(SEGMENTED:%=build/study/segments/%/figures.txt)
+
+build/study/segments/pick/spiral.gds: build/gds/spiral.gds
+	@mkdir -p $(@D)
+	cp $< $@
+
+build/study/segments/%/spiral.gds: layout/spiral.tcl layout/spiral_geometry.tcl layout/args.tcl layout/draw.tcl layout/post/indmarks.py
+	@mkdir -p $(@D)
+	cd $(@D) && echo "spiral::main -name spiral $(SEGMENTS_$*) -gds $(CURDIR)/$@.magic" | \
+		$(MAGIC) $(CURDIR)/layout/spiral.tcl > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
+	$(PYTHON_EXE) layout/post/indmarks.py $@.magic $@.magic.marks $@
+	rm $@.magic $@.magic.marks $@.magic.shape
+
+build/study/segments/%/split.spice: build/study/segments/%/spiral.gds model/split.tcl model/segments.tcl model/inductor.tcl layout/extract.tcl layout/spiral_geometry.tcl sizing/sizes.tcl
+	cd $(@D) && echo "split::main -cell spiral -gds $(CURDIR)/$< $(call segment_args,$*) -out $(CURDIR)/$(@D)" | \
+		$(MAGIC) $(CURDIR)/model/split.tcl > split.log 2>&1 || { tail -5 split.log; exit 1; }
+
+build/study/segments/%/figures.txt: build/study/segments/%/split.spice model/segments.tcl model/inductor.tcl sizing/sizes.tcl
+	tclsh model/segments.tcl $(call segment_args,$*) -extraction $(@D) -out $(@D) > $(@D)/segments.log 2>&1 || \
+		{ tail -5 $(@D)/segments.log; exit 1; }
+	cat $(@D)/segments.log
+
+build/study/segments/stack.txt: model/split.tcl model/segments.tcl
+	@mkdir -p $(@D)/stack
+	cd $(@D)/stack && echo "split::stack -out $(CURDIR)/$(@D)/stack" | \
+		$(MAGIC) $(CURDIR)/model/split.tcl > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
+	tclsh model/segments.tcl -stack $(@D)/stack/stack.spice > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+# the plot of doc/inductor.md, which needs gnuplot
+segments-plot: $(SEGMENTED:%=build/study/segments/%/figures.txt)
+	gnuplot -e "dir='build/study/segments'" model/segments_plot.gp
+
 # SIZING
 # Run on request, not by all: size.tcl writes the committed sizing/sizes.tcl and
 # sizes.spice, and collect.tcl the committed primitive figures it reads,

@@ -103,11 +103,15 @@ proc inductor::eq8 {r_p} {
 }
 
 # CURRENT-SHEET INDUCTANCE
-# Lengths in um, result in H.
-proc inductor::current_sheet {n d_out d_in} {
+# Lengths in um, result in H. coefficients {c1 c2 c3 c4} of another shape
+# stand in for the octagon's.
+proc inductor::current_sheet {n d_out d_in {coefficients ""}} {
     variable mu0
     variable sheet_coefficients
-    lassign $sheet_coefficients c1 c2 c3 c4
+    if {$coefficients eq ""} {
+        set coefficients $sheet_coefficients
+    }
+    lassign $coefficients c1 c2 c3 c4
     set d_avg [expr {($d_out + $d_in) / 2.0 * 1e-6}]
     set rho [expr {($d_out - $d_in) / double($d_out + $d_in)}]
     return [expr {$mu0 * $n * $n * $d_avg * $c1 / 2.0
