@@ -143,7 +143,7 @@ build/bench/tune_tb_quarter.spice: build/bench/tune_tb.spice
 # STUDIES
 studies: build/study/body_lever/tables.md build/study/inductor/figures.txt
 
-build/study/inductor/figures.txt: model/inductor.tcl model/sweep.tcl layout/spiral_geometry.tcl
+build/study/inductor/figures.txt: model/inductor.tcl model/sweep.tcl layout/spiral_geometry.tcl sizing/sizes.tcl
 	@mkdir -p $(@D)
 	tclsh model/sweep.tcl build/study/inductor > build/study/inductor.log 2>&1 || \
 		{ tail -20 build/study/inductor.log; exit 1; }
@@ -155,15 +155,17 @@ build/study/body_lever/tables.md: $(wildcard bench/body_lever/*.tcl bench/body_l
 
 # SEGMENTED NETLIST
 # Run on request, not by all: the spiral's second calculation beside the
-# lumped model (doc/inductor.md), about 10 s a spiral. pick is the drawn
-# spiral, second one more geometry of the sweep.
-SEGMENTED := pick second
+# lumped model (doc/inductor.md), about 5 s a spiral. pick is the drawn
+# spiral, second the best of four turns in the sweep and choice what the
+# sweep now chooses (doc/inductor.md).
+SEGMENTED := pick second choice
 SEGMENTS_second := -n 4 -w 12 -s 2 -d_out 365
+SEGMENTS_choice := -n 6 -w 10 -s 5 -d_out 350
 segment_args = $(if $(filter pick,$(1)),$$(tclsh $(CURDIR)/sizing/args.tcl spiral),$(SEGMENTS_$(1)))
 
 .PHONY: segments segments-plot
 .SECONDARY: $(SEGMENTED:%=build/study/segments/%/spiral.gds) $(SEGMENTED:%=build/study/segments/%/split.spice)
-segments: build/study/segments/stack.txt $(SEGMENTED:%=build/study/segments/%/figures.txt)
+segments: build/study/segments/stack.txt build/study/segments/spread.txt $(SEGMENTED:%=build/study/segments/%/figures.txt)
 
 build/study/segments/pick/spiral.gds: build/gds/spiral.gds
 	@mkdir -p $(@D)
@@ -192,6 +194,11 @@ build/study/segments/stack.txt: model/split.tcl model/segments.tcl
 	tclsh model/segments.tcl -stack $(@D)/stack/stack.spice > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
+
+build/study/segments/spread.txt: model/segments.tcl model/inductor.tcl sizing/sizes.tcl
+	@mkdir -p $(@D)
+	tclsh model/segments.tcl -spread $$(tclsh sizing/args.tcl spiral) > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
 
 # the plot of doc/inductor.md, which needs gnuplot
 segments-plot: $(SEGMENTED:%=build/study/segments/%/figures.txt)

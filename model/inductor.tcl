@@ -55,6 +55,15 @@ namespace eval inductor {
     # octagon coefficients of Mohan et al., Simple Accurate Expressions for
     # Planar Spiral Inductances
     variable sheet_coefficients {1.07 2.29 0.0 0.19}
+
+    # SEGMENTED NETLIST
+    # The inter-turn term is raised by the share that the segmented netlist
+    # of the drawn pick holds above it (model/segments.tcl, doc/inductor.md):
+    # the couplings at corners, bridges and leads that the term does not
+    # count, the voltage along the winding following the flux it links
+    # rather than its length, and the winding's own inductance between the
+    # turns.
+    variable turn_excess 0.1065
 }
 
 # COMPLEX ARITHMETIC
@@ -481,6 +490,13 @@ proc inductor::rho_sub_at {temp} {
     return [expr {$rho_sub * (($temp + 273.15) / ($tnom + 273.15)) ** $rho_sub_exponent}]
 }
 
+# Capacitance across the winding, LA to LB: turns and cross-unders with
+# the segmented netlist's excess.
+proc inductor::between {model} {
+    variable turn_excess
+    return [expr {([dict get $model c_turns] + [dict get $model c_cross]) * (1.0 + $turn_excess)}]
+}
+
 # WINDING
 # Series resistance of each metal with skin effect, after Yue and Wong,
 # Physical Modeling of Spiral Inductors on Silicon: the current fills a
@@ -536,7 +552,7 @@ proc inductor::admittance {model f temp {drive differential}} {
     set w [expr {2.0 * $pi * $f}]
     set r [lindex [winding $model $f $temp] 0]
     set y [cinv [list $r [expr {$w * [dict get $model l]}]]]
-    set y [cadd $y [list 0.0 [expr {$w * ([dict get $model c_turns] + [dict get $model c_cross])}]]]
+    set y [cadd $y [list 0.0 [expr {$w * [between $model]}]]]
     set split [dict get $model split]
     switch $drive {
         differential {set share [expr {$split / 2.0}]}
@@ -747,7 +763,7 @@ proc inductor::written_admittance {model winding f temp} {
         set scale [tc [dict get $metal $layer tc1] [dict get $metal $layer tc2] $temp]
         set z [cadd $z [ladder_z [dict get $ladders $layer] $f $scale]]
     }
-    set y [cadd [cinv $z] [list 0.0 [expr {$w * ([dict get $model c_turns] + [dict get $model c_cross])}]]]
+    set y [cadd [cinv $z] [list 0.0 [expr {$w * [between $model]}]]]
     set part [dict get [substrate $model] LA]
     set r [expr {[dict get $part r] * [tc [dict get $part tc1] [dict get $part tc2] $temp]}]
     set y_sub [list [expr {1.0 / $r}] [expr {$w * [dict get $part c]}]]
@@ -782,7 +798,7 @@ proc inductor::subcircuit {model command} {
     set centre [expr {1.0 - 2.0 * $split}]
     set network [substrate $model]
 
-    set c_tt [expr {[dict get $model c_turns] + [dict get $model c_cross]}]
+    set c_tt [between $model]
     set lines {}
     lappend lines "* inductor3: N [dict get $model n], W [dict get $model w] um, S [dict get $model s] um, d_out [dict get $model d_out] um"
     lappend lines "* written by $command"
@@ -822,6 +838,8 @@ proc inductor::subcircuit {model command} {
     }
     lappend lines "k_halves l_half_a l_half_b [format %.6f $k]"
     lappend lines "* TURNS AND CROSS-UNDERS"
+    lappend lines "* [format %.4g [expr {([dict get $model c_turns] + [dict get $model c_cross]) * 1e15}]] fF by formula,\
+        raised by [format %.2f [expr {$inductor::turn_excess * 100.0}]]% to the segmented netlist of the drawn winding"
     lappend lines "c_turns LA LB [format %.6g $c_tt]"
     lappend lines ".ends inductor3"
     return [join $lines \n]

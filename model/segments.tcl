@@ -788,6 +788,61 @@ proc segments::path_inductance {winding matrix} {
     return $sum
 }
 
+# VOLTAGE ALONG THE WINDING
+# Potential of every node in units of (V(LB) - V(LA)) / 2, from -1 at LA
+# to +1 at LB: in proportion to path length as the lumped model takes it
+# (linear), or to the flux that the path up to the node links (linked).
+proc segments::potentials {winding matrix profile} {
+    set path {}
+    set index 0
+    foreach segment $winding {
+        if {[lindex $segment 8] ne "lc"} {
+            lappend path $index
+        }
+        incr index
+    }
+    set weights {}
+    foreach i $path {
+        lassign [lindex $winding $i] - - x1 y1 x2 y2
+        switch $profile {
+            linear {lappend weights [expr {hypot($x2 - $x1, $y2 - $y1)}]}
+            linked {lappend weights [tcl::mathop::+ {*}[lmap j $path {lindex $matrix $i $j}]]}
+            default {error "no voltage profile '$profile'"}
+        }
+    }
+    set total [tcl::mathop::+ {*}$weights]
+    set out [dict create la -1.0]
+    set sum 0.0
+    foreach i $path weight $weights {
+        set sum [expr {$sum + $weight}]
+        dict set out [lindex $winding $i 8] [expr {2.0 * $sum / $total - 1.0}]
+    }
+    set lead [lindex $winding end]
+    dict set out lc [dict get $out [lindex $lead 7]]
+    return $out
+}
+
+# The couplings of the pieces weighted as the lumped model weights its
+# inter-turn term, by the square of half the potential difference.
+proc segments::weighted {winding pieces potentials} {
+    variable ports
+    set sum 0.0
+    dict for {key farads} [dict get $pieces coupling] {
+        set values {}
+        foreach name $key {
+            set segment [lsearch -inline -index 0 $winding $name]
+            if {$segment eq ""} {
+                lappend values [dict get $potentials [string tolower $name]]
+            } else {
+                lappend values [expr {([dict get $potentials [lindex $segment 7]] + [dict get $potentials [lindex $segment 8]]) / 2.0}]
+            }
+        }
+        lassign $values a b
+        set sum [expr {$sum + $farads * (($a - $b) / 2.0) ** 2}]
+    }
+    return $sum
+}
+
 # SKIN LADDER PER SQUARE
 # The model's ladder of each metal for one square, and its reactance at
 # 2.44 GHz at -40, 27 and 125 C, which the segment's inductor gives back
@@ -1191,7 +1246,16 @@ proc segments::study {n w s d_out extraction folder command} {
             lappend lines "${tag}_$key = $value"
         }
     }
-    lappend lines "c_more_ff = [expr {([dict get $segmented c_eff] - [dict get $lumped c_eff]) * 1e15}]"
+    set formula [expr {[dict get $model c_turns] + [dict get $model c_cross]}]
+    set more [expr {[dict get $segmented c_eff] - [dict get $lumped c_eff]}]
+    lappend lines "c_more_ff = [expr {$more * 1e15}]"
+    lappend lines "between_formula_ff = [expr {$formula * 1e15}]"
+    lappend lines "between_model_ff = [expr {[inductor::between $model] * 1e15}]"
+    lappend lines "turn_excess = $inductor::turn_excess"
+    lappend lines "turn_excess_needed = [expr {$more / $formula + $inductor::turn_excess}]"
+    foreach profile {linear linked} {
+        lappend lines "coupling_${profile}_ff = [expr {[weighted $winding $pieces [potentials $winding $matrix $profile]] * 1e15}]"
+    }
     lappend lines "agree = [expr {[llength $reasons] == 0}]"
     foreach reason $reasons {
         lappend lines "past = $reason"
@@ -1228,10 +1292,66 @@ proc segments::stack_report {path} {
     return [join $lines \n]
 }
 
+# BAND EDGES OVER THE SUBSTRATE FIGURES
+# The external capacitance that tunes the spiral to 2.53 GHz at 1.1 L and to
+# 2.34 GHz at 0.9 L, by the model at each temperature, over the resistivity
+# of section 2.13 (37.5 to 62.5 Ohm cm), its temperature law (T^2.2 or
+# none) and TopMetal2's fringe at both ends of the hand bracket. Returns
+# name = value lines: the nominal figure and its least and most.
+proc segments::spread {n w s d_out} {
+    variable probe
+    set hand [stack_hand $w [dict get $probe space]]
+    set saved [list $inductor::rho_sub $inductor::rho_sub_exponent $inductor::fringe]
+    set nominal_fringe [dict get $inductor::fringe TopMetal2]
+    set results [dict create]
+    try {
+        foreach rho {0.375 0.50 0.625} {
+            foreach exponent {2.2 0.0} {
+                foreach {edge fringe} [list low [dict get $hand fringe_low] magic $nominal_fringe high [dict get $hand fringe_high]] {
+                    set inductor::rho_sub $rho
+                    set inductor::rho_sub_exponent $exponent
+                    dict set inductor::fringe TopMetal2 $fringe
+                    set model [inductor::build $n $w $s $d_out]
+                    set case "rho [format %.1f [expr {$rho * 100}]] Ohm cm, T^$exponent, fringe $edge"
+                    foreach temp {-40.0 27.0 125.0} {
+                        foreach {scale f tag} {1.1 2.53e9 high 0.9 2.34e9 low} {
+                            set moved [dict replace $model l [expr {[dict get $model l] * $scale}]]
+                            set b [lindex [inductor::admittance $moved $f $temp] 1]
+                            dict set results $tag,[format %.0f $temp] $case [expr {-$b / (2.0 * $inductor::pi * $f)}]
+                        }
+                    }
+                }
+            }
+        }
+    } finally {
+        lassign $saved inductor::rho_sub inductor::rho_sub_exponent inductor::fringe
+    }
+    set nominal "rho 50.0 Ohm cm, T^2.2, fringe magic"
+    set lines {}
+    dict for {key cases} $results {
+        set values [dict values $cases]
+        set least [tcl::mathfunc::min {*}$values]
+        set most [tcl::mathfunc::max {*}$values]
+        set tag [string map {, _ - m} $key]
+        lappend lines "c_ext_${tag}_ff = [format %.2f [expr {[dict get $cases $nominal] * 1e15}]]"
+        foreach {name value} [list least $least most $most] {
+            set which [lindex [dict keys $cases] [lsearch -exact -real $values $value]]
+            lappend lines "c_ext_${tag}_${name}_ff = [format %.2f [expr {$value * 1e15}]] ($which)"
+        }
+    }
+    return [join $lines \n]
+}
+
 # COMMAND LINE
 # tclsh model/segments.tcl -n N -w W -s S -d_out D -extraction DIR -out DIR
 # tclsh model/segments.tcl -stack FILE
+# tclsh model/segments.tcl -spread -n N -w W -s S -d_out D
 proc segments::main {argv} {
+    if {[lindex $argv 0] eq "-spread"} {
+        set options [args::parse {n {int 2 12} w {real 2 30} s {real 2 30} d_out {real 20 1000}} [lrange $argv 1 end]]
+        puts [spread {*}[dict values $options]]
+        return
+    }
     if {[lindex $argv 0] eq "-stack"} {
         if {[llength $argv] != 2} {
             error "-stack takes one file, Magic's netlist of the test structures"

@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here inductor.tcl]
 
 namespace eval sweep {
+    variable here [file dirname [file normalize [info script]]]
     variable f0 2.44e9
     variable band {2.34e9 2.53e9}
     variable srf_min 5.3e9       ;# spiral_srf, 2.1 x 2.53 GHz
@@ -45,7 +46,7 @@ proc sweep::evaluate {n w s d_out {greenhouse 0}} {
     set model [inductor::build $n $w $s $d_out $greenhouse]
     set out [dict create n $n w $w s $s d_out [dict get $model d_out] \
         d_in [dict get $model d_in] area_mm2 [dict get $model area_mm2] \
-        l [dict get $model l] c_turns [expr {[dict get $model c_turns] + [dict get $model c_cross]}] \
+        l [dict get $model l] c_turns [inductor::between $model] \
         c_ox [dict get $model c_ox]]
     if {$greenhouse} {
         dict set out l_greenhouse [dict get $model l_greenhouse]
@@ -179,6 +180,26 @@ proc sweep::choose {candidates {band ""} {any_n 0}} {
         }
     }
     return $best
+}
+
+# The spiral that sizing/sizes.tcl draws: {n w s d_out}.
+proc sweep::drawn {} {
+    variable here
+    set reader [interp create]
+    set code [catch {
+        $reader eval [list source [file join [file dirname $here] sizing sizes.tcl]]
+        $reader eval {dict get $sizes spiral}
+    } spiral]
+    interp delete $reader
+    if {$code} {
+        error "sweep: sizing/sizes.tcl gives no spiral: $spiral"
+    }
+    foreach key {n w s d_out} {
+        if {![dict exists $spiral $key]} {
+            error "sweep: the spiral of sizing/sizes.tcl has no $key: $spiral"
+        }
+    }
+    return [lmap key {n w s d_out} {dict get $spiral $key}]
 }
 
 # OUTPUT
@@ -315,6 +336,26 @@ proc sweep::main {folder} {
     }
     close $out
 
+    # THE DRAWN SPIRAL
+    # figures.txt and inductor3.spice belong to the spiral that sizing/sizes.tcl
+    # draws, which sign-off attaches the subcircuit to, so that a choice that
+    # moves stands beside the drawn pick until the tank is planned again
+    lassign [drawn] n w s d_out
+    set chosen_name "N [dict get $chosen n], W [dict get $chosen w] um, S [dict get $chosen s] um, d_out [format %g [dict get $chosen d_out]] um"
+    set chosen_row [row $chosen]
+    set choice [list choice_n [dict get $chosen n] choice_w_um [dict get $chosen w] choice_s_um [dict get $chosen s] \
+        choice_d_out_um [dict get $chosen d_out] \
+        choice_is_drawn [expr {[dict get $chosen n] == $n && [dict get $chosen w] == $w && [dict get $chosen s] == $s
+            && [dict get $chosen d_out] == $d_out}]]
+    set chosen [evaluate $n $w $s $d_out 1]
+    set out [open [file join $folder study.md] a]
+    puts $out ""
+    puts $out "The sweep chooses $chosen_name. The layout draws N $n, W $w um, S $s um, d_out $d_out um (sizing/sizes.tcl)."
+    puts $out ""
+    puts $out "| chosen | [string range $chosen_row 2 end]"
+    puts $out "| drawn | [string range [row $chosen] 2 end]"
+    close $out
+
     set model [inductor::build [dict get $chosen n] [dict get $chosen w] [dict get $chosen s] [dict get $chosen d_out] 1]
     set out [open [file join $folder figures.txt] w]
     foreach {key value} [list n [dict get $chosen n] w_um [dict get $chosen w] s_um [dict get $chosen s] \
@@ -326,7 +367,7 @@ proc sweep::main {folder} {
             c_ext_low_ff [expr {[dict get $chosen c_ext_low] * 1e15}] \
             c_ext_high_ff [expr {[dict get $chosen c_ext_high] * 1e15}] \
             c_turns_ff [expr {[dict get $chosen c_turns] * 1e15}] c_ox_ff [expr {[dict get $chosen c_ox] * 1e15}] \
-            candidates [llength $candidates]] {
+            candidates [llength $candidates] {*}$choice] {
         puts $out "$key = $value"
     }
     foreach temp {-40 27 125} {
@@ -373,7 +414,9 @@ proc sweep::main {folder} {
     puts $out [inductor::subcircuit $model $command]
     close $out
 
-    puts "chosen: N [dict get $chosen n], W [dict get $chosen w] um, S [dict get $chosen s] um, d_out [dict get $chosen d_out] um"
+    puts "chosen: $chosen_name"
+    puts $chosen_row
+    puts "drawn: N $n, W $w um, S $s um, d_out $d_out um"
     puts [row $chosen]
     puts "wrote [file join $folder study.md], figures.txt and inductor3.spice"
 }

@@ -138,25 +138,26 @@ foreach temp {27 125} {
 # SRF AGAINST HAND
 # The present pick, N 6, W 10, S 5, d_out 360, with R left out, so that the
 # reactance turns at 1/(2 pi sqrt(L C)). Its parts: L 13.450 nH (current
-# sheet), turns 40.00 fF, cross-unders 14.12 fF, oxide 457.15 fF, substrate
-# C_sub 77.91 fF, share of LA and of LB split = 0.17063.
+# sheet), turns 40.00 fF and cross-unders 14.12 fF raised by 10.65% to the
+# segmented netlist, 59.89 fF, oxide 457.15 fF, substrate C_sub 77.91 fF,
+# share of LA and of LB split = 0.17063.
 # Differential: the LA and LB shares in series, each the oxide share in
 # series with the substrate share.
 #   oxide 457.15 x 0.17063 / 2 = 39.00 fF, substrate 77.91 x 0.17063 / 2 =
-#   6.65 fF, in series 5.68 fF; C = 40.00 + 14.12 + 5.68 = 59.80 fF;
-#   SRF = 1 / (2 pi sqrt(13.450 nH x 59.80 fF)) = 5.612 GHz
+#   6.65 fF, in series 5.68 fF; C = 59.89 + 5.68 = 65.57 fF;
+#   SRF = 1 / (2 pi sqrt(13.450 nH x 65.57 fF)) = 5.359 GHz
 # Single-ended, driven at LA with LB grounded: the LA share at full voltage,
 # the LC share at half and the LB share at none, so the shunt counts
 # 0.17063 + (1 - 2 x 0.17063) / 4 = 0.33532 of the whole.
 #   oxide 153.29 fF, substrate 26.13 fF, in series 22.32 fF;
-#   C = 40.00 + 14.12 + 22.32 = 76.44 fF; SRF = 4.963 GHz
+#   C = 59.89 + 22.32 = 82.21 fF; SRF = 4.786 GHz
 # The hand value leaves out R_s and R_sub (676 Ohm for the whole spiral,
 # against 365 Ohm of C_sub at 5.6 GHz). A factor of 2 in C moves the SRF by
 # 41%, so a band of 10% holds what is left out and still catches it.
 set pick {6 10 5 360}
 set model [inductor::build {*}$pick]
 proc hand_srf {model share} {
-    set c_between [expr {[dict get $model c_turns] + [dict get $model c_cross]}]
+    set c_between [inductor::between $model]
     set oxide [expr {[dict get $model c_ox] * $share}]
     set substrate [expr {[dict get $model c_sub] * $share}]
     set c [expr {$c_between + $oxide * $substrate / ($oxide + $substrate)}]
@@ -167,8 +168,8 @@ set doubled $model
 foreach key {c_turns c_cross c_ox c_sub} {
     dict set doubled $key [expr {2.0 * [dict get $model $key]}]
 }
-foreach {drive share worked} [list differential [expr {$split / 2.0}] 5.612e9 \
-        single [expr {0.25 + $split / 2.0}] 4.963e9] {
+foreach {drive share worked} [list differential [expr {$split / 2.0}] 5.359e9 \
+        single [expr {0.25 + $split / 2.0}] 4.786e9] {
     set label [expr {$drive eq "single" ? "single-ended" : $drive}]
     set hand [hand_srf $model $share]
     set srf [inductor::srf $model 27.0 $drive]
@@ -287,3 +288,26 @@ set lvs [dict get $geometry lvs]
 check "inductor geometry LVS sizes" \
     [expr {[dict get $lvs nr_r] == 6 && [dict get $lvs w] == 11.0 && [dict get $lvs s] == 4.0
         && [dict get $lvs d] == 183.0}] "lvs $lvs"
+
+# THE DRAWN SPIRAL
+# figures.txt and the subcircuit follow sizing/sizes.tcl, which must give
+# a whole spiral
+source [file join $root sizing sizes.tcl]
+check "inductor sweep reads the drawn spiral" \
+    [expr {[sweep::drawn] eq [lmap key {n w s d_out} {dict get $sizes spiral $key}]}] "[sweep::drawn]"
+set saved $sweep::here
+foreach {name text words} {
+    "no spiral" {set sizes {pair_n {w 1}}} "gives no spiral"
+    "spiral without d_out" {set sizes {spiral {n 6 w 10 s 5}}} "has no d_out"
+    "garbled" {set sizes {spiral} \{} "gives no spiral"
+} {
+    set dir [run_folder inductor_drawn_[string map {" " _} $name]]
+    file mkdir [file join $dir sizing] [file join $dir model]
+    set out [open [file join $dir sizing sizes.tcl] w]
+    puts $out $text
+    close $out
+    set sweep::here [file join $dir model]
+    set code [catch {sweep::drawn} message]
+    check "inductor sweep refuses sizes with $name" [expr {$code == 1 && [string first $words $message] >= 0}] "got: $message"
+}
+set sweep::here $saved

@@ -178,6 +178,23 @@ if {![file readable $gds]} {
         set landings [segments::landings $geometry $winding]
         check "segments every TopVia2 at a joint" \
             [expr {[tcl::mathop::+ {*}[dict values $landings]] == [llength [dict get $geometry vias]]}] $landings
+
+        # The segmented netlist of the drawn spiral against the lumped model
+        # within the bounds of doc/inductor.md.
+        set out [run_folder segments_pick]
+        if {[catch {segments::study [dict get $spec -n] [dict get $spec -w] [dict get $spec -s] [dict get $spec -d_out] \
+                $dir $out tests/segments.test} result]} {
+            check "segments drawn spiral agrees with the lumped model" 0 $result
+        } else {
+            check "segments drawn spiral agrees with the lumped model" [expr {![llength [dict get $result reasons]]}] \
+                [join [dict get $result reasons] {; }]
+            set lumped [dict get $result lumped]
+            set segmented [dict get $result segmented]
+            puts "note segments drawn spiral, lumped against segmented: C_eff [format %.2f [expr {[dict get $lumped c_eff] * 1e15}]]\
+                against [format %.2f [expr {[dict get $segmented c_eff] * 1e15}]] fF, SRF [format %.3f [expr {[dict get $lumped srf_diff] / 1e9}]]\
+                against [format %.3f [expr {[dict get $segmented srf_diff] / 1e9}]] GHz, L_eff [format %.3f [expr {[dict get $lumped l_2p44] * 1e9}]]\
+                against [format %.3f [expr {[dict get $segmented l_2p44] * 1e9}]] nH"
+        }
     }
 }
 
@@ -193,3 +210,23 @@ if {$code} {
     check "segments Magic gives no coupling at 45 degrees" [regexp -line {^magic_diagonal = 0.0000$} $report] $report
     puts "note segments layer stack: [join [split $report \n] {, }]"
 }
+
+# BAND EDGES OVER THE SUBSTRATE FIGURES
+# the nominal figure lies inside its spread, and the model's figures are
+# as they were afterwards
+set before [list $inductor::rho_sub $inductor::rho_sub_exponent $inductor::fringe]
+set spread [segments::spread 6 10 5 360]
+set inside 1
+foreach line [split $spread \n] {
+    if {[regexp {^c_ext_(\w+?)_ff = (\S+)$} $line -> tag nominal]} {
+        regexp -line "^c_ext_${tag}_least_ff = (\\S+)" $spread -> least
+        regexp -line "^c_ext_${tag}_most_ff = (\\S+)" $spread -> most
+        if {$nominal < $least || $nominal > $most} {
+            set inside 0
+        }
+    }
+}
+check "segments band edges inside their spread" [expr {$inside && [regexp -line {^c_ext_high_m40_ff} $spread]}] $spread
+check "segments spread leaves the model as it was" \
+    [expr {$before eq [list $inductor::rho_sub $inductor::rho_sub_exponent $inductor::fringe]}] \
+    "[list $inductor::rho_sub $inductor::rho_sub_exponent $inductor::fringe]"
