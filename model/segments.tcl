@@ -317,24 +317,39 @@ proc segments::slits {geometry winding} {
 }
 
 # LABELS
-# {name layer x y dx dy} in nm: each segment at the middle of its
-# centreline, and each lead stub outside IND by the name of its port, with
-# a step along the piece for a label that must move.
+# {name layer points} with points {x y ...} in nm on the grid, the places
+# to try for the label of each piece in turn: along the middle of its
+# centreline first, then near its ends off the centreline, where a 45-degree
+# piece meets the flat one in tiles of Magic's that are not split. Each
+# lead stub outside IND is labelled by the name of its port.
 proc segments::labels {geometry winding} {
     set out {}
     foreach segment $winding {
-        lassign $segment name layer x1 y1 x2 y2
+        lassign $segment name layer x1 y1 x2 y2 width
         set length [expr {hypot($x2 - $x1, $y2 - $y1)}]
-        set step [expr {min(500.0, $length * 100.0)}]
-        lappend out [list $name $layer [grid [expr {($x1 + $x2) / 2.0}]] [grid [expr {($y1 + $y2) / 2.0}]] \
-            [expr {5 * round($step * ($x2 - $x1) / $length / 5.0)}] [expr {5 * round($step * ($y2 - $y1) / $length / 5.0)}]]
+        set ux [expr {($x2 - $x1) / $length}]
+        set uy [expr {($y2 - $y1) / $length}]
+        set points {}
+        foreach t {0.5 0.45 0.55 0.4 0.6 0.35 0.65} {
+            lappend points [grid [expr {$x1 + $t * ($x2 - $x1)}]] [grid [expr {$y1 + $t * ($y2 - $y1)}]]
+        }
+        set reach [expr {min(2.0, $length / 4.0)}]
+        foreach {x y sign} [list $x1 $y1 1 $x2 $y2 -1] {
+            foreach side {0.35 -0.35} {
+                set px [expr {$x + $sign * $reach * $ux - $side * $width * $uy}]
+                set py [expr {$y + $sign * $reach * $uy + $side * $width * $ux}]
+                lappend points [grid $px] [grid $py]
+            }
+        }
+        lappend out [list $name $layer $points]
     }
     set h_ind [nm [lindex [dict get $geometry bbox] 2]]
     set stub [nm [dict get $geometry stub]]
     foreach {pin layer box} [dict get $geometry pins] {
         lassign [lmap v $box {nm $v}] x1 y1 x2 y2
         set y [expr {($y1 + $y2) / 2 < 0 ? -$h_ind - $stub / 2 : $h_ind + $stub / 2}]
-        lappend out [list $pin $layer [expr {($x1 + $x2) / 2}] $y 500 0]
+        set x [expr {($x1 + $x2) / 2}]
+        lappend out [list $pin $layer [list $x $y [expr {$x + 500}] $y [expr {$x - 500}] $y]]
     }
     return $out
 }

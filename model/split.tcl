@@ -35,15 +35,13 @@ proc split::box_at {t x1 y1 x2 y2} {
 }
 
 # LABELS
-# Magic leaves some points of its 45-degree tiles unattached to a label
-# there, so a label goes to the first point near x y (nm) along dx dy
-# where getnode finds it on the metal. The erase of a label that missed
-# takes every label on that point, so those placed there before (in kept)
-# go back. Returns {name type x y} of the label placed.
-proc split::place {t name type x y dx dy kept} {
-    foreach step {0 1 -1 2 -2 3 -3 4 -4} {
-        set px [expr {$x + $step * $dx}]
-        set py [expr {$y + $step * $dy}]
+# Magic leaves the points of its split 45-degree tiles unattached to a
+# label there, so a label goes to the first of its points (nm) where
+# getnode finds it on the metal. The erase of a label that missed takes
+# every label on that point, so those placed there before (in kept) go
+# back. Returns {name type x y} of the label placed.
+proc split::place {t name type points kept} {
+    foreach {px py} $points {
         box_at $t $px $py $px $py
         label $name c $type
         box_at $t [expr {$px - 50}] [expr {$py - 50}] [expr {$px + 50}] [expr {$py + 50}]
@@ -63,6 +61,7 @@ proc split::place {t name type x y dx dy kept} {
             }
         }
     }
+    lassign $points x y
     error "no point of $type near ([format %.3f [expr {$x / 1000.0}]], [format %.3f [expr {$y / 1000.0}]]) um takes the label $name"
 }
 
@@ -128,10 +127,22 @@ proc split::build {options} {
         box_at $t [expr {$x1 - 100}] [expr {$y1 - 100}] [expr {$x2 + 100}] [expr {$y2 + 100}]
         erase labels
     }
+    # the middle of every piece first, so that a label tried near an end
+    # finds its neighbour labelled already when it falls on the wrong side
     set kept {}
+    set later {}
     foreach label [segments::labels $geometry $winding] {
-        lassign $label name layer x y dx dy
-        lappend kept [place $t $name [dict get $magic_layer $layer] $x $y $dx $dy $kept]
+        lassign $label name layer points
+        set type [dict get $magic_layer $layer]
+        if {[catch {place $t $name $type [lrange $points 0 13] $kept} placed]} {
+            lappend later [list $name $type [lrange $points 14 end]]
+        } else {
+            lappend kept $placed
+        }
+    }
+    foreach label $later {
+        lassign $label name type points
+        lappend kept [place $t $name $type $points $kept]
     }
 
     # SPLIT
@@ -163,7 +174,9 @@ proc split::stack {args} {
         set kept {}
         foreach structure [segments::structures] {
             lassign $structure name points x y
-            lappend kept [place {1 0 0 1 0 0} $name metal7 [segments::nm $x] [segments::nm $y] 500 0 $kept]
+            set x [segments::nm $x]
+            set y [segments::nm $y]
+            lappend kept [place {1 0 0 1 0 0} $name metal7 [list $x $y [expr {$x + 500}] $y [expr {$x - 500}] $y] $kept]
         }
         extract::magic_netlist stack [file join $out stack.spice]
         puts "split: test structures in [file join $out stack.spice]"
