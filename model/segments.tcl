@@ -860,8 +860,8 @@ proc segments::weighted {winding pieces potentials} {
 
 # SKIN LADDER PER SQUARE
 # The model's ladder of each metal for one square, and its reactance at
-# 2.44 GHz at -40, 27 and 125 C, which the segment's inductor gives back
-# as the model's halves do, so that the 2.44 GHz inductance is the partial
+# 2.44 GHz at -40, 27 and 125 C, which each segment gives back as the
+# model's halves do, so that the 2.44 GHz inductance is the partial
 # inductance at every temperature.
 proc segments::ladders {} {
     variable f0
@@ -900,16 +900,20 @@ proc segments::netlist {winding matrix pieces options} {
         lassign $segment name layer x1 y1 x2 y2 width from to
         set squares [expr {hypot($x2 - $x1, $y2 - $y1) / $width}]
         set part [dict get $ladders $layer]
-        set values [lmap henries [dict get $part henries] {
-            expr {[lindex $matrix $index $index] - $squares * $henries}
-        }]
-        if {[lindex $values 0] <= 0} {
+        # The coupled inductor gives back the ladder's reactance at 125 C and
+        # keeps no temperature coefficient, because ngspice scales every
+        # mutual with the inductors it couples. A small uncoupled one gives
+        # back what the reactance is short of that at -40 and 27 C.
+        lassign [lmap henries [dict get $part henries] {expr {$squares * $henries}}] cold nominal hot
+        set coupled [expr {[lindex $matrix $index $index] - $hot}]
+        if {$coupled <= 0} {
             error "segment $name is too short for its skin ladder"
         }
-        lassign [inductor::coefficients {*}$values] tc1 tc2
-        lappend inductors [lindex $values 1]
+        lappend inductors $coupled
         set node ${name}_m
-        lappend lines "l_$name $from $node [format %.6g [lindex $values 1]] tc1=[format %.6g $tc1] tc2=[format %.6g $tc2]"
+        lappend lines "l_$name $from ${name}_t [format %.6g $coupled]"
+        lassign [inductor::coefficients [expr {$hot - $cold}] [expr {$hot - $nominal}] 0.0] tc1 tc2
+        lappend lines "lt_$name ${name}_t $node [format %.6g [expr {$hot - $nominal}]] tc1=[format %.6g $tc1] tc2=[format %.6g $tc2]"
         set model [expr {$layer eq "TopMetal2" ? "rtm2" : "rtm1"}]
         set ladder [dict get $part ladder]
         set end [expr {[dict exists $landings $to] ? "${name}_v" : $to}]
