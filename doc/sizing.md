@@ -7,17 +7,17 @@ Two sizes in sizing/sizes.tcl were changed outside size.tcl, and the primitives 
 | Size | Before | Now | Why |
 |---|---|---|---|
 | varactor | L 0.5 µm, 12 fingers a side | L 0.3 µm, 20 fingers a side | the channel loss, see Levers |
-| pairs | 4/8 µm, the feasibility sweep's pick | 12/24 µm | the narrowest core that passes Eq. 6 at both start-up corners, which overfills the tank by 27 fF |
+| pairs | 4/8 µm, the feasibility sweep's pick | 12/24 µm | the narrowest core that passes Eq. 6 at both start-up corners, which overfills the tank by 33 fF (27 fF before the spiral's inter-turn term was raised) |
 
 The pairs are a fixed pick and not the script's output. We take a core that starts at every corner, with a low band edge that misses at 1.1 L, into the VCO benches rather than one that fits the tank and does not start, and sizing/sizes.tcl says so.
 
-Every figure below comes from `tclsh sizing/size.tcl` on commit 6dfd197 (2026-12-23, 23 s on one core, sizing/primitives.txt from the sign-off on d55c9d6), unless its run is named beside it.
+Every figure below comes from `tclsh sizing/size.tcl` on commit 6dfd197 (2026-12-23, 23 s on one core, sizing/primitives.txt from the sign-off on d55c9d6), unless its run is named beside it. The spiral's inter-turn term was raised by 10.65% to the segmented netlist of the drawn winding since (Inductor, section Segmented netlist), and the figures that it moves come from the same script on commit cb38c80 (31 s on one core, `-out` and `-work` in a scratch folder). Run there with the term at its formula value, the script reproduces the figures of 6dfd197, so nothing else moved.
 
 ## What it reads
 
 | Input | From | Used for |
 |---|---|---|
-| spiral L, R_p, g_L, C for the band edges, SRF at 0.9, 1.0 and 1.1 L and -40, 27, 125 °C | an AC run of build/extract/spiral.spice (layout/extract.tcl) with model/inductor.tcl's subcircuit written at each L | g_L in Eq. 6, the budget, the SRF rule (R14) |
+| spiral L, R_p, g_L, C for the band edges, SRF at 0.9, 1.0 and 1.1 L and -40, 27, 125 °C | an AC run of build/extract/spiral.spice (layout/extract.tcl) with model/inductor.tcl's subcircuit written at each L, whose capacitor across the winding holds the raised inter-turn term | g_L in Eq. 6, the budget, the SRF rule (R14) |
 | gm/Id table (I_D, gm, g_ds and the capacitances of one 1 µm finger of each pair device, V_GS = V_DS from 0 to 1.32 V, forward body bias 0 to 0.5 V) | a DC sweep of the kit's sg13_lv_nmos and sg13_lv_pmos at each corner, with the extraction's per-finger diffusion (0.19 pm²) | the operating point, Eqs. 5 and 6, the pairs' capacitance |
 | varactor finger in the kit's RF model (rfmode = 1) at the bench's 25 VCTRL points | an AC run at each corner | the channel and gate loss that the extraction lacks |
 | head source (supply current, current into VT, VB1 and VB2 against VT, and R1 to R4 and R_B) | a DC sweep of VT on build/netlist/corebias.spice with the sizes under trial, at each corner | the operating point, the current row, the power-up bias, the hold time constants |
@@ -41,15 +41,15 @@ Eq. 5 and Eq. 6 are taken differentially:
 
 Eq. 6 is checked at the case of most loss and at code 15 with the VCTRL of the lowest frequency (second review case 1). The margin is 1.25. The case is already the worst corner, code, VCTRL and L, and the margin covers what the corners do not move. These are the highest TopMetal sheet resistance of section 2.13 (R_p 11% lower at -40 °C) and the low end of the substrate resistivity (8% lower), which give 1/(0.89 × 0.92) = 1.22, rounded up. The start-up time itself asks for little. With 10% of excess conductance the envelope grows by e every 9 ns.
 
-Eqs. 7 to 10 at the start-up corners with L at 0.9 of the model:
+Eqs. 7 to 10 at the start-up corners with L at 0.9 of the model (the spiral's rows from the run on cb38c80):
 
 | Figure | ss_hot (125 °C) | ss_cold (-40 °C) |
 |---|---|---|
-| L_eff of the model at 2.44 GHz | 14.54 nH | 14.64 nH |
-| R of its series equivalent | 26.84 Ω | 23.42 Ω |
-| Q_L (Eq. 10) | 8.30 | 9.58 |
-| R_p (Eq. 9) | 1851 Ω | 2151 Ω |
-| g_L (Eq. 8), model | 540.4 µS | 464.9 µS |
+| L_eff of the model at 2.44 GHz | 14.82 nH | 14.93 nH |
+| R of its series equivalent | 27.93 Ω | 24.38 Ω |
+| Q_L (Eq. 10) | 8.14 | 9.39 |
+| R_p (Eq. 9) | 1850 Ω | 2150 Ω |
+| g_L (Eq. 8), model | 540.7 µS | 465.1 µS |
 | g_L, extracted spiral with the model | 532.5 µS | 459.3 µS |
 | bank at its worst code (15) | 78.8 µS | 65.1 µS |
 | varactor at its worst VCTRL | 25.34 fF at 0.945 V, Q 8.00 | 27.63 fF at 1.035 V, Q 7.78 |
@@ -64,36 +64,38 @@ Pairs are drawn in 1 µm fingers of L 0.13 µm. pair_n keeps an odd number of fi
 | Pairs (µm) | Eq. 6, ss_hot | Eq. 6, ss_cold | Fails |
 |---|---|---|---|
 | 4/8 (the earlier pick) | 0.751 | 0.534 | Eq. 6, budget_low |
-| 8/8 | 0.975 | 0.722 | Eq. 6, budget_low |
-| 12/8 | 1.118 | 0.850 | Eq. 6 |
+| 8/8 | 0.975 | 0.722 | Eq. 6 |
+| 12/8 | 1.118 | 0.850 | Eq. 6, budget_high |
 | 8/16 | 1.266 | 0.979 | Eq. 6, budget_high |
 | 12/16 | 1.438 | 1.153 | Eq. 6, budget_high |
 | 12/24 (the pick) | 1.631 | 1.356 | budget_high |
 | 20/16 | 1.656 | 1.395 | budget_high |
 | 8/32 | 1.578 | 1.285 | budget_high |
 
-The ratios are |G_m|/G_p at the case of most loss. No candidate does both. Those that start overfill the tank, and those that fit do not start. The full list is printed by the script. The table leaves out amplitude, forward bias and the SRF, which the script evaluates only for a candidate that passes Eq. 6 and the budget, and for the two below.
+The ratios are |G_m|/G_p at the case of most loss, and the failures are those of the run on cb38c80. At the spiral's smaller capacitance 8/8 µm failed budget_low as well and 12/8 µm fitted the tank. No candidate does both. Those that start overfill the tank, and those that fit do not start. The full list is printed by the script. The table leaves out amplitude, forward bias and the SRF, which the script evaluates only for a candidate that passes Eq. 6 and the budget, and for the two below.
 
 ## Checks of the two nearest
 
-12/24 µm is the narrowest core that starts, and 12/8 µm the widest that fits the tank. Both fail.
+12/24 µm is the narrowest core that starts, and 8/8 µm the widest that fits the tank, both from the run on cb38c80. At the spiral's smaller capacitance the widest that fitted was 12/8 µm. Both fail.
 
-| Check | Corner | 12/24 µm | 12/8 µm | Bound |
+| Check | Corner | 12/24 µm | 8/8 µm | Bound |
 |---|---|---|---|---|
-| Eq. 6, most loss | ss_hot | 1.631 (1187.5 over 728.0 µS) | 1.118 (791.6 over 708.2 µS) | ≥ 1.25 |
-| Eq. 6, code 15 at the lowest frequency | ss_hot | 1.661 | 1.139 | ≥ 1.25 |
-| Eq. 6, most loss | ss_cold | 1.356 (834.3 over 615.3 µS) | 0.850 (512.0 over 602.2 µS) | ≥ 1.25 |
-| Eq. 6, code 15 at the lowest frequency | ss_cold | 1.376 | 0.863 | ≥ 1.25 |
-| core current at power-up | ss_hot, ss_cold | 199.2, 81.2 µA | 140.8, 51.7 µA | |
-| amplitude | ss_hot | 0.735 Vpp | 0.584 Vpp | ≥ 0.6 Vpp |
-| amplitude | ss_cold | 0.418 Vpp | 0.300 Vpp | ≥ 0.6 Vpp |
-| body_fwd_n | ss_hot | 0.333 V | 0.343 V | ≤ 0.35 V |
+| Eq. 6, most loss | ss_hot | 1.631 (1187.5 over 728.0 µS) | 0.975 (683.1 over 700.6 µS) | ≥ 1.25 |
+| Eq. 6, code 15 at the lowest frequency | ss_hot | 1.661 | 0.994 | ≥ 1.25 |
+| Eq. 6, most loss | ss_cold | 1.356 (834.3 over 615.3 µS) | 0.722 (432.0 over 598.3 µS) | ≥ 1.25 |
+| Eq. 6, code 15 at the lowest frequency | ss_cold | 1.376 | 0.733 | ≥ 1.25 |
+| core current at power-up | ss_hot, ss_cold | 199.2, 81.2 µA | 124.9, 44.2 µA | |
+| amplitude | ss_hot | 0.735 Vpp | 0.538 Vpp | ≥ 0.6 Vpp |
+| amplitude | ss_cold | 0.418 Vpp | 0.266 Vpp | ≥ 0.6 Vpp |
+| body_fwd_n | ss_hot | 0.333 V | 0.373 V | ≤ 0.35 V |
 | body_fwd_p, with 50 mV of VT ripple | ss_hot | 0.357 V | 0.450 V | ≤ 0.35 V |
-| fixed capacitance | ss_hot | 231.0 fF (pairs 69.6) | 201.8 fF (pairs 40.5) | ≤ 205.5 fF |
-| fixed capacitance | ss_cold | 230.8 fF | 201.4 fF | ≤ 203.7 fF |
-| fixed capacitance | ff_cold | 227.5 fF | 196.4 fF | ≤ 203.7 fF |
-| top of the band | ff_cold | 356.0 fF | 324.9 fF | ≥ 316.7 fF |
-| SRF at 1.1 L, extracted | -40 °C | 5.31297 GHz | 5.31297 GHz | ≥ 5.313 GHz |
+| fixed capacitance | ss_hot | 231.0 fF (pairs 69.6) | 193.4 fF (pairs 32.0) | ≤ 199.7 fF |
+| fixed capacitance | ss_cold | 230.8 fF | 192.9 fF | ≤ 197.9 fF |
+| fixed capacitance | ff_cold | 227.5 fF | 187.2 fF | ≤ 197.9 fF |
+| top of the band | ff_cold | 356.0 fF | 315.6 fF | ≥ 311.0 fF |
+| SRF at 1.1 L, extracted | -40 °C | 5.0752 GHz | 5.0752 GHz | ≥ 5.313 GHz |
+
+The raised inter-turn term lowers the budget bounds by 5.8 fF (205.5, 203.7 and 203.7 fF before) and the top of the band's bound by 5.7 fF (316.7 fF before), and it takes the SRF at 1.1 L from 5.313 to 5.075 GHz.
 
 The amplitude and forward-bias figures of 12/24 µm are estimates from the DC current (below), which lies under the mean current in oscillation. The osc bench measures both on the VCO.
 
@@ -118,20 +120,21 @@ The fixed capacitance is the bank at code 0, the varactor at its least, both pai
 - The forward bias at ss_hot is the larger of the detector level and the power-up bias, plus the 50 mV ripple of VT at 2f (R15) on the PMOS side.
 - The current is the largest supply current over the whole VT sweep, which is its value at VT = 0. The current falls as VT rises, and the core in oscillation pulls VT below its DC point. size.tcl takes the shortest R_B on a 0.1 µm grid that keeps the row at ff_cold and ff_hot. The bars of 20.0 µm in sizing/sizes.tcl read 600.2 and 602.0 µA, so it lengthens them to 20.1 µm.
 - For the hold nodes, the time constant through the bias network alone bounds the settling from above, because the detectors only speed it up when they conduct. Each node must settle to 1% within a quarter of the start-up row, and must average over at least 50 periods at 2.34 GHz. size.tcl takes the largest square hold capacitor on a 0.5 µm grid that settles in time, with the kit's MIM density at the corner (1.5 fF/µm², wcs 1.1 ×, bcs 0.9 ×, plus 40 aF/µm of edge). C1 and C2 of 10 pF, as in the architecture's runs, would take 6.4 and 7.1 µs (5 τ) at ss_cold.
-- The SRF is held to the rule of the inductor study, SRF ≥ 2.1 × 2.53 GHz at 1.1 L, on the extracted spiral at -40, 27 and 125 °C. The study held it at 27 and 125 °C on the model and found the margin thinnest cold (Inductor, section Uncertainty). On the netlist at -40 °C it misses by 33 kHz.
+- The SRF is held to the rule of the inductor study, SRF ≥ 2.1 × 2.53 GHz at 1.1 L, on the extracted spiral at -40, 27 and 125 °C. The study held it at 27 and 125 °C on the model and found the margin thinnest cold (Inductor, section Uncertainty). On the netlist at -40 °C it misses by 238 MHz, where it missed by 33 kHz at the smaller capacitance.
+- The SRF rule and the band edges take the spiral's capacitance with the inter-turn term raised to the segmented netlist. The model was corrected at the cause, so its subcircuit carries no separate stated capacitance, and the same capacitor reaches sign-off.
 
 ## Levers
 
-At ss_cold the core that fits (12/8 µm) reaches 0.850 of G_p against the 1.25 asked, a factor of 1.47 in G_m. The core that starts (12/24 µm) holds 29.1 fF more of pairs than 12/8 µm where the tank leaves 2.2 fF at ss_cold. Four levers stand open.
+At ss_cold the core that fits (8/8 µm) reaches 0.722 of G_p against the 1.25 asked, a factor of 1.73 in G_m. The core that starts (12/24 µm) holds 37.9 fF more of pairs than 8/8 µm where the tank leaves 5.0 fF at ss_cold. Four levers stand open.
 
 | Lever | Moved | Gain | Why it stops there |
 |---|---|---|---|
 | varactor L | yes, 0.5 to 0.3 µm, 20 fingers a side | g_v from 138.9 to 54.5 µS at ss_cold, and Eq. 6 of 12/8 µm from 0.746 to 0.850 (runs on c96a1eb and 6dfd197) | the span must stay over 1.5 LSB, and 16 fingers at 0.3 µm gave 13.40 fF against 13.91 fF at ss_cold |
 | detector bias in the cold | no | 0.5 V on both pairs bought 1.39 × in G_m of 12/8 µm (one-off run on 78d8256, not kept) | our rows corebias_fwd_n_cold and corebias_fwd_p_cold hold the power-up bias to 0.25 to 0.35 V at -40 °C, the architecture's "about 0.3 V", and they read at most 0.330 and 0.334 V over the five corners (sign-off on d55c9d6) |
-| bank unit | no | at most about 9 fF of code-0 capacitance | the top of the band at ff_cold holds 8.1 fF of spare with 12/8 µm, and a smaller unit takes from the range 1.1 times what it gives back at code 0 (C_on/C_off 2.10), while 12/24 µm needs 27 fF |
-| spiral pick | no | restores the SRF rule at -40 °C | a new pick reruns the inductor study with the rule at -40 °C as well, and it does not change the ratio of pair capacitance to tank capacitance (architecture, Block) |
+| bank unit | no | at most about 9 fF of code-0 capacitance | the top of the band at ff_cold holds 4.7 fF of spare with 8/8 µm, and a smaller unit takes from the range 1.1 times what it gives back at code 0 (C_on/C_off 2.10), while 12/24 µm needs 33 fF |
+| spiral pick | no | the inductor study now chooses d_out = 350 µm (12.73 nH), which gives the tank 18 fF more at 2.53 GHz and meets the SRF rule at 27 and 125 °C | at -40 °C its SRF at 1.1 L is 5.30 GHz, 9 MHz under the rule, and it does not change the ratio of pair capacitance to tank capacitance (architecture, Block); sizing/sizes.tcl keeps 360 µm until the tank is planned again |
 
-The levers left cannot close the budget. The bank gives a third of the 27 fF, and the cold bias is held by our own rows. What is left is the pairs' capacitance per unit of G_m, that is the wiring per finger of the extracted pairs (0.49 fF for pair_n_iso and 0.38 fF for pair_p, about 15 fF of the 70 fF at 12/24 µm) and the detectors (7.4 fF). Those are left to the layout work on the pairs and detectors.
+The levers left cannot close the budget. The bank gives about a quarter of the 33 fF, and the cold bias is held by our own rows. What is left is the pairs' capacitance per unit of G_m, that is the wiring per finger of the extracted pairs (0.49 fF for pair_n_iso and 0.38 fF for pair_p, about 15 fF of the 70 fF at 12/24 µm) and the detectors (7.4 fF). Those are left to the layout work on the pairs and detectors.
 
 We recorded these attempts, each a run of `tclsh sizing/size.tcl`:
 
@@ -141,6 +144,21 @@ We recorded these attempts, each a run of `tclsh sizing/size.tcl`:
 | c96a1eb | landed corebias, power-up bias 0.327/0.333 V at ss_cold | 24/16 µm | 244.8 fF at ss_hot |
 | a scratch branch, not kept | varactor L 0.3 µm, 16 fingers | 12/24 µm | 230.6 fF, and the varactor span misses |
 | 6dfd197 | varactor L 0.3 µm, 20 fingers | 12/24 µm | 230.8 fF |
+
+## Band edges over the substrate figures
+
+The spiral's capacitance reaches the band edges through Magic's TopMetal2 values and the substrate network, which both calculations of the spiral share (design review R24). We therefore run the band edges over a stated spread of those figures: the substrate resistivity of section 2.13 of the SG13G2 Process Specification (37.5, 50 and 62.5 Ω cm), its temperature law (T^2.2 or none), and TopMetal2's fringe at both ends of the hand bracket (20.91 and 38.00 aF/µm against Magic's 31.175, Inductor, section Magic's TopMetal2 capacitance by hand). The figures are the model's external capacitance for the drawn spiral, for 2.53 GHz at 1.1 L and for 2.34 GHz at 0.9 L, from `make segments` on commit cb38c80 (build/study/segments/spread.txt):
+
+| Band edge | Temperature | Nominal | Least | Most |
+|---|---|---|---|---|
+| top, 2.53 GHz at 1.1 L | -40 °C | 198.52 fF | 196.36 fF (37.5 Ω cm, T^2.2, low fringe) | 200.71 fF (62.5 Ω cm, no law, high fringe) |
+| top, 2.53 GHz at 1.1 L | 27 °C | 200.06 fF | 199.20 fF (37.5 Ω cm, low fringe) | 200.42 fF (62.5 Ω cm, high fringe) |
+| top, 2.53 GHz at 1.1 L | 125 °C | 200.24 fF | 198.69 fF (37.5 Ω cm, no law, low fringe) | 200.36 fF (62.5 Ω cm, T^2.2, low fringe) |
+| bottom, 2.34 GHz at 0.9 L | -40 °C | 311.98 fF | 309.57 fF (37.5 Ω cm, T^2.2, low fringe) | 314.50 fF (62.5 Ω cm, no law, high fringe) |
+| bottom, 2.34 GHz at 0.9 L | 27 °C | 313.37 fF | 312.38 fF | 313.80 fF |
+| bottom, 2.34 GHz at 0.9 L | 125 °C | 312.95 fF | 311.16 fF | 313.09 fF |
+
+The script's bounds come from the extracted spiral and lie within 0.6 fF of the model's (197.9 against 198.5 fF at -40 °C). Over the spread the budget at ss_cold and ff_cold lies between 195.8 and 200.1 fF, so the 33 fF by which 12/24 µm overfills the tank stands, and 8/8 µm still fits with 2.9 fF to spare at the least. The top of the band's bound at ff_cold moves by -2.4 to +2.5 fF, inside the 4.7 fF that 8/8 µm leaves. The resistivity moves the band edges most, the least always at 37.5 Ω cm and the most at 62.5 Ω cm. The fringe alone moves the top's bound by under 0.3 fF (the same model in tclsh on cb38c80, at 50 Ω cm), because the oxide capacitance reaches the tank only through the substrate network in series with it.
 
 ## Tests
 
