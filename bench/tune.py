@@ -38,14 +38,17 @@ def read_schedule(path):
     return out
 
 
-def dwell_frequency(time, diff, what):
+def dwell_frequency(time, diff, what, halves_test=True):
     """Frequency of a window; raises WaveError where it holds fewer than LEAST_PERIODS periods,
-    a period under LEAST_VPP, or halves that differ in frequency by more than HALVES_SHARE."""
+    a period under LEAST_VPP, or, with the halves test, halves that differ in frequency by more
+    than HALVES_SHARE."""
     table = periods(time, diff)
     if len(table) < LEAST_PERIODS:
         raise WaveError(f"{what}: {len(table)} periods in the window, {LEAST_PERIODS} needed")
     if table[:, 2].min() < LEAST_VPP:
         raise WaveError(f"{what}: a period of {table[:, 2].min():.3f} Vpp, {LEAST_VPP} needed")
+    if not halves_test:
+        return len(table) / (table[-1, 1] - table[0, 0])
     middle = (time[0] + time[-1]) / 2
     halves = [table[table[:, 1] <= middle], table[table[:, 0] >= middle]]
     rates = []
@@ -71,13 +74,17 @@ def dwell_frequencies(schedule, fine, coarse):
     for index, (code, share, start, end) in enumerate(schedule):
         what = f"dwell {index}, code {code}, VCTRL {share:g} VDD"
         found = []
+        # The settling is judged on the fine run. Where the period of the
+        # coarse run lies near a whole number of its steps, its error swings
+        # with the slowly walking phase of the samples, by 0.07% between the
+        # halves at tt, code 2, and enters the extrapolation at a third.
         for name, wave in (("12.5 ps", fine), ("25 ps", coarse)):
             time = wave["time"]
             if time[-1] < end * (1 - 1e-9):
                 raise WaveError(f"truncated, the {name} run ends at {time[-1] * 1e9:.1f} ns, before dwell {index} ends")
             inside = (time >= end - WINDOW_S) & (time <= end)
             found.append(dwell_frequency(time[inside], wave["outp"][inside] - wave["outn"][inside],
-                                         f"{what}, {name} run"))
+                                         f"{what}, {name} run", wave is fine))
         if (code, share) in out:
             raise WaveError(f"{what}: the schedule holds this point twice")
         out[(code, share)] = extrapolated(*found) / 1e9

@@ -373,7 +373,10 @@ Review of the landed VCO schematic and benches
      - serious
      - A segmented netlist of the drawn winding is the second calculation,
        and the budget takes the larger capacitance until the two agree.
-     - not built yet: plan:study:spiral_segmented
+     - model/segments.tcl and model/split.tcl, compared with the lumped
+       model for the pick and one more geometry (doc/inductor.md); the
+       segmented netlist held 5.8 fF more, and the model's inter-turn term
+       was raised by 10.65% to carry it; tests/segments.test
 
 Review of the changed sections
 ------------------------------
@@ -419,7 +422,10 @@ Review of the changed sections
      - The two calculations are compared on the effective capacitance, more
        than 3 fF above the model is carried into the model's subcircuit,
        and Magic's TopMetal2 capacitance is checked by hand.
-     - not built yet: plan:study:spiral_segmented
+     - the comparison on the effective capacitance at 2.44 GHz, the raised
+       term in the subcircuit that sign-off simulates, the hand check of
+       Magic's TopMetal2 capacitance and the band edges over the substrate
+       figures (doc/inductor.md, doc/sizing.md, tests/segments.test)
    * - R25
      - An ideal tank at 2.440 GHz reads 2.4354 GHz at a 10 ps step, so
        band_low is read 4.7 MHz optimistic, and a half-step check shows

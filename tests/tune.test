@@ -44,6 +44,11 @@ check "tune runs swapped read 1.5% low" [expr {!$code && abs([printed $output f_
 accepted "halves 0.04% apart pass" halves_004
 refused "halves 0.06% apart fail" halves_006 {dwell 17, code 7, VCTRL 0 VDD, 12.5 ps run: the halves differ by 0.06}
 accepted "amplitude moving 2% with a settled frequency passes" amplitude_2pct
+# the halves test runs on the fine run alone; the coarse run's part of the
+# extrapolation is a third, so its 0.1% moves the figures past 2e-5 GHz
+lassign [tune coarse_halves_010] code output
+check "tune halves 0.1% apart in the coarse run alone pass" [expr {!$code && [regexp -line {^f_fix_ghz = } $output]}] \
+    "exit $code: [string range $output 0 300]"
 refused "dwell under 0.4 Vpp voids" small {dwell 17, code 7, VCTRL 0 VDD, 12.5 ps run: a period of 0.390 Vpp}
 refused "dwell under 20 periods voids" few {dwell 17, code 7, VCTRL 0 VDD, 12.5 ps run: 17 periods in the window}
 refused "dead dwell voids" dead {dwell 17, code 7, VCTRL 0 VDD, 12.5 ps run}

@@ -24,7 +24,7 @@ def schedule():
     return [(code, share, start[k], start[k + 1]) for k, (code, share) in enumerate(POINTS)]
 
 
-def waves(kind, low):
+def waves(kind, low, coarse=False):
     rows = schedule()
     time = np.arange(0, rows[-1][3] + STEP / 2, STEP)
     f = np.zeros_like(time)
@@ -41,6 +41,8 @@ def waves(kind, low):
             f[second] *= 1.0004
         if kind == "halves_006":
             f[second] *= 1.0006
+        if kind == "coarse_halves_010" and coarse:
+            f[second] *= 1.0010
         if kind == "amplitude_2pct":
             vpp[inside] = 1.0 + 0.02 * (time[inside] - start) / (end - start)
         if kind == "dead":
@@ -74,7 +76,7 @@ def main(folder, kind):
         if kind == "garbled_schedule":
             handle.write("39 7 0 5.9e-07\n")
     fine = waves(kind, LOW)
-    coarse = waves(kind, 4 * LOW)
+    coarse = waves(kind, 4 * LOW, coarse=True)
     if kind == "swapped":
         fine, coarse = coarse, fine
     write_wave(os.path.join(folder, "tune_fine"), *fine)
