@@ -510,3 +510,23 @@ Review of the band-top re-plan
      - The rows stay, a bias above them is printed as a miss with its
        reason, and new rows of our own hold the junction current.
      - not built yet: plan:sizing:band_top
+
+Crossing of fast transistors with wcs passives
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - At ff, -40 °C, 1.32 V with wcs passives the fixed point drifts by
+       more than 3% against tt, on the schematic and on the extracted
+       primitives.
+     - serious
+     - The next tank plan carries this case as a row.
+     - listed: vco:goals:drift_*
